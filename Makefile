@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile : flow of nilgai-shift, description to sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= .venv/bin/python
+DESIGN   ?= design/rtps60.toml
+BUILD    ?= build/rtps60
+GDS      ?= build/gds
+SIGNOFF  ?= signoff
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
+CELLS    := rtps_load
+
+.PHONY: all size render layout gds signoff test check pending clean
+
+all: signoff
+
+# ------------------------------------------------------------------ flow ---
+
+size:
+	$(TOOL) size $(DESIGN) --build $(BUILD)
+
+render: size
+	$(TOOL) render --build $(BUILD)
+
+layout: size
+	$(TOOL) layout --build $(BUILD)
+
+# Magic prints no error status, so the script's last line is the proof of a whole run.
+gds: layout
+	mkdir -p $(GDS)
+	for cell in $(CELLS); do \
+	  rm -f $(GDS)/$$cell.gds; \
+	  (cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl \
+	     > $$cell.magic.log 2>&1 < /dev/null); \
+	  grep -q "NILGAI DONE" $(BUILD)/layout/$$cell.magic.log || \
+	    { tail -20 $(BUILD)/layout/$$cell.magic.log; exit 1; }; \
+	  test -s $(GDS)/$$cell.gds || { echo "no $(GDS)/$$cell.gds"; exit 1; }; \
+	done
+	$(TOOL) markers $(foreach cell,$(CELLS),$(GDS)/$(cell).gds)
+
+signoff: render gds
+	$(SIGNOFF) run signoff/rtps60.toml
+
+# ----------------------------------------------------------------- tests ---
+
+test:
+	PYTHONPATH=src $(PYTHON) -m pytest -q
+
+pending:
+	@echo "signoff/pending, the items not yet met or built:"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+check: test
+	$(MAKE) all; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# gds.py : kit markers that Magic leaves out of its GDS
+# ---------------------------------------------------------------------------
+
+import pathlib
+
+import klayout.db as db
+
+SALICIDE_BLOCK = (28, 0)
+POLY_RESISTOR  = (128, 0)
+EXTRACT_BLOCK  = (111, 0)
+
+
+class GdsError(Exception):
+    pass
+
+
+def mark_resistors(path: pathlib.Path) -> int:
+    """Add EXTBlock over each poly resistor's salicide block, in the top cell.
+
+    Magic writes rppd without EXTBlock, and the kit's extraction then sees no device.
+    The marker takes the salicide block's outline, as the kit's own rppd cell draws it.
+    """
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path}: cannot read: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise GdsError(f"{path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    blocks = db.Region(top.begin_shapes_rec(layout.layer(*SALICIDE_BLOCK)))
+    bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLY_RESISTOR)))
+    markers = blocks.interacting(bodies).merged()
+    if markers.count() != bodies.merged().count():
+        raise GdsError(f"{path}: {bodies.merged().count()} poly resistors but "
+                       f"{markers.count()} salicide blocks over them")
+    top.shapes(layout.layer(*EXTRACT_BLOCK)).insert(markers)
+    layout.write(str(path))
+    return markers.count()

@@ -1,0 +1,86 @@
+# ---------------------------------------------------------------------------
+# test_flow.py : size and render steps of the command line
+# ---------------------------------------------------------------------------
+
+import json
+import pathlib
+import re
+
+import pytest
+
+from nilgai_shift import cli
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "rtps60.toml"
+
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    assert cli.main(["size", str(DESIGN), "--build", str(folder)]) == 0
+    assert cli.main(["render", "--build", str(folder)]) == 0
+    return folder
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+def test_schematic_has_every_varactor_in_rf_form(build):
+    sizing = json.loads((build / "sizing.json").read_text())
+    varactor = sizing["load"]["varactor"]
+    text = (build / "cells" / "rtps_load.spice").read_text()
+    devices = re.findall(r"^XM\d+ ctl rf ctl gnd sg13_lv_nmos (.*)$", text, re.M)
+    assert len(devices) == varactor["instances"]
+    width = varactor["finger_width_um"] * varactor["fingers_per_instance"]
+    for words in devices:
+        assert "rfmode=1" in words.split()
+        assert f"ng={varactor['fingers_per_instance']}" in words.split()
+        assert f"w={width:g}u" in words.split()
+
+
+def test_schematic_ports_and_bias(build):
+    text = (build / "cells" / "rtps_load.spice").read_text()
+    assert re.search(r"^\.subckt rtps_load rf vctrl gnd$", text, re.M)
+    assert re.search(r"^XR1 vctrl ctl gnd rppd .*b=0", text, re.M)
+    assert re.search(r"^XC1 ctl gnd cap_cmim ", text, re.M)
+
+
+def test_bench_steps_through_the_code_table(build):
+    sizing = json.loads((build / "sizing.json").read_text())
+    text = (build / "benches" / "load.sp").read_text()
+    steps = [float(value) for value in re.findall(r"^alter vctl dc = (\S+)$", text, re.M)]
+    assert steps == pytest.approx(sizing["load"]["code_table"])
+    assert len(re.findall(r"^ac lin 1 6e\+10 6e\+10$", text, re.M)) == 16
+    for name in ("c_ratio", "q_min", "c0_ff", "q15"):
+        assert re.search(rf'^echo "{name} = ', text, re.M)
+
+
+# ---------------------------------------------------------------------------
+# Failed steps
+# ---------------------------------------------------------------------------
+
+def test_bad_description_leaves_build_untouched(build, tmp_path, capsys):
+    before = {path: path.read_bytes() for path in build.rglob("*") if path.is_file()}
+    bad = tmp_path / "bad.toml"
+    bad.write_text(DESIGN.read_text().replace("finger_width_um      = 3.0",
+                                              "finger_width_um      = 12.0"))
+    assert cli.main(["size", str(bad), "--build", str(build)]) == 2
+    message = capsys.readouterr().err.strip()
+    assert len(message.splitlines()) == 1
+    assert "load.varactor.finger_width_um" in message and str(bad) in message
+    after = {path: path.read_bytes() for path in build.rglob("*") if path.is_file()}
+    assert after == before
+
+
+def test_render_without_sizing_fails(tmp_path, capsys):
+    assert cli.main(["render", "--build", str(tmp_path / "empty")]) == 2
+    assert "run nilgai-shift size first" in capsys.readouterr().err
+
+
+def test_render_with_garbled_sizing_fails(tmp_path, capsys):
+    folder = tmp_path / "garbled"
+    folder.mkdir()
+    (folder / "sizing.json").write_text("{ not json")
+    assert cli.main(["render", "--build", str(folder)]) == 2
+    assert "garbled" in capsys.readouterr().err

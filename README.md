@@ -1,0 +1,46 @@
+# nilgai-shift
+
+nilgai-shift sizes a 60 GHz reflection-type phase shifter (RTPS) and its oscillation-based test (OBT) core on IHP SG13G2 from one description file, design/rtps60.toml. It renders the cells and testbenches as SPICE from Jinja2 templates, draws the layouts through Magic Tcl with Magic's SG13G2 device generators, and hands both to the installed sign-off command. The method follows the thesis Design of mm-wave Reflection-Type Phase Shifters with Oscillation-Based Test capabilities.
+
+The first drawn cell is the reflective load, rtps_load. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
+
+## Commands
+
+The main job runs the flow from the description to sign-off:
+
+    make
+
+It runs `nilgai-shift size`, `render` and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built.
+
+The tests run with:
+
+    make check
+
+This runs pytest, then the whole main job from source, then prints signoff/pending. It fails when pytest or sign-off fails. CI runs exactly this command through .ci/run.
+
+## Tools it needs
+
+| tool | use |
+| --- | --- |
+| signoff | the project's sign-off: DRC, LVS, extraction, the specification's rows over corners |
+| Magic 8.3 | device generation and GDS writing, with the kit's magicrc |
+| ngspice 45 | every simulation, run by signoff on the extracted netlists |
+| IHP SG13G2 process kit under PDK_ROOT | models, Magic technology, KLayout decks |
+| Python 3.11 or newer | the package in src/nilgai_shift |
+
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and nothing is signed off by it.
+
+The Python packages come from PyPI, each under its own name: numpy, scipy, scikit-rf, jinja2, spicelib, pytest, klayout and matplotlib. All of them are served. .ci/run installs them into .venv at the versions in .ci/constraints.txt.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| design/rtps60.toml | the one description |
+| src/nilgai_shift/ | description reader, renderer, layout emitters, command line |
+| templates/cells/, templates/benches/ | Jinja2 SPICE of the cells and the ngspice testbenches |
+| signoff/rtps60.toml | sign-off configuration |
+| signoff/rtps60.limits.toml | copy of the locked specification |
+| signoff/pending | what is not yet met or built, with the reason |
+| tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere |
+| doc/ | load characterisation and design review |
