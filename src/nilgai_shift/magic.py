@@ -4,7 +4,6 @@
 
 import dataclasses
 import pathlib
-import re
 import subprocess
 
 from nilgai_shift import kit as kits

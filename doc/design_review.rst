@@ -1,0 +1,132 @@
+=============================
+nilgai-shift design review
+=============================
+
+1 Scope
+=======
+
+The plan of the RTPS with OBT was reviewed before any circuit was drawn, and again later from the plan and the specification alone. This document keeps the project's record of both reviews. Each finding names the case that fails, its severity, the change to the plan and the test or run that must show the change. The last column says whether that test or run exists in this repository now. Findings whose test does not exist yet stand as rows of signoff/pending.
+
+No finding eased a limit of the specification.
+
+2 First review
+==============
+
+The first review was made by three reviewers who had no part in the plan. They worked concrete cases by hand and with short ngspice runs on the kit's models. Their findings R1 to R12 are listed below in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 22 8
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - test or run that covers it
+     - exists
+   * - R1
+     - The OBT tank was budgeted with the RF ports open (400 to 600 ohm) but benched with 50 ohm on rf_in and rf_out. The lowest-band tank then falls to 100 to 180 ohm, and the margin to 0.6 to 1.1 at tt.
+     - critical
+     - Test mode is off-line, rf_in and rf_out unconnected beyond the DC blocks. An on-line figure with 50 ohm is printed for information only.
+     - negres and startup benches that state their termination, and a test that the test-mode bench has no port termination
+     - no
+   * - R2
+     - The lowest Im(Y) = 0 point is the series resonance of a feed stub with its cold-end capacitor (about 3.2 GHz), a pole of Y. margin_min would read 0.03 at every code.
+     - major
+     - The band is the lowest parallel resonance (Im(Y) rising through zero) above the stub resonance, in the figure and in the band check.
+     - band-finder tests with a series resonance below the band, in both orders
+     - no
+   * - R3
+     - Feed stubs wired to vdd short rf_in, rf_out and both strips to vdd in LVS. DC-coupled S-parameter ports draw about 23 mA each through the stubs. A strip capacitance compared as strip-to-ground is off by 2 through the floating fingers.
+     - critical
+     - Series cap_cmim DC blocks at rf_in, rf_out and the vga_trim input, an rppd at each stub's cold end, labelled nets rf_a and rf_b. Magic's strip-to-finger coupling is compared with the model's C_S.
+     - rtps60 LVS in signoff, and the strip-capacitance comparison
+     - no
+   * - R4
+     - The collector swing rides on V_RF, so the varactor gate reaches 1.43 V at tt and about 1.55 V at ff_cold against the 1.5 V lv MOS maximum. vce_peak never binds in a DC-coupled pair.
+     - major
+     - Binding row mos_stress in the locked specification. The oscillation amplitude is sized against it.
+     - startup bench at every code and corner
+     - no
+   * - R5
+     - The kit's cross-section file has no permittivities or sheet resistances, so the model would fail or retype data.
+     - minor
+     - BEOL data come from the kit's interconnect technology file, with heights cross-checked against the cross-section file.
+     - stack reader tests with a missing and a garbled file
+     - no
+   * - R6
+     - 90 deg and 8 dB cannot both be met on the ideal-ratio budget. With the RF model's Q a ratio of 6 gives 84 to 92 deg and 7.8 to 8.8 dB.
+     - critical
+     - The budget is rebuilt on the lossy load, and the load study comes before the RTPS bench and searches the design space. Rows go to pending with their best figures if no point exists.
+     - load study report and sparam bench
+     - no
+   * - R7
+     - The pair's -G is 55 to 81 % of g_m/2, and an rppd-referenced mirror gives 0.7 of the tt tail at ss_hot, so the margin at ss_hot is 1.45 to 1.9. A -g_m/2 hand figure would be too loose to catch a factor of 2.
+     - critical
+     - -G comes from the pair's own .ac run, with a degenerated g_m hand figure within 20 %. Sizing at ss_hot in the worst code, current and stress checked at ff_cold.
+     - negres bench and the degenerated-g_m test
+     - no
+   * - R8
+     - The CI estimate of 40 minutes was made for 8 cores. On 2 cores the same work takes 100 to 130 minutes against 60.
+     - major
+     - Budget on 2 cores: pulse-started start-up runs, mismatch on the one-port load bench, narrow fault builds.
+     - each issue measures .ci/run on a clean clone and states the time
+     - yes, for the load alone
+   * - R9
+     - The loss rows pass or fail on netlist form. rfmode=0 gives Q 16 to 29 at 60 GHz, one 20-finger rfmode=1 instance Q 1.4 to 2.2, ten 2-finger instances Q 4.7 to 8.4.
+     - major
+     - rfmode=1 and instances of one or two fingers in schematic, layout and extraction. rtps_load C and Q are compared between schematic and extracted netlist.
+     - load bench at schematic and extracted level (rtps_load: reflective load of the RTPS, sections 4 and 5.1), and the test test_schematic_has_every_varactor_in_rf_form
+     - yes
+   * - R10
+     - idd_ma read at one VDD source includes 46 mA of port current. Read at obt_core's pin it misses the tail current that enters through the stubs.
+     - major
+     - DC blocks (R3), and idd_ma as the total VDD current with en high less en low.
+     - negres bench, with a hand sum of tail, reference and buffer currents
+     - no
+   * - R11
+     - A frequency map built at tt and applied at ss_hot on absolute frequency errs by about 40 deg, since the pair capacitance moves about 1.3 fF.
+     - major
+     - The residual is defined on steps relative to code 0, the absolute map is printed for information, and the frequency is measured over at least 20 periods after settling.
+     - calibration bench at three corners
+     - no
+   * - R12
+     - A linear code-to-voltage map puts the whole tuning into codes 8 to 11, because the C-V step is steep.
+     - minor
+     - The sizing step writes a code table with equal phase steps at tt.
+     - load study
+     - no; the load bench shows the effect on the linear table (rtps_load: reflective load of the RTPS, section 4)
+
+3 Second review
+===============
+
+The second review read the plan and the specification and simulated nothing. Its five cases are listed below with the project's reading of each. None of the parts they concern is built yet, so each case is a rule for that part and a row of signoff/pending. The rows start with plan:case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - case
+     - failing case, in short
+     - rule for the part
+     - status
+   * - 1
+     - rf_out is wired to vga_trim with no switch, but every OBT bench leaves rf_out open. One input near 50 ohm adds about 5 mS to a tank of about 1 mS, so at ss_hot with 1 mA of tail the margin falls to 0.8 to 1.1, and the frequency follows the trim state.
+     - The negres, startup and calibration benches attach the extracted vga_trim at rf_out. vga_trim gets a test state under en that keeps the margin at 2 or more.
+     - holds for the plan; not built yet, listed
+   * - 2
+     - Each stub has its own cold-end rppd. With about 320 ohm and g_m near 19 mS the DC loop gain of the cross-coupled pair is about 6, so a latched state exists, which a matched .op and a kicked start-up run never reach.
+     - g_m times each stub's own rppd stays below 1 at ff_cold. A larger drop goes into one resistor shared by both stubs. Start-up runs add pair mismatch and a slow en edge.
+     - holds for the plan; not built yet, listed
+   * - 3
+     - A load or port on the wrong end of a coupler strip is the same net in LVS and the same geometry to readback, so a coupler with swapped ends passes every check while the chip takes its output from the coupled port.
+     - Readback finds where each series line, DC block, feed stub and OBT line meets its strip. lines.spice is built from that, and the geometry check fails on any difference from the intended connection.
+     - holds for the plan; not built yet, listed
+   * - 4
+     - The coupler's L and R have no independent check. An L matrix twice too large still passes every check that shares the same matrices, and the real coupler lands near 35 ohm and a quarter wave near 85 GHz.
+     - L is compared with mu0 eps0 times the inverse of a separately computed air-filled capacitance matrix, and R with a skin-depth hand calculation, each within 20 %.
+     - holds for the plan; not built yet, listed
+   * - 5
+     - The accumulation-mode load needs its RF node near 0 V, while the same node feeds the pair's collectors and bases near VDD. No sizing resolves this, and a DC block added late lowers the ratio that won the study.
+     - The accumulation-mode load is defined with its own series DC block and gate bias near 0 V, and the load study counts their loss and ratio penalty.
+     - holds for the plan; not built yet, listed
