@@ -102,10 +102,14 @@ def read_mag(path: pathlib.Path, lambda_um: float = 0.01) -> MagCell:
     if not rects:
         raise MagicError(f"{path}: holds no geometry")
     every = [rect for group in rects.values() for rect in group]
-    bbox = every[0]
-    for rect in every[1:]:
-        bbox = bbox.union(rect)
-    return MagCell(path.stem, rects, labels, bbox)
+    return MagCell(path.stem, rects, labels, bounds(every))
+
+
+def bounds(rects: list[Rect]) -> Rect:
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box
 
 
 def merged(rects: list[Rect]) -> list[Rect]:
@@ -122,10 +126,4 @@ def merged(rects: list[Rect]) -> list[Rect]:
                     break
             if changed:
                 break
-    boxes = []
-    for group in groups:
-        box = group[0]
-        for rect in group[1:]:
-            box = box.union(rect)
-        boxes.append(box)
-    return sorted(boxes, key=lambda box: (box.x1, box.y1))
+    return sorted((bounds(group) for group in groups), key=lambda box: (box.x1, box.y1))

@@ -25,6 +25,8 @@ CAP_GAP          = 0.60
 GROUND_DROP      = 1.20
 GROUND_STRAP     = 1.00
 CONTROL_LEAD     = 1.00
+PLATE_OVERLAP    = 2.00
+VCTRL_LEAD       = 1.00
 
 # A Via1 to Via4 cut extracts at about 9 ohm, a series loss the 60 GHz load can't
 # carry, so the RF and control stacks get 36 of them. The top vias are larger and
@@ -102,10 +104,7 @@ def extent(cell: magic.MagCell, layers: tuple[str, ...]) -> magic.Rect:
     rects = [rect for layer in layers for rect in cell.rects.get(layer, [])]
     if not rects:
         raise magic.MagicError(f"{cell.name}: no {'/'.join(layers)}")
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box
+    return magic.bounds(rects)
 
 
 # ---------------------------------------------------------------------------
@@ -134,8 +133,8 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     left = row.x1
 
     # gate buses and rf riser
-    top = _span(pads["gate_top"])
-    bottom = _span(pads["gate_bottom"])
+    top = magic.bounds(pads["gate_top"])
+    bottom = magic.bounds(pads["gate_bottom"])
     bar_x2 = left - RF_BAR_GAP
     bar_x1 = bar_x2 - RF_BAR_WIDTH
     bus_x2 = centres[-1] + max(pad.x2 for pad in pads["gate_top"])
@@ -182,7 +181,7 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     cap_x = snap(control_x + control_half + CAP_GAP - plate.x1)
     script.place(capacitor.name, cap_x, 0.0)
     strap = extent(via_control, ("metal6", "via5"))
-    script.paint("metal6", control_x + strap.x1, strap.y1, cap_x + contact.x1 + 2.0, strap.y2)
+    script.paint("metal6", control_x + strap.x1, strap.y1, cap_x + contact.x1 + PLATE_OVERLAP, strap.y2)
 
     # ground: ring taps to the bottom plate
     via_ground = cells["via_ground"]
@@ -193,16 +192,16 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     script.paint("metal1", ground_x - ground_half, ground_y, ground_x + ground_half,
                  ring.y1 + TAP_WIDTH)
     script.paint("metal5", ground_x - ground_half, ground_y - GROUND_STRAP / 2,
-                 cap_x + plate.x1 + 1.0, ground_y + GROUND_STRAP / 2)
+                 cap_x + plate.x1 + PLATE_OVERLAP, ground_y + GROUND_STRAP / 2)
     script.label("gnd", "metal5", ground_x - ground_half, ground_y - GROUND_STRAP / 2,
                  ground_x + ground_half, ground_y + GROUND_STRAP / 2, 3)
 
     # control input
     high = ends["high"]
     script.paint("metal2", resistor_x + high.x1, resistor_y + high.y1,
-                 resistor_x + high.x2, resistor_y + high.y2 + 1.0)
+                 resistor_x + high.x2, resistor_y + high.y2 + VCTRL_LEAD)
     script.label("vctrl", "metal2", resistor_x + high.x1, resistor_y + high.y2,
-                 resistor_x + high.x2, resistor_y + high.y2 + 1.0, 2)
+                 resistor_x + high.x2, resistor_y + high.y2 + VCTRL_LEAD, 2)
 
     script.line("select top cell")
     script.line(f"gds write {gds}")
@@ -224,10 +223,3 @@ def _tap_ring(script: Script, row: magic.Rect) -> magic.Rect:
         script.paint(layer, x1, y1, x1 + width, y2)
         script.paint(layer, x2 - width, y1, x2, y2)
     return outer
-
-
-def _span(rects: list[magic.Rect]) -> magic.Rect:
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box
