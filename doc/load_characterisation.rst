@@ -56,7 +56,7 @@ The ports are listed below.
 
 Magic wrote the layout, with the kit's magicrc and Magic's SG13G2 device generators for the varactors, the rppd, the cap_cmim and the via stacks. The KLayout writer was not needed, because Magic's SG13G2 technology loaded. The varactors stand in one row inside a single substrate tap ring. Their gates are contacted at both ends and joined by Metal2 buses above and below the row, which meet at a riser to TopMetal2 on the left. The sources and drains are joined by a Metal3 bus through the middle of the row that runs right to the resistor and to a stack up to TopMetal1 on the capacitor's top plate. The Metal3 bus stays clear of the gate buses, because their overlap would add to the varactor capacitance.
 
-A Via1 to Via4 cut extracts at about 9 ohm, so the RF and control stacks carry 6 by 6 cuts from Metal2 or Metal3 up to Metal5. The Metal2 gate buses run out past the gate contacts for the same reason.
+A Via1 to Via4 cut extracts at about 9 ohm in Magic's default extraction style, so the RF and control stacks carry 6 by 6 cuts from Metal2 or Metal3 up to Metal5. The Metal2 gate buses run out past the gate contacts for the same reason.
 
 Magic leaves the EXTBlock marker out of its GDS for rppd. The flow adds it over the resistor's salicide block, as the kit's own rppd cell draws it (`nilgai-shift markers`).
 
