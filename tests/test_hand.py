@@ -3,14 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import pathlib
 import re
 import shutil
-import subprocess
 
 import pytest
 
+import ngspice_run
 from nilgai_shift import description, hand
 from nilgai_shift import kit as kits
 
@@ -22,7 +21,6 @@ CARD_FILE   = "sg13g2_moslv_parm.lib"
 DEVICE_FILE = "sg13g2_moslv_mod.lib"
 
 FREQUENCY_HZ  = 100e6
-TIMEOUT_S     = 300                       # hang guard only
 
 
 @pytest.fixture(scope="module")
@@ -153,8 +151,6 @@ def test_garbled_card(part, nokit, file, pattern, replacement, key):
 
 def simulate(folder, part, gate_v):
     """C_gg of the bare array at GATE_V over the tied source and drain."""
-    folder.mkdir()
-    shutil.copy(kits.kit_root(KIT) / "libs.tech" / "ngspice" / ".spiceinit", folder)
     width = part.finger_width_um * part.fingers_per_instance
     lines = ["* varactor gate capacitance", ".lib cornerMOSlv.lib mos_tt",
              f"Vgate gate 0 dc {gate_v} ac 1", "Vcontrol control 0 dc 0"]
@@ -165,10 +161,7 @@ def simulate(folder, part, gate_v):
               f"ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}",
               f"let capacitance = -imag(i(vgate)) / (2 * pi * {FREQUENCY_HZ})",
               "print capacitance", ".endc", ".end"]
-    (folder / "varactor.cir").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "varactor.cir"], cwd=folder, capture_output=True,
-                         text=True, timeout=TIMEOUT_S,
-                         env={**os.environ, "PDK": KIT, "PDK_ROOT": str(kits.pdk_root())})
+    run = ngspice_run.run(folder, "varactor.cir", "\n".join(lines) + "\n")
     found = re.search(r"^capacitance\s*=\s*(\S+)", run.stdout, re.M)
     assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
     value = float(found.group(1))

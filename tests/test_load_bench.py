@@ -5,18 +5,15 @@
 import copy
 import json
 import math
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from nilgai_shift import cli, kit as kits, render
+import ngspice_run
+from nilgai_shift import cli, render
 
 DESIGN    = pathlib.Path(__file__).resolve().parents[1] / "design" / "rtps60.toml"
-TIMEOUT_S = 300                           # hang guard only
 STAND_IN  = """* stand-in: 10 ohm in series with 50 fF, whatever vctrl holds
 .subckt rtps_load rf vctrl gnd
 R1 rf mid 10
@@ -35,18 +32,12 @@ def sizing(tmp_path_factory):
 
 def run_bench(folder, sizing, cells_text):
     """Run the rendered load bench on CELLS_TEXT and return its printed figures."""
-    folder.mkdir()
     files = render.render_all(sizing, "test")
-    shutil.copy(kits.kit_root("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit", folder)
     models = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
               ".lib cornerCAP.lib cap_typ"]
     deck = files["benches/load.sp"].split("\n", 1)
     text = deck[0] + "\n" + "\n".join(models) + "\n" + cells_text + deck[1]
-    (folder / "load.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=TIMEOUT_S,
-                         env={**os.environ, "PDK": "ihp-sg13g2",
-                              "PDK_ROOT": str(kits.pdk_root())})
+    run = ngspice_run.run(folder, "load.sp", text)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     figures = {name: float(value)
                for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}

@@ -351,7 +351,7 @@ def maximum_capacitance(gate_length_um: float, finger_width_um: float,
             raise HandError(card.file, name, f"not positive: {value:g} m")
 
     permittivity = EPSILON_0 * values["epsroxo"]
-    oxide   = oxide_capacitance_per_area(card) * effective_width * effective_length
+    oxide   = permittivity / values["toxo"] * effective_width * effective_length
     overlap = (permittivity * effective_width
                * (values["lov"] / values["toxovo"] + values[drain[0]] / values[drain[1]])
                + values["cgbovl"] * gate_length / NORMAL_LENGTH)

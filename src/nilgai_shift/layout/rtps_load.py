@@ -181,7 +181,8 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     cap_x = snap(control_x + control_half + CAP_GAP - plate.x1)
     script.place(capacitor.name, cap_x, 0.0)
     strap = extent(via_control, ("metal6", "via5"))
-    script.paint("metal6", control_x + strap.x1, strap.y1, cap_x + contact.x1 + PLATE_OVERLAP, strap.y2)
+    script.paint("metal6", control_x + strap.x1, strap.y1,
+                 cap_x + contact.x1 + PLATE_OVERLAP, strap.y2)
 
     # ground: ring taps to the bottom plate
     via_ground = cells["via_ground"]
