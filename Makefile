@@ -15,9 +15,9 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load
 
-.PHONY: all size render layout gds signoff test check pending clean
+.PHONY: all size render layout gds signoff check-load plots study-load test check pending clean
 
-all: signoff
+all: signoff check-load plots
 
 # ------------------------------------------------------------------ flow ---
 
@@ -45,6 +45,21 @@ gds: layout
 
 signoff: render gds
 	$(SIGNOFF) run signoff/rtps60.toml
+
+# ------------------------------------------------------------ load views ---
+
+# Extracted C and Q of the load against its schematic, at one code and corner.
+check-load: render gds
+	$(SIGNOFF) extract signoff/rtps60.toml rtps_load
+	$(TOOL) compare-load --build $(BUILD) --extracted build/extracted/rtps_load.spice
+
+plots: size
+	$(TOOL) plot --build $(BUILD) --plots build/plots
+
+# The design-space search of the load; it takes minutes and runs outside CI.
+study-load:
+	$(TOOL) study-load $(DESIGN) --build $(BUILD)
+	$(TOOL) plot --build $(BUILD) --plots build/plots
 
 # ----------------------------------------------------------------- tests ---
 

@@ -13,8 +13,6 @@ ROOT   = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "rtps60.toml"
 BASE   = ROOT / "tests" / "cases" / "description" / "valid.toml"
 
-LINEAR = [round(0.05 * i, 2) for i in range(15)] + [1.0]
-
 # ---------------------------------------------------------------------------
 # Variants of the base file
 # ---------------------------------------------------------------------------
@@ -79,7 +77,8 @@ def test_real_design_loads():
         varactor.finger_width_um * varactor.fingers_per_instance)
     assert varactor.total_width_um == pytest.approx(
         varactor.instance_width_um * varactor.instances)
-    assert len(description.load.code_table) == 16
+    assert description.load.series_line.impedance_ohm > 0
+    assert description.budget.line_quality > 0
 
 
 def test_base_case_loads():
@@ -89,7 +88,8 @@ def test_base_case_loads():
     assert isinstance(description.frequency_ghz, float)
     assert description.load.bias_resistor.device == "rppd"
     assert description.load.decoupling.width_um == 10.0
-    assert description.load.code_table == tuple(LINEAR)
+    assert description.load.series_line.length_deg == 30.0
+    assert description.budget.coupler_loss_db == 1.5
 
 
 def test_description_is_frozen():
@@ -106,6 +106,12 @@ def test_description_is_frozen():
     ("load.bias_resistor", "length_um",       "200"),
     ("load.decoupling",    "width_um",        "2"),
     ("load.decoupling",    "length_um",       "30"),
+    ("load.series_line",   "impedance_ohm",   "20"),
+    ("load.series_line",   "impedance_ohm",   "120"),
+    ("load.series_line",   "length_deg",      "0"),
+    ("load.series_line",   "length_deg",      "90"),
+    ("budget",             "line_quality",    "1"),
+    ("budget",             "coupler_loss_db", "0"),
 ])
 def test_value_at_limit_accepted(tmp_path, section, key, value):
     load(replaced(tmp_path, section, key, value))
@@ -133,7 +139,8 @@ def test_reader_writes_nothing(tmp_path):
     ("load.varactor",      "gate_length_um"),
     ("load.bias_resistor", "length_um"),
     ("load.decoupling",    "width_um"),
-    ("load.code_table",    "vctrl_v"),
+    ("load.series_line",   "length_deg"),
+    ("budget",             "blocks_and_obt_db"),
 ])
 def test_missing_key(tmp_path, section, key):
     rejected(replaced(tmp_path, section, key, None), f"{section}.{key}", "missing")
@@ -207,6 +214,16 @@ def test_installed_kit_not_supported(tmp_path, monkeypatch):
     ("load.decoupling",    "width_um",             "30.005",  "outside the allowed range"),
     ("load.decoupling",    "length_um",            "1.995",   "outside the allowed range"),
     ("load.decoupling",    "length_um",            "30.005",  "outside the allowed range"),
+    ("load.series_line",   "impedance_ohm",        "19.99",
+     "19.99 ohm is outside the allowed range 20 to 120 ohm"),
+    ("load.series_line",   "impedance_ohm",        "120.01",  "outside the allowed range"),
+    ("load.series_line",   "length_deg",           "-0.01",   "outside the allowed range"),
+    ("load.series_line",   "length_deg",           "90.01",
+     "90.01 deg is outside the allowed range 0 to 90 deg"),
+    ("budget",             "line_quality",         "0.99",
+     "0.99 is outside the allowed range 1 to 100"),
+    ("budget",             "coupler_loss_db",      "-0.01",   "outside the allowed range"),
+    ("budget",             "blocks_and_obt_db",    "10.01",   "outside the allowed range"),
     ("design",             "frequency_ghz",        "0",       "must be greater than 0"),
     ("design",             "vdd_v",                "-1.2",    "must be greater than 0"),
     ("design",             "name",                 '""',      "must not be empty"),
@@ -229,16 +246,3 @@ def test_off_grid_value(tmp_path):
 ])
 def test_wrong_type(tmp_path, section, key, value, reason):
     rejected(replaced(tmp_path, section, key, value), f"{section}.{key}", reason)
-
-
-@pytest.mark.parametrize("values, reason", [
-    (LINEAR[:15],                        "expected 16 entries, found 15"),
-    (LINEAR + [1.05],                    "expected 16 entries, found 17"),
-    ([-0.005] + LINEAR[1:],              "entry 1: -0.005 V is outside 0 to vdd_v 1 V"),
-    (LINEAR[:15] + [1.005],              "entry 16: 1.005 V is outside 0 to vdd_v 1 V"),
-    (LINEAR[:6] + [0.2] + LINEAR[7:],    "not strictly increasing at entry 7"),
-    (LINEAR[:3] + ["true"] + LINEAR[4:], "entry 4: expected a number, found boolean"),
-])
-def test_code_table_rejected(tmp_path, values, reason):
-    path = replaced(tmp_path, "load.code_table", "vctrl_v", array(values))
-    rejected(path, "load.code_table.vctrl_v", reason)

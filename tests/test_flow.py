@@ -5,6 +5,7 @@
 import json
 import pathlib
 import re
+import shutil
 
 import pytest
 
@@ -15,10 +16,9 @@ DESIGN = ROOT / "design" / "rtps60.toml"
 
 
 @pytest.fixture
-def build(tmp_path):
+def build(sized_build, tmp_path):
     folder = tmp_path / "build"
-    assert cli.main(["size", str(DESIGN), "--build", str(folder)]) == 0
-    assert cli.main(["render", "--build", str(folder)]) == 0
+    shutil.copytree(sized_build, folder, ignore=shutil.ignore_patterns("runs"))
     return folder
 
 
@@ -52,7 +52,8 @@ def test_bench_steps_through_the_code_table(build):
     steps = [float(value) for value in re.findall(r"^alter vctl dc = (\S+)$", text, re.M)]
     assert steps == pytest.approx(sizing["load"]["code_table"])
     assert len(re.findall(r"^ac lin 1 6e\+10 6e\+10$", text, re.M)) == 16
-    for name in ("c_ratio", "q_min", "c0_ff", "q15"):
+    for name in ("c_ratio", "q_min", "c0_ff", "q15", "phase15_deg", "loss0_db",
+                 "phase_range_deg", "load_loss_db", "il_estimate_db", "fom"):
         assert re.search(rf'^echo "{name} = ', text, re.M)
 
 
@@ -63,8 +64,8 @@ def test_bench_steps_through_the_code_table(build):
 def test_bad_description_leaves_build_untouched(build, tmp_path, capsys):
     before = {path: path.read_bytes() for path in build.rglob("*") if path.is_file()}
     bad = tmp_path / "bad.toml"
-    bad.write_text(DESIGN.read_text().replace("finger_width_um      = 3.0",
-                                              "finger_width_um      = 12.0"))
+    bad.write_text(re.sub(r"^finger_width_um *= .*$", "finger_width_um = 12.0",
+                          DESIGN.read_text(), flags=re.M))
     assert cli.main(["size", str(bad), "--build", str(build)]) == 2
     message = capsys.readouterr().err.strip()
     assert len(message.splitlines()) == 1

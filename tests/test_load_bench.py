@@ -5,15 +5,14 @@
 import copy
 import json
 import math
-import pathlib
 import re
 
+import numpy as np
 import pytest
 
 import ngspice_run
-from nilgai_shift import cli, render
+from nilgai_shift import render, rtps
 
-DESIGN    = pathlib.Path(__file__).resolve().parents[1] / "design" / "rtps60.toml"
 STAND_IN  = """* stand-in: 10 ohm in series with 50 fF, whatever vctrl holds
 .subckt rtps_load rf vctrl gnd
 R1 rf mid 10
@@ -24,10 +23,8 @@ Rc vctrl gnd 1k
 
 
 @pytest.fixture(scope="module")
-def sizing(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["size", str(DESIGN), "--build", str(folder)]) == 0
-    return json.loads((folder / "sizing.json").read_text())
+def sizing(sized_build):
+    return json.loads((sized_build / "sizing.json").read_text())
 
 
 def run_bench(folder, sizing, cells_text):
@@ -51,6 +48,8 @@ def test_series_rc_reads_back(tmp_path, sizing):
     assert figures["c0_ff"] == pytest.approx(50.0, rel=1e-3)
     assert figures["q15"] == pytest.approx(quality, rel=1e-3)
     assert figures["c_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["phase_range_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["fom"] == pytest.approx(quality, rel=1e-3)
 
 
 def test_extremes_in_both_orders(tmp_path, sizing):
@@ -66,3 +65,29 @@ def test_extremes_in_both_orders(tmp_path, sizing):
     values = [rising[f"c{code}_ff"] for code in range(16)]
     assert rising["cmax_ff"] == max(values) and rising["cmin_ff"] == min(values)
     assert rising["q_min"] == min(rising[f"q{code}"] for code in range(16))
+    for name in ("phase_range_deg", "load_loss_db", "il_estimate_db", "fom"):
+        assert falling[name] == pytest.approx(rising[name], rel=1e-6)
+    assert rising["phase15_deg"] > rising["phase0_deg"]
+    assert falling["phase15_deg"] < falling["phase0_deg"]
+
+
+def test_line_in_ngspice_matches_the_python_line(tmp_path, sizing):
+    """The LTRA of the bench against rtps.line_input on the load that the bench reads."""
+    cells = render.render_all(sizing, "test")["cells/rtps_load.spice"]
+    figures = run_bench(tmp_path / "line", sizing, cells)
+    omega = 2 * math.pi * 60e9
+    c = np.array([figures[f"c{code}_ff"] for code in range(16)]) * 1e-15
+    q = np.array([figures[f"q{code}"] for code in range(16)])
+    load = 1 / (omega * c * q) + 1 / (1j * omega * c)
+    line = sizing["load"]["series_line"]
+    gamma = rtps.reflection(rtps.line_input(load, line["impedance_ohm"],
+                                            math.radians(line["length_deg"]),
+                                            sizing["budget"]["line_quality"]))
+    phase = rtps.unwrapped_phase_deg(gamma)
+    bench_phase = np.array([figures[f"phase{code}_deg"] for code in range(16)])
+    assert bench_phase - bench_phase[0] == pytest.approx(phase - phase[0], abs=0.05)
+    assert [figures[f"loss{code}_db"] for code in range(16)] == pytest.approx(
+        rtps.loss_db(gamma), abs=0.01)
+    assert figures["phase_range_deg"] == pytest.approx(rtps.phase_range_deg(gamma), abs=0.05)
+    fixed = sizing["budget"]["coupler_loss_db"] + sizing["budget"]["blocks_and_obt_db"]
+    assert figures["il_estimate_db"] == pytest.approx(rtps.worst_loss_db(gamma) + fixed, abs=0.01)

@@ -10,10 +10,11 @@ import shutil
 import sys
 import tempfile
 
-from nilgai_shift import description, magic, render
+from nilgai_shift import compare, description, load, magic, ngspice, plots, render, report, spec
 from nilgai_shift.layout import gds, rtps_load
 
-SIZING_VERSION = 1
+SIZING_VERSION = 2
+LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
 
 
 class StepError(Exception):
@@ -56,17 +57,73 @@ def read_sizing(build: pathlib.Path) -> dict:
 # Steps
 # ---------------------------------------------------------------------------
 
+def budget(design: description.Description, limits: pathlib.Path) -> load.Budget:
+    return load.Budget(line_quality=design.budget.line_quality,
+                       coupler_loss_db=design.budget.coupler_loss_db,
+                       blocks_and_obt_db=design.budget.blocks_and_obt_db,
+                       loss_limit_db=spec.limit(limits, "insertion_loss", "max"),
+                       phase_limit_deg=spec.limit(limits, "phase_range", "min"))
+
+
 def size(args) -> None:
     design = description.load(args.description)
     record = dataclasses.asdict(design)
-    sizing = {
-        "version": SIZING_VERSION,
-        "source":  str(args.description),
-        "design":  {key: record[key] for key in ("name", "kit", "frequency_ghz", "vdd_v")},
-        "load":    record["load"],
-    }
     build = args.build or pathlib.Path("build") / design.name
-    write_files(build, {"sizing.json": json.dumps(sizing, indent=2) + "\n"})
+    corners = spec.corners(args.limits)
+    frequency_hz = design.frequency_ghz * 1e9
+    volts, impedances = load.characterise(record["load"], "imos", corners, build / "runs" / "size",
+                                          str(args.description), frequency_hz, design.vdd_v)
+    estimate = load.figures(volts, impedances, record["load"]["series_line"],
+                            budget(design, args.limits), frequency_hz)
+    if estimate["line"]["rule_product"] >= 1:
+        raise StepError(f"{args.description}: load.series_line: w C_max Z0 tan(theta) = "
+                        f"{estimate['line']['rule_product']:.3g} is not below 1")
+    typical = estimate["corners"][corners[0].name]
+    table = load.code_table(volts, typical["phase_deg"])
+    sizing = {
+        "version":  SIZING_VERSION,
+        "source":   str(args.description),
+        "design":   {key: record[key] for key in ("name", "kit", "frequency_ghz", "vdd_v")},
+        "load":     {**record["load"], "code_table": table},
+        "budget":   record["budget"],
+        "estimate": {"note": "schematic load, series line of assumed quality, ideal coupler",
+                     **estimate["line"]},
+    }
+    write_files(build, {"sizing.json": json.dumps(sizing, indent=2) + "\n",
+                        "load_curves.json": json.dumps(estimate) + "\n"})
+
+
+def study_load(args) -> None:
+    design = description.load(args.description)
+    record = dataclasses.asdict(design)
+    build = args.build or pathlib.Path("build") / design.name
+    corners = spec.corners(args.limits)
+    frequency_hz = design.frequency_ghz * 1e9
+    limits = budget(design, args.limits)
+    runs = build / "runs" / "study"
+    source = str(args.description)
+    first = load.first_pass(runs / "first", source, corners, frequency_hz, design.vdd_v, limits)
+    loads = load.finalists(first, record["load"]["bias_resistor"], record["load"]["decoupling"])
+    second = load.second_pass(runs / "second", source, loads, corners, frequency_hz,
+                              design.vdd_v, limits)
+    best = load.chosen(second)
+    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "chosen",
+                                          source, frequency_hz, design.vdd_v)
+    detail = load.figures(volts, impedances, best["line"], limits, frequency_hz)
+    amos = next(row for row in second if row["connection"] == "amos")
+    volts, impedances = load.characterise(amos["load"], "amos", corners, runs / "amos",
+                                          source, frequency_hz, design.vdd_v)
+    study = {
+        "source": source, "phase_margin_deg": load.PHASE_MARGIN_DEG,
+        "budget": dataclasses.asdict(limits), "corners": [corner.name for corner in corners],
+        "first_pass": first, "second_pass": second, "chosen": best, "chosen_detail": detail,
+        "amos_detail": load.figures(volts, impedances, amos["line"], limits, frequency_hz),
+    }
+    write_files(build / "study", {"load_study.json": json.dumps(study, indent=1) + "\n"})
+    line = best["line"]
+    print(f"load study: chosen {best['load']['varactor']} with a {line['impedance_ohm']:g} ohm, "
+          f"{line['length_deg']:g} deg line: phase range {min(line['phase_range_deg'].values()):.1f}"
+          f" deg, estimated loss {max(line['il_estimate_db'].values()):.2f} dB at the worst corner")
 
 
 def render_step(args) -> None:
@@ -95,6 +152,51 @@ def layout(args) -> None:
     stage.replace(target)
 
 
+def compare_load(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    read_sizing(build)
+    typical = spec.corners(args.limits)[0]
+    try:
+        bench = (build / "benches" / "load.sp").read_text()
+        schematic = (build / "cells" / "rtps_load.spice").read_text()
+        extracted = args.extracted.read_text()
+    except OSError as error:
+        raise StepError(f"{error.filename}: cannot read: {error.strerror}") from error
+    runs = build / "runs" / "compare"
+    figures = [compare.bench_run(runs / "schematic", bench, schematic, typical),
+               compare.bench_run(runs / "extracted", bench, extracted, typical)]
+    rows = compare.compare(figures[0], figures[1], args.code)
+    print(f"rtps_load at {typical.name}, code {args.code}: extracted against schematic")
+    for row in rows:
+        print(f"  {row['figure']:8} {row['schematic']:10.4g} {row['extracted']:10.4g} "
+              f"{100 * row['change']:+7.1f} %  (within {100 * row['tolerance']:.0f} %: "
+              f"{'holds' if row['holds'] else 'FAILS'})")
+    write_files(build, {"compare_load.json": json.dumps(
+        {"corner": typical.name, "code": args.code, "rows": rows,
+         "schematic": figures[0], "extracted": figures[1]}, indent=1) + "\n"})
+    if not all(row["holds"] for row in rows):
+        raise StepError("rtps_load: extracted C or Q outside the tolerance of the schematic")
+
+
+def plot(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    written = plots.load_curves(build, args.plots)
+    if (build / "study" / "load_study.json").exists():
+        written += plots.load_study(build, args.plots)
+    for path in written:
+        print(f"wrote {path}")
+
+
+def report_load(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    corners = [corner.name for corner in spec.corners(args.limits)]
+    figures = report.bench_figures(args.signoff, "load", corners)
+    source = f"the load bench of {args.signoff}, extracted netlist"
+    args.out.write_text(report.load_table(figures, sizing["load"]["code_table"], source))
+    print(f"wrote {args.out}")
+
+
 def markers(args) -> None:
     for path in args.gds:
         count = gds.mark_resistors(path)
@@ -109,10 +211,18 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="nilgai-shift")
     steps = top.add_subparsers(dest="step", required=True)
 
-    step = steps.add_parser("size", help="check the description and write sizing.json")
+    step = steps.add_parser("size", help="check the description, characterise the load and "
+                                         "write sizing.json with the code table")
     step.add_argument("description", type=pathlib.Path)
     step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     step.set_defaults(run=size)
+
+    step = steps.add_parser("study-load", help="search the load's design space")
+    step.add_argument("description", type=pathlib.Path)
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.set_defaults(run=study_load)
 
     step = steps.add_parser("render", help="render the cell and bench netlists")
     step.add_argument("--build", type=pathlib.Path)
@@ -121,6 +231,25 @@ def parser() -> argparse.ArgumentParser:
     step = steps.add_parser("layout", help="draw the devices and write the Magic Tcl")
     step.add_argument("--build", type=pathlib.Path)
     step.set_defaults(run=layout)
+
+    step = steps.add_parser("compare-load", help="extracted load against its schematic")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--extracted", type=pathlib.Path, required=True)
+    step.add_argument("--code", type=int, default=0)
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.set_defaults(run=compare_load)
+
+    step = steps.add_parser("plot", help="draw the load's curves and the study into PNG files")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
+    step.set_defaults(run=plot)
+
+    step = steps.add_parser("report-load", help="tabulate the load bench of the last sign-off run")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.add_argument("--out", type=pathlib.Path, required=True)
+    step.set_defaults(run=report_load)
 
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")
@@ -132,7 +261,9 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError) as error:
+    except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
+            load.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
+            plots.PlotError, report.ReportError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0

@@ -16,7 +16,6 @@ from nilgai_shift import kit as kits
 # Rules
 # ---------------------------------------------------------------------------
 
-CODE_ENTRIES     = 16
 GRID_UM          = 0.005
 GRID_TOLERANCE   = 1e-9
 
@@ -40,17 +39,27 @@ DESIGN_LIMITS = {
         "width_um":             (2.0, 30.0,  "um"),
         "length_um":            (2.0, 30.0,  "um"),
     },
+    "series_line": {
+        "impedance_ohm":        (20.0, 120.0, "ohm"),
+        "length_deg":           (0.0,  90.0,  "deg"),
+    },
+    "budget": {
+        "line_quality":         (1.0,  100.0, ""),
+        "coupler_loss_db":      (0.0,  10.0,  "dB"),
+        "blocks_and_obt_db":    (0.0,  10.0,  "dB"),
+    },
 }
 
 SECTIONS = {
-    "":                   ("design", "load"),
+    "":                   ("design", "load", "budget"),
     "design":             ("name", "kit", "frequency_ghz", "vdd_v"),
-    "load":               ("varactor", "bias_resistor", "decoupling", "code_table"),
+    "load":               ("varactor", "bias_resistor", "decoupling", "series_line"),
     "load.varactor":      ("device", "gate_length_um", "finger_width_um",
                            "fingers_per_instance", "instances"),
     "load.bias_resistor": ("device", "width_um", "length_um"),
     "load.decoupling":    ("device", "width_um", "length_um"),
-    "load.code_table":    ("vctrl_v",),
+    "load.series_line":   ("impedance_ohm", "length_deg"),
+    "budget":             ("line_quality", "coupler_loss_db", "blocks_and_obt_db"),
 }
 
 # ---------------------------------------------------------------------------
@@ -98,11 +107,24 @@ class Capacitor:
 
 
 @dataclasses.dataclass(frozen=True)
+class Line:
+    impedance_ohm: float
+    length_deg:    float
+
+
+@dataclasses.dataclass(frozen=True)
 class Load:
     varactor:      Varactor
     bias_resistor: Resistor
     decoupling:    Capacitor
-    code_table:    tuple[float, ...]
+    series_line:   Line
+
+
+@dataclasses.dataclass(frozen=True)
+class Budget:
+    line_quality:      float
+    coupler_loss_db:   float
+    blocks_and_obt_db: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -113,6 +135,7 @@ class Description:
     frequency_ghz: float
     vdd_v:         float
     load:          Load
+    budget:        Budget
 
 # ---------------------------------------------------------------------------
 # Value checks
@@ -213,8 +236,8 @@ class _Reader:
 
     def measure(self, table: dict, section: str, part: str, key: str):
         name   = f"{section}.{key}"
-        device = DEVICES[part]
-        if key.endswith("_um"):
+        device = DEVICES.get(part)
+        if key.endswith("_um") or part not in DEVICES:
             value = self.number(table, section, key)
         else:
             value = self.integer(table, section, key)
@@ -275,27 +298,22 @@ def _read_capacitor(reader: _Reader, load: dict) -> Capacitor:
     )
 
 
-def _read_code_table(reader: _Reader, load: dict, vdd_v: float) -> tuple[float, ...]:
-    section = "load.code_table"
-    key     = f"{section}.vctrl_v"
+def _read_line(reader: _Reader, load: dict) -> Line:
+    section = "load.series_line"
     table   = reader.table(load, section)
-    values  = table["vctrl_v"]
-    if not isinstance(values, list):
-        reader.fail(key, f"expected an array, found {_describe(values)}")
-    if len(values) != CODE_ENTRIES:
-        reader.fail(key, f"expected {CODE_ENTRIES} entries, found {len(values)}")
-    entries = []
-    for index, value in enumerate(values, start=1):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            reader.fail(key, f"entry {index}: expected a number, found {_describe(value)}")
-        if not 0 <= value <= vdd_v:
-            reader.fail(key, f"entry {index}: {_show(value)} V is outside "
-                             f"0 to vdd_v {_show(vdd_v)} V")
-        entries.append(float(value))
-    for index in range(1, len(entries)):
-        if entries[index] <= entries[index - 1]:
-            reader.fail(key, f"not strictly increasing at entry {index + 1}")
-    return tuple(entries)
+    return Line(
+        impedance_ohm = reader.measure(table, section, "series_line", "impedance_ohm"),
+        length_deg    = reader.measure(table, section, "series_line", "length_deg"),
+    )
+
+
+def _read_budget(reader: _Reader, top: dict) -> Budget:
+    table = reader.table(top, "budget")
+    return Budget(
+        line_quality      = reader.measure(table, "budget", "budget", "line_quality"),
+        coupler_loss_db   = reader.measure(table, "budget", "budget", "coupler_loss_db"),
+        blocks_and_obt_db = reader.measure(table, "budget", "budget", "blocks_and_obt_db"),
+    )
 
 # ---------------------------------------------------------------------------
 # Reader
@@ -338,6 +356,7 @@ def load(path: str | os.PathLike) -> Description:
             varactor      = _read_varactor(reader, load_table),
             bias_resistor = _read_resistor(reader, load_table),
             decoupling    = _read_capacitor(reader, load_table),
-            code_table    = _read_code_table(reader, load_table, vdd_v),
+            series_line   = _read_line(reader, load_table),
         ),
+        budget        = _read_budget(reader, top),
     )

@@ -2,10 +2,13 @@
 # render.py : Jinja2 rendering of cells and benches
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
 import types
 
 import jinja2
+
+from nilgai_shift import rtps
 
 TEMPLATES = pathlib.Path(__file__).resolve().parents[2] / "templates"
 
@@ -30,21 +33,37 @@ def _record(mapping: dict) -> types.SimpleNamespace:
     return types.SimpleNamespace(**mapping)
 
 
-def load_context(sizing: dict, source: str) -> dict:
-    load = sizing["load"]
+def cell_context(load: dict, source: str) -> dict:
     varactor = dict(load["varactor"])
     varactor["instance_width_um"] = varactor["finger_width_um"] * varactor["fingers_per_instance"]
-    frequency_ghz = sizing["design"]["frequency_ghz"]
     return {
-        "source":        source,
-        "varactor":      _record(varactor),
-        "resistor":      _record(load["bias_resistor"]),
-        "capacitor":     _record(load["decoupling"]),
-        "frequency_ghz": frequency_ghz,
-        "frequency_hz":  frequency_ghz * 1e9,
+        "source":    source,
+        "cell_name": "rtps_load",
+        "varactor":  _record(varactor),
+        "resistor":  _record(load["bias_resistor"]),
+        "capacitor": _record(load["decoupling"]),
+    }
+
+
+def load_context(sizing: dict, source: str) -> dict:
+    load = sizing["load"]
+    budget = sizing["budget"]
+    frequency_hz = sizing["design"]["frequency_ghz"] * 1e9
+    line = load["series_line"]
+    elements = rtps.line_elements(line["impedance_ohm"], math.radians(line["length_deg"]),
+                                  budget["line_quality"], frequency_hz)
+    context = cell_context(load, source)
+    context.update({
+        "frequency_ghz": sizing["design"]["frequency_ghz"],
+        "frequency_hz":  frequency_hz,
+        "line":          _record({**line, **elements}),
+        "budget":        _record({**budget, "fixed_db": budget["coupler_loss_db"]
+                                  + budget["blocks_and_obt_db"]}),
+        "reference_ohm": rtps.REFERENCE_OHM,
         "codes":         [_record({"index": index, "volts": volts})
                           for index, volts in enumerate(load["code_table"])],
-    }
+    })
+    return context
 
 
 def render_all(sizing: dict, source: str) -> dict[str, str]:

@@ -25,6 +25,11 @@ device    = "cap_cmim"
 width_um  = 10.0
 length_um = 10.0
 
-[load.code_table]
-vctrl_v = [0.00, 0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35,
-           0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 1.00]
+[load.series_line]
+impedance_ohm = 50.0
+length_deg    = 30.0
+
+[budget]
+line_quality      = 15.0
+coupler_loss_db   = 1.5
+blocks_and_obt_db = 0.8

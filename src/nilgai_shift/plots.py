@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# plots.py : pictures of the load for the designer
+# ---------------------------------------------------------------------------
+
+import json
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+import numpy as np
+import skrf
+
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+
+
+class PlotError(Exception):
+    pass
+
+
+def _read(path: pathlib.Path) -> dict:
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise PlotError(f"{path}: cannot read: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: garbled: {error}") from error
+
+
+# ---------------------------------------------------------------------------
+# Chosen load
+# ---------------------------------------------------------------------------
+
+def load_curves(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
+    """C, Q, phase and loss along the control sweep, and a Smith chart."""
+    curves = _read(build / "load_curves.json")
+    sizing = _read(build / "sizing.json")
+    table = np.array(sizing["load"]["code_table"])
+    volts = np.array(curves["volts"])
+    line = sizing["load"]["series_line"]
+    title = (f"rtps_load, schematic, behind a {line['impedance_ohm']:g} ohm, "
+             f"{line['length_deg']:g} deg line of assumed Q {sizing['budget']['line_quality']:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # capacitance and quality
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    for corner, values in curves["corners"].items():
+        colour = COLOURS.get(corner)
+        top.plot(volts, values["c_ff"], color=colour, label=corner)
+        bottom.plot(volts, values["q"], color=colour, label=corner)
+    for axis in (top, bottom):
+        for value in table:
+            axis.axvline(value, color="0.85", linewidth=0.6, zorder=0)
+    top.set_ylabel("C at 60 GHz (fF)")
+    bottom.set_ylabel("Q at 60 GHz")
+    bottom.set_xlabel("vctrl (V); grey lines: code table")
+    top.legend()
+    top.set_title("rtps_load, schematic, at its rf port")
+    figure.tight_layout()
+    written = [folder / "load_c_q.png"]
+    figure.savefig(written[-1], dpi=120)
+    plt.close(figure)
+
+    # phase and loss per code
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    codes = np.arange(len(table))
+    for corner, values in curves["corners"].items():
+        colour = COLOURS.get(corner)
+        phase = np.interp(table, volts, values["phase_deg"])
+        loss = np.interp(table, volts, values["loss_db"])
+        top.plot(codes, phase - phase[0], "o-", color=colour, label=corner)
+        bottom.plot(codes, loss + sizing["budget"]["coupler_loss_db"]
+                    + sizing["budget"]["blocks_and_obt_db"], "o-", color=colour, label=corner)
+    top.set_ylabel("phase step from code 0 (deg)")
+    bottom.set_ylabel("estimated insertion loss (dB)")
+    bottom.set_xlabel("code")
+    top.legend()
+    top.set_title(title, fontsize=9)
+    figure.tight_layout()
+    written.append(folder / "load_phase_loss.png")
+    figure.savefig(written[-1], dpi=120)
+    plt.close(figure)
+
+    # Smith chart of the reflection behind the line
+    figure, axis = plt.subplots(figsize=(6, 6))
+    for corner, values in curves["corners"].items():
+        gamma = 10 ** (-np.array(values["loss_db"]) / 20) * np.exp(1j * np.radians(values["phase_deg"]))
+        network = skrf.Network(frequency=skrf.Frequency.from_f(np.arange(len(gamma)) + 1, unit="hz"),
+                               s=gamma.reshape(-1, 1, 1), z0=50)
+        network.plot_s_smith(ax=axis, color=COLOURS.get(corner), label=corner)
+        marks = np.interp(table, volts, np.arange(len(volts))).round().astype(int)
+        axis.plot(gamma[marks].real, gamma[marks].imag, ".", color=COLOURS.get(corner))
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    written.append(folder / "load_smith.png")
+    figure.savefig(written[-1], dpi=120)
+    plt.close(figure)
+    return written
+
+
+# ---------------------------------------------------------------------------
+# Design space
+# ---------------------------------------------------------------------------
+
+def load_study(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
+    """Worst-corner phase range against worst-corner loss of every searched shape."""
+    study = _read(build / "study" / "load_study.json")
+    folder.mkdir(parents=True, exist_ok=True)
+    figure, axis = plt.subplots(figsize=(8, 6))
+    groups = {
+        ("imos", True):  ("tab:blue", "I-MOS, charges at 60 GHz"),
+        ("imos", False): ("0.7", "I-MOS, channel too long for 60 GHz"),
+        ("amos", True):  ("tab:orange", "A-MOS"),
+        ("amos", False): ("tab:orange", "A-MOS"),
+    }
+    shown = set()
+    for row in study["first_pass"]:
+        key = (row["geometry"]["connection"], row["quasi_static"])
+        colour, label = groups[key]
+        line = row["line"]
+        axis.plot(max(line["il_estimate_db"].values()), min(line["phase_range_deg"].values()),
+                  "o", color=colour, markersize=4, label=None if label in shown else label)
+        shown.add(label)
+    chosen = study["chosen"]["line"]
+    axis.plot(max(chosen["il_estimate_db"].values()), min(chosen["phase_range_deg"].values()),
+              "*", color="black", markersize=14, label="chosen, whole load")
+    budget = study["budget"]
+    axis.axhline(budget["phase_limit_deg"], color="tab:red", linestyle="--")
+    axis.axvline(budget["loss_limit_db"], color="tab:red", linestyle="--")
+    axis.set_xlabel("estimated insertion loss, worst corner (dB)")
+    axis.set_ylabel("phase range, worst corner (deg)")
+    axis.set_title("load study: best line and instance count of each varactor shape", fontsize=10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    path = folder / "load_study.png"
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+    return [path]
