@@ -132,7 +132,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError) as error:
+    except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
+            rtps_load.LayoutError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0
