@@ -2,16 +2,19 @@
 # test_layout.py : .mag reader and the rtps_load emitter
 # ---------------------------------------------------------------------------
 
+import copy
+import json
 import pathlib
 import re
 
 import pytest
 
-from nilgai_shift import magic
+from nilgai_shift import cli, magic
 from nilgai_shift.layout import rtps_load
-from nilgai_shift.layout.tcl import snap
+from nilgai_shift.layout.tcl import Script, snap
 
 FIXTURES = pathlib.Path(__file__).parent / "fixtures" / "magic"
+NARROW   = FIXTURES / "narrow"
 SIZING = {
     "design": {"name": "rtps60", "kit": "ihp-sg13g2", "frequency_ghz": 60.0, "vdd_v": 1.2},
     "load": {
@@ -24,8 +27,41 @@ SIZING = {
 }
 
 
-def cells():
-    return rtps_load.device_cells((FIXTURES / "devices.out").read_text(), FIXTURES)
+def cells(folder=FIXTURES):
+    return rtps_load.device_cells((folder / "devices.out").read_text(), folder)
+
+
+def point(**varactor):
+    sizing = copy.deepcopy(SIZING)
+    sizing["load"]["varactor"].update(varactor)
+    return sizing
+
+
+def narrow(instances=24):
+    return point(gate_length_um=1.0, finger_width_um=0.5, instances=instances)
+
+
+def painted(text):
+    """Painted rectangles by layer, and the labels, read back from an emitted script."""
+    layers, labels, box = {}, [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["box", "values"]:
+            box = magic.Rect(*(float(word) for word in words[2:6]))
+        elif words[:1] == ["paint"]:
+            layers.setdefault(words[1], []).append(box)
+        elif words[:1] == ["label"]:
+            labels.append((words[1], words[3], box))
+    return layers, labels
+
+
+def inside(inner, outer):
+    return (outer.x1 <= inner.x1 + 1e-9 and outer.y1 <= inner.y1 + 1e-9
+            and inner.x2 <= outer.x2 + 1e-9 and inner.y2 <= outer.y2 + 1e-9)
+
+
+def area(rect):
+    return (rect.x2 - rect.x1) * (rect.y2 - rect.y1)
 
 
 # ---------------------------------------------------------------------------
@@ -130,3 +166,92 @@ def test_device_script_keeps_one_finger_instances():
     text = rtps_load.device_script(SIZING).text()
     assert re.search(r"sg13_lv_nmos varactor w 3 l 0.3 nf 1 guard 0", text)
     assert re.search(r"rppd resistor .*bar 0", text)
+
+
+# ---------------------------------------------------------------------------
+# Narrow region
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("instances", [12, 13, 24, 40])
+def test_every_narrow_varactor_is_placed_once(instances):
+    text = rtps_load.cell_script(narrow(instances), cells(NARROW), pathlib.Path("x.gds")).text()
+    name = cells(NARROW)["varactor"].name
+    places = re.findall(rf"^getcell {name} child 0 0 parent (\S+) (\S+)$", text, re.M)
+    assert len(places) == instances
+    assert len(set(places)) == instances
+
+
+@pytest.mark.parametrize("instances", [2, 8, 13, 24, 40, 64])
+def test_rows_hold_every_instance_the_last_row_shortest(instances):
+    counts = rtps_load.row_counts(instances, 2.18, 1.54)
+    assert sum(counts) == instances
+    assert all(count == counts[0] for count in counts[:-1])
+    assert 0 < counts[-1] <= counts[0]
+
+
+@pytest.mark.parametrize("folder, sizing", [(FIXTURES, SIZING), (NARROW, narrow())])
+def test_ports_are_labelled_on_metal_painted_in_the_top_cell(folder, sizing):
+    layers, labels = painted(rtps_load.cell_script(sizing, cells(folder),
+                                                   pathlib.Path("x.gds")).text())
+    assert sorted(name for name, _, _ in labels) == ["gnd", "rf", "vctrl"]
+    for name, layer, box in labels:
+        assert any(inside(box, rect) for rect in layers.get(layer, [])), name
+
+
+def test_narrow_fingers_land_on_islands_clear_of_the_gate_buses():
+    varactor = cells(NARROW)["varactor"]
+    plan = rtps_load.floorplan(narrow(), varactor)
+    gate = magic.bounds(rtps_load.varactor_pads(varactor)["gate_top"])
+    assert plan.islands and len(plan.landings) == 1
+    island = plan.landings[0].metal
+    assert area(island) >= 0.144
+    assert plan.bus_edge - island.y2 >= rtps_load.WIDE_SPACE - 1e-9
+    assert gate.y1 <= plan.bus_edge < gate.y2
+
+
+def test_wide_fingers_keep_their_own_landings():
+    varactor = cells()["varactor"]
+    plan = rtps_load.floorplan(SIZING, varactor)
+    assert not plan.islands and len(plan.landings) == 2
+    for landing in plan.landings:
+        assert area(landing.metal) >= 0.144
+        assert inside(landing.vias, landing.metal)
+        assert plan.bus_edge - landing.metal.y2 >= rtps_load.WIDE_SPACE - 1e-9
+
+
+def test_device_script_keeps_narrow_source_drain_on_metal1():
+    assert "viasrc 0 viadrn 0" in rtps_load.device_script(narrow()).text()
+    assert "viasrc 100 viadrn 100" in rtps_load.device_script(SIZING).text()
+
+
+@pytest.mark.parametrize("key, value", [
+    ("gate_length_um",       0.2),
+    ("gate_length_um",       1.5),
+    ("finger_width_um",      0.25),
+    ("finger_width_um",      4.0),
+    ("fingers_per_instance", 2),
+    ("instances",            1),
+    ("instances",            65),
+])
+def test_point_outside_the_drawable_region_is_refused(key, value):
+    with pytest.raises(rtps_load.LayoutError, match=rf"load\.varactor\.{key} .* drawable range"):
+        rtps_load.device_script(point(**{key: value}))
+
+
+def test_layout_step_refuses_before_magic_runs(tmp_path, monkeypatch, capsys):
+    sizing = {"version": cli.SIZING_VERSION, "source": "rtps60.toml", **point(finger_width_um=0.25)}
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+
+    def magic_run(*args, **kwargs):
+        raise AssertionError("Magic ran")
+
+    monkeypatch.setattr(magic, "run", magic_run)
+    assert cli.main(["layout", "--build", str(tmp_path)]) == 2
+    message = capsys.readouterr().err
+    assert "load.varactor.finger_width_um = 0.25 is outside the drawable range" in message
+    assert not (tmp_path / "layout").exists()
+
+
+def test_stack_refuses_an_area_too_small_for_its_vias():
+    with pytest.raises(rtps_load.LayoutError, match="via6"):
+        rtps_load.stack(Script(), magic.Rect(0, 0, 1.5, 1.5), "metal5", "metal7")
