@@ -54,13 +54,21 @@ The ports are listed below.
 2 Layout
 ========
 
-Magic wrote the layout, with the kit's magicrc and Magic's SG13G2 device generators for the varactors, the rppd, the cap_cmim and the via stacks. The KLayout writer was not needed, because Magic's SG13G2 technology loaded. The varactors stand in one row inside a single substrate tap ring. Their gates are contacted at both ends and joined by Metal2 buses above and below the row, which meet at a riser to TopMetal2 on the left. The sources and drains are joined by a Metal3 bus through the middle of the row that runs right to the resistor and to a stack up to TopMetal1 on the capacitor's top plate. The Metal3 bus stays clear of the gate buses, because their overlap would add to the varactor capacitance.
+Magic wrote the layout, with the kit's magicrc and Magic's SG13G2 device generators for the varactors, the rppd and the cap_cmim. The emitter (src/nilgai_shift/layout/rtps_load.py) paints the wires and the via areas itself, and Magic's GDS writer fills each via area with cuts at the kit's array spacing. The KLayout writer was not needed, because Magic's SG13G2 technology loaded.
 
-A Via1 to Via4 cut extracts at about 9 ohm in Magic's default extraction style, so the RF and control stacks carry 6 by 6 cuts from Metal2 or Metal3 up to Metal5. The Metal2 gate buses run out past the gate contacts for the same reason.
+The varactors stand in rows, as many as make the array about as high as it is wide, with the last row the shortest. The design point of this commit gives two rows of four. Each varactor is its own one-finger instance with its gate contacted at both ends. A Metal2 gate bus runs between each pair of rows and takes the gate contacts of both, and a narrower bus runs outside the first and the last row. The buses meet on the left at the rf feed, a Metal2 to Metal5 stack 1.5 um wide and as high as the array. Its TopMetal1 and TopMetal2 pad reaches about 2.7 um further out, where it adds little capacitance, so that it holds more of the top vias. One substrate tap ring encloses the feed and the array.
+
+A finger 0.8 um wide or wider keeps the generator's Via1 and Metal2 on its source and drain, and a Via2 and Via3 stack stands on each of those landings. A narrower finger's own Metal2 landing would fall under the least Metal2 area (M2.d), and growing it would bring it close to the gate buses. Its source and drain therefore stay on Metal1 and join a Metal1 to Metal3 island in the gap to the next device. In both cases a Metal4 band along the middle of each row joins the landings and runs right, out of the ring, to a trunk that steps up to TopMetal1. The trunk continues on TopMetal1 onto the capacitor's top plate. The resistor stands between the trunk and the capacitor, with its low end tied to the trunk on Metal3.
+
+The decoupling capacitor holds the control node at RF ground, so every femtofarad between rf and the control node adds to the load as much as one to gnd. The gate buses therefore overlap the gate landings by no more than 0.1 um and keep at least 0.24 um from the source-drain landings, and the control bands sit two metal levels above the gate buses.
+
+The gnd port is labelled on the capacitor's bottom plate, where the RF current of the load returns. A Metal5 strap ties the plate to a stack down to the tap ring.
 
 Magic leaves the EXTBlock marker out of its GDS for rppd. The flow adds it over the resistor's salicide block, as the kit's own rppd cell draws it (`nilgai-shift markers`).
 
-The cell measures 57.0 um by 31.2 um (1777 um2), most of it the decoupling capacitor. `signoff run signoff/rtps60.toml` passes DRC, LVS and extraction for rtps_load. Extraction includes wire resistance (parasitics = "rc") and gives 23.1 fF of wiring capacitance.
+At the design point of this commit the cell measures 47.6 um by 31.2 um (1485 um2), most of it the decoupling capacitor. `signoff run signoff/rtps60.toml` passes DRC, LVS and extraction for rtps_load. Extraction includes wire resistance (parasitics = "rc") and gives 25.7 fF of wiring capacitance.
+
+The emitter draws gate lengths from 0.3 to 1.2 um, finger widths from 0.3 to 3.0 um and 2 to 64 one-finger instances. It refuses any other point, and any point with more than one finger per instance, before Magic runs. The eight corners of that region and twelve other points in it passed DRC, LVS and extraction in `signoff run signoff/rtps60.toml`, each through `make all` with a copy of design/rtps60.toml set to the point.
 
 3 Testbench
 ===========
@@ -91,12 +99,12 @@ The table below gives C and Q at codes 0 (vctrl = 0 V) and 15 (vctrl = 1.2 V) at
      - least Q
    * - tt
      - extracted
-     - 99.39
-     - 2.13
-     - 31.49
-     - 6.77
-     - 3.16
-     - 1.79
+     - 100.91
+     - 2.58
+     - 32.84
+     - 7.78
+     - 3.07
+     - 2.02
    * - tt
      - schematic
      - 105.64
@@ -107,12 +115,12 @@ The table below gives C and Q at codes 0 (vctrl = 0 V) and 15 (vctrl = 1.2 V) at
      - 1.91
    * - ss_hot
      - extracted
-     - 94.74
-     - 2.12
-     - 30.69
-     - 6.82
-     - 3.09
-     - 1.81
+     - 96.27
+     - 2.53
+     - 32.04
+     - 7.83
+     - 3.00
+     - 2.04
    * - ss_hot
      - schematic
      - 100.53
@@ -123,12 +131,12 @@ The table below gives C and Q at codes 0 (vctrl = 0 V) and 15 (vctrl = 1.2 V) at
      - 1.88
    * - ff_cold
      - extracted
-     - 103.63
-     - 2.12
-     - 32.46
-     - 6.68
-     - 3.19
-     - 1.73
+     - 105.14
+     - 2.58
+     - 33.79
+     - 7.71
+     - 3.11
+     - 1.95
    * - ff_cold
      - schematic
      - 110.31
@@ -138,7 +146,69 @@ The table below gives C and Q at codes 0 (vctrl = 0 V) and 15 (vctrl = 1.2 V) at
      - 3.44
      - 1.86
 
-The least Q lies near code 8, where the channel forms, and not at either end of the table. With the linear table the capacitance falls from 78 fF at code 8 to 40 fF at code 10 at tt (extracted), so three codes hold most of the tuning, as finding R12 of the design review predicts.
+The least Q lies near code 8, where the channel forms, and not at either end of the table. With the linear table the capacitance falls from 80 fF at code 8 to 42 fF at code 10 at tt (extracted), so three codes hold most of the tuning, as finding R12 of the design review predicts.
+
+The load study now favours narrow, long fingers. The emitter draws such a point in six rows of four. The table below gives the same figures for 24 instances of one finger with L = 1.0 um and W = 0.5 um, the rest of the design point unchanged, from the same commands run on the same day with design/rtps60.toml set to that point. That cell measures 50.9 um by 31.2 um (1588 um2) and has 34.7 fF of wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - C code 0 (fF)
+     - Q code 0
+     - C code 15 (fF)
+     - Q code 15
+     - C_max / C_min
+     - least Q
+   * - tt
+     - extracted
+     - 152.13
+     - 1.31
+     - 37.29
+     - 4.47
+     - 4.08
+     - 1.31
+   * - tt
+     - schematic
+     - 150.39
+     - 1.35
+     - 26.42
+     - 3.05
+     - 5.69
+     - 1.35
+   * - ss_hot
+     - extracted
+     - 126.82
+     - 1.49
+     - 36.64
+     - 4.35
+     - 3.46
+     - 1.49
+   * - ss_hot
+     - schematic
+     - 122.90
+     - 1.48
+     - 25.53
+     - 2.90
+     - 4.81
+     - 1.48
+   * - ff_cold
+     - extracted
+     - 182.53
+     - 1.21
+     - 38.06
+     - 4.59
+     - 4.80
+     - 1.21
+   * - ff_cold
+     - schematic
+     - 182.66
+     - 1.31
+     - 27.49
+     - 3.22
+     - 6.64
+     - 1.31
 
 5 Second computations
 =====================
@@ -146,9 +216,11 @@ The least Q lies near code 8, where the channel forms, and not at either end of 
 5.1 Schematic against extracted netlist
 ---------------------------------------
 
-The extracted C differs from the schematic C by less than 10 % at both codes and every corner. At code 0 the extracted C is 5.8 to 6.1 % lower. The extracted devices carry pre_layout=0, which removes the model's own allowance for gate fringe and contact capacitance that the extraction is then meant to add. At code 15 the extracted C is 1.3 to 4.2 % higher, because the wiring adds a few femtofarads to the rf node, which the depleted varactor does not swamp.
+At the design point of this commit the extracted C differs from the schematic C by less than 10 % at both codes and every corner. At code 0 the extracted C is 4.2 to 4.7 % lower. The extracted devices carry pre_layout=0, which removes the model's own allowance for gate fringe and contact capacitance that the extraction is then meant to add. At code 15 the extracted C is 5.5 to 8.8 % higher, because the wiring adds a few femtofarads to the rf node, which the depleted varactor does not swamp.
 
-Q falls from 2.6 to 2.8 in the schematic to 2.1 in the extracted netlist at code 0. At tt the series resistance Re(Z) is 9.2 ohm in the schematic and 12.5 ohm extracted, so the wiring, the vias and the contacts add about 3.3 ohm. At code 15 the extracted Q is higher than the schematic's, because the added wiring capacitance has a far higher Q than the depleted varactor.
+Q at code 0 is 2.5 to 2.6 in the extracted netlist against 2.6 to 2.8 in the schematic. At tt the series resistance Re(Z) is 9.2 ohm in the schematic and 10.2 ohm extracted, so the wiring, the vias and the contacts add about 1.0 ohm. At code 15 the extracted Q is higher than the schematic's, because the added wiring capacitance has a far higher Q than the depleted varactor.
+
+At the narrow point the extracted C at code 0 is within 3.2 % of the schematic's and Q at code 0 is 93 to 100 % of the schematic's, but C at code 15 is 38 to 44 % higher. The gate heads set most of that excess. Magic's extraction of one narrow varactor cell alone gives 0.46 fF from gate to substrate and 0.02 fF from gate to source and drain, 11.5 fF for 24 instances. The model's pre_layout allowance is only 6.5 fF at code 15, the difference between the schematic with pre_layout=1 (26.4 fF) and with pre_layout=0 (19.9 fF) at tt. No wiring brings C at code 15 within 10 % for fingers this narrow and contacted at both ends, which the model's two gate contacts (ngcon=2) call for.
 
 5.2 Hand estimate of C_max
 --------------------------
@@ -180,9 +252,9 @@ The 60 GHz figure at code 0 agrees with this. In series with the 1.37 pF decoupl
 6 Open points
 =============
 
-The ratio of 3.09 to 3.19 on the extracted netlist is far from the effective ratio of 6 to 10 that the phase range needs (design review R6). The series line and the load study must supply the rest, and the phase and loss rows stay on signoff/pending until then.
+The ratio of 3.00 to 3.11 on the extracted netlist at the design point of this commit, and 3.46 to 4.80 at the narrow point, is far from the effective ratio of 6 to 10 that the phase range needs (design review R6). The series line and the load study must supply the rest, and the phase and loss rows stay on signoff/pending until then.
 
-Q at C_max is about 2.1 on the extracted netlist. Wider gate buses, more gate contacts and a split of the array into two rows fed from the middle would lower the wiring resistance, at some cost in wiring capacitance and so in ratio. The load study weighs these against each other.
+At the narrow point the extracted parasitics cost more in ratio than in Q. The extracted ratio is 4.08 at tt against 5.69 in the schematic, while Q at code 0 keeps 97 % of the schematic's. The load study should count the extracted gate parasitics of each candidate finger, since they grow with the number of instances rather than with the total gate width.
 
 The accumulation-mode connection has not been characterised. It stays a row of signoff/pending.
 
