@@ -211,7 +211,7 @@ class Floorplan:
                 for row, columns in enumerate(self.counts) for column in range(columns)]
 
     def row_landings(self, row: int) -> list[Landing]:
-        """Source-drain landings of one row, left to right; islands start left of the row."""
+        """Source-drain landings of one row, left to right, islands from left of the row."""
         y = snap(row * self.row_pitch)
         first = -1 if self.islands else 0
         return [Landing(_moved(landing.metal, snap(column * self.pitch), y),
@@ -254,8 +254,8 @@ def floorplan(sizing: dict, varactor: magic.MagCell) -> Floorplan:
         landings = (Landing(island, _shrink(island, VIA_INSET["via2"])),)
     landing_half = max(max(abs(landing.metal.y1), abs(landing.metal.y2)) for landing in landings)
 
-    # The gate buses overlap the gate landings by no more than they must, to stay far
-    # from the source-drain landings, whose coupling adds to the load's capacitance.
+    # The gate buses overlap the gate landings by BUS_OVERLAP only, to stay far from
+    # the source-drain landings, whose coupling adds to the load's capacitance.
     bus_edge = snap(max(gate_top.y1, -gate_bottom.y2, landing_half + WIDE_SPACE,
                         min(gate_top.y2, -gate_bottom.y1) - BUS_OVERLAP))
     if bus_edge > min(gate_top.y2, -gate_bottom.y1) - VIA_INSET["via1"]:
