@@ -263,7 +263,7 @@ def main(argv: list[str] | None = None) -> int:
         args.run(args)
     except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
             load.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
-            plots.PlotError, report.ReportError) as error:
+            plots.PlotError, report.ReportError, rtps_load.LayoutError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0
