@@ -36,6 +36,7 @@ def run_bench(folder, sizing, cells_text):
     text = deck[0] + "\n" + "\n".join(models) + "\n" + cells_text + deck[1]
     run = ngspice_run.run(folder, "load.sp", text)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "not available" not in run.stdout + run.stderr, run.stdout[-2000:]
     figures = {name: float(value)
                for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
     assert "c_ratio" in figures, run.stdout[-2000:]

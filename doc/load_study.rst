@@ -1,0 +1,333 @@
+==========================================
+Load study: varactor, series line and code
+==========================================
+
+1 Scope
+=======
+
+This study sizes the reflective load of the phase shifter, rtps_load, together with the series line in front of it and the table of control voltages. It follows the thesis Design of mm-wave Reflection-Type Phase Shifters with Oscillation-Based Test capabilities (sections II.2.3, III.1 and III.3.1). The phase range and the insertion loss of the phase shifter both rest on the load's reflection, and they pull the varactor in opposite directions. A wider capacitance ratio, or more of it through the series line, widens the phase range, and the same series line divides the load's Q.
+
+Every point of the study is judged by an ngspice .ac run of the load at 60 GHz with the kit's RF model (rfmode=1, instances of one or two fingers). The phase shifter around the load is the ideal 3-dB coupler of the thesis (equations III-10 to III-13 at k = 1/sqrt(2) and a quarter wave), so S21 is -j times the load's reflection. The losses that the study cannot yet compute are assumed, and the assumptions are those of the description file's budget section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - assumption of the study
+   * - series line
+     - uniform line whose series resistance gives Q = 15 at 60 GHz
+   * - coupler
+     - 1.5 dB added to every code
+   * - DC blocks and the OBT's off-state loading
+     - 0.8 dB added to every code
+
+The estimated insertion loss is therefore the worst reflection loss of the load behind its series line plus 2.3 dB. It is an estimate, not the specification's figure, which belongs to the S-parameter bench of the whole phase shifter. The phase and loss rows of the specification stay on signoff/pending until that bench exists.
+
+2 Method
+========
+
+2.1 Search
+----------
+
+The search (`nilgai-shift study-load`, behind `make study-load`) runs in two passes over the corners of the specification (tt, ss_hot and ff_cold). The rf node sits at the corner's VDD, as the feed stubs hold it, and the control voltage steps from 0 to 1.2 V in 50 mV steps.
+
+The first pass simulates one varactor instance of each shape with ideal bias. An array of N equal instances in parallel has 1/N of its impedance, so each shape is scaled to every instance count of the table below, and each count is tried behind every series line of the grid. The best count and line of each shape are kept. The second pass simulates whole loads, rendered from the same template as the signed-off cell with their rppd and cap_cmim, for the best eleven shapes in the quasi-static range (section 2.3), with the bias resistor and the decoupling capacitor varied around the very best, and three accumulation-mode loads for the comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - values searched
+   * - connection
+     - I-MOS and accumulation mode (A-MOS)
+   * - gate length
+     - 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0 and 3.0 um
+   * - finger width
+     - 0.3, 0.5, 0.75, 1.0, 2.0 and 3.0 um
+   * - fingers per instance
+     - 1 and 2 (A-MOS: 1)
+   * - instances
+     - 4 to 48, in steps of 2 up to 32 and of 4 above
+   * - series line impedance
+     - 30 to 100 ohm in steps of 10 ohm
+   * - series line length
+     - 0 to 60 deg at 60 GHz in steps of 1 deg
+   * - rppd length (0.5 um wide)
+     - 5, 10 and 20 um
+   * - cap_cmim
+     - 20 by 20 and 30 by 30 um
+
+2.2 Series line rule
+--------------------
+
+The thesis keeps the series inductance below the resonance with the largest varactor capacitance, L C_max w^2 < 1 (equations III-25 to III-27). A line of impedance Z0 and electrical length theta in front of a capacitance looks like an inductance Z0 tan(theta) / w, so the study applies the rule in the form w C_max Z0 tan(theta) < 1, where C_max is the load's largest capacitance over the corners. Points that break it are never chosen.
+
+2.3 Quasi-static range
+----------------------
+
+The channel of an I-MOS varactor charges from its source and drain ends through its own resistance. At 60 GHz a channel longer than about half a micron no longer charges within a period, and the model's capacitance falls towards the part near the two ends. The table below gives C of one instance, 0.5 um wide, at V_GS = 1.2 V (C_max) at tt, at 100 MHz and at 60 GHz, from the first pass of the study run of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate length (um)
+     - C at 100 MHz (fF)
+     - C at 60 GHz (fF)
+     - share at 60 GHz
+     - Q at 60 GHz
+   * - 0.3
+     - 4.08
+     - 4.01
+     - 0.98
+     - 2.91
+   * - 0.5
+     - 6.57
+     - 5.94
+     - 0.90
+     - 1.68
+   * - 0.8
+     - 10.32
+     - 7.00
+     - 0.68
+     - 1.22
+   * - 1.0
+     - 12.82
+     - 7.00
+     - 0.55
+     - 1.23
+   * - 2.0
+     - 25.32
+     - 7.43
+     - 0.29
+     - 1.62
+   * - 3.0
+     - 37.81
+     - 8.35
+     - 0.22
+     - 2.08
+
+Beyond about 1 um the 60 GHz capacitance no longer grows with the gate, and Q rises again, as on a distributed RC line. A load built there tunes through the model's non-quasi-static form (PSP with five collocation points) far from the short RF devices that the kit fitted it to. The search therefore leaves out every shape whose C_max at 60 GHz is below 0.8 of its C_max at 100 MHz. These shapes are still simulated and listed. The best of them (gate length 3 um, 0.3 um fingers, two per instance) would give 95 deg at 3.8 dB on the same basis, which is why the limit is stated here. It could be lifted only by a measurement or a field simulation of such a device.
+
+2.4 Choice
+----------
+
+Among the points that keep the series line rule and an estimated loss within the specification's 8 dB at every corner, the study takes the least worst-corner loss among those whose phase range is at least 93 deg at every corner. The 3 deg over the specification's 90 deg are kept for the extracted wiring and the OBT's off-state loading. Where no point reaches 93 deg, it takes the widest range within 8 dB.
+
+Magic extracts a drawn multi-finger device finger by finger, while the kit counts the gate resistance once per instance. Only one-finger instances therefore keep the schematic, the layout and the extracted netlist in one form (design review R9), and the choice is made among them. The two-finger points are listed for comparison.
+
+3 Results
+=========
+
+3.1 Best whole loads
+--------------------
+
+The table below lists the best whole loads of the second pass in their order of choice. Each figure comes from `make study-load` (`nilgai-shift study-load design/rtps60.toml`), run on 2026-12-20 on the code of this commit, schematic netlists. Phase is the worst range over the three corners (always at ss_hot here), the loss is the worst estimated insertion loss over the corners (section 1), and FoM is the least Q times C_max / C_min of the whole load at tt (thesis equation II-4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - W (um)
+     - fingers
+     - instances
+     - line (ohm, deg)
+     - phase (deg)
+     - loss (dB)
+     - FoM
+   * - 0.7
+     - 0.75
+     - 2
+     - 16
+     - 100, 5
+     - 93.4
+     - 6.91
+     - 7.93
+   * - 0.6
+     - 0.5
+     - 2
+     - 20
+     - 90, 7
+     - 93.2
+     - 7.10
+     - 7.94
+   * - 0.7
+     - 0.75
+     - 1
+     - 24
+     - 90, 7
+     - 93.6
+     - 7.33
+     - 7.78
+   * - 0.7
+     - 1.0
+     - 1
+     - 20
+     - 90, 7
+     - 93.6
+     - 7.41
+     - 7.67
+   * - 0.6
+     - 0.5
+     - 1
+     - 32
+     - 100, 7
+     - 93.2
+     - 7.43
+     - 7.69
+   * - 0.8
+     - 2.0
+     - 1
+     - 12
+     - 90, 7
+     - 94.3
+     - 7.62
+     - 6.93
+   * - 0.6
+     - 1.0
+     - 1
+     - 20
+     - 90, 8
+     - 93.9
+     - 7.66
+     - 7.59
+   * - 0.5
+     - 0.5
+     - 1
+     - 32
+     - 100, 8
+     - 93.2
+     - 7.75
+     - 7.51
+
+The first-pass picture of the whole design space is build/plots/load_study.png, written by `make study-load`. Every point within the quasi-static range lies on one front, about 93 deg at 7 to 8 dB. The bias resistor's length moved the loss by less than 0.001 dB. The smaller capacitor cost 0.14 dB, because its reactance in series with the channel lowers the ratio.
+
+3.2 Chosen point
+----------------
+
+The chosen load has 24 one-finger sg13_lv_nmos instances, 0.75 um wide and 0.7 um long, an rppd of 0.5 by 20 um and a cap_cmim of 30 by 30 um. The series line in front of it is 90 ohm and 7 deg long at 60 GHz, so that w C_max Z0 tan(theta) = 0.89. These values are in design/rtps60.toml. The table below gives its schematic figures at each corner from the same study run, on the 50 mV control sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - C_max (fF)
+     - 191.3
+     - 163.2
+     - 212.7
+   * - C_min (fF)
+     - 34.5
+     - 33.4
+     - 35.8
+   * - C_max / C_min
+     - 5.55
+     - 4.89
+     - 5.94
+   * - least Q
+     - 1.40
+     - 1.40
+     - 1.40
+   * - FoM
+     - 7.78
+     - 6.86
+     - 8.34
+   * - phase range (deg)
+     - 97.2
+     - 93.6
+     - 97.9
+   * - estimated insertion loss (dB)
+     - 7.29
+     - 7.34
+     - 7.21
+
+On this basis the chosen point reaches 90 deg at ss_hot within 8 dB, by 3.6 deg and 0.66 dB. Both margins are thin. The extracted wiring, the coupler's own loss and the line's Q replace assumptions in the next steps, and any of them can take the margin. The study counts as the first of the three recorded attempts at the phase and loss rows (section 5).
+
+The figures of the chosen point on the extracted netlist at the three corners are in rtps_load: reflective load of the RTPS, section 4.
+
+3.3 Varactor connections
+------------------------
+
+The accumulation-mode connection puts the varactor in an isolated p-well tied to source and drain, with the gate near 0 V behind its own cap_cmim DC block and an rppd to ground (architecture section 1.3). Its junction to nBuLay is left out of the schematic. The table below compares the best load of each connection, whole, from the same study run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - I-MOS, chosen
+     - A-MOS, best of the search
+   * - shape
+     - L 0.7 um, W 0.75 um, 24 instances
+     - L 0.4 um, W 0.3 um, 26 instances
+   * - C_max / C_min at 60 GHz
+     - 5.55
+     - 1.16
+   * - least Q at 60 GHz
+     - 1.40
+     - 2.52
+   * - FoM at 60 GHz
+     - 7.78
+     - 2.93
+   * - C_max at 60 GHz over C_max at 100 MHz, one instance
+     - 0.81
+     - 0.21
+   * - phase range, worst corner (deg)
+     - 93.6
+     - 21.0
+   * - estimated insertion loss, worst corner (dB)
+     - 7.34
+     - 7.97
+
+The I-MOS connection wins by a factor of 2.7 in FoM and by more than four times in phase range. The accumulation charge of an nmos in a p-well is holes, which reach the channel through the well, and the kit's RF model holds that path as a body resistance of 0.002 ng / W ohm (several kilohm for sub-micron fingers). At 100 MHz the accumulation capacitance appears, and at 60 GHz only a fifth of it is left, so the ratio collapses to about 1.2 for every shape searched. The DC block and the gate bias, which the A-MOS load needs because rf_a and rf_b sit near VDD, cost it a little more. The I-MOS load is therefore signed off, and the accumulation-mode load is not drawn. The test test_accumulation_tunes_at_100_mhz_but_not_at_60_ghz keeps this finding.
+
+4 Code table
+============
+
+The C-V step of the varactor is steep, so a linear table of control voltages puts most of the phase range into a few codes. `nilgai-shift size` therefore characterises the chosen load, with its series line, in 10 mV steps at every corner, and writes into build/rtps60/sizing.json the 16 control voltages that divide the phase range at tt into equal steps. The first and last codes are 0 and 1.2 V, and the others are interpolated on the phase curve and rounded to 0.1 mV. Every bench reads the table from there. The table below is the one that `make` wrote on 2026-12-20 for the chosen point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - codes
+     - vctrl (V)
+   * - 0 to 3
+     - 0.0000, 0.3417, 0.4756, 0.5581
+   * - 4 to 7
+     - 0.6190, 0.6678, 0.7079, 0.7407
+   * - 8 to 11
+     - 0.7676, 0.7905, 0.8107, 0.8295
+   * - 12 to 15
+     - 0.8483, 0.8694, 0.8999, 1.2000
+
+The phase step is 6.5 deg at tt. The table is made at tt, and the DAC gives the same voltages at every corner, while V_GS = VDD - vctrl moves with VDD by -0.12 V at ss_hot and +0.12 V at ff_cold. At ss_hot most of the range therefore falls in codes 0 to 8, and at ff_cold a quarter of it falls in the last code (build/plots/load_phase_loss.png). The calibration map of the OBT is built on the steps that the test measures, and this shift is what it must carry.
+
+The sizing step refuses a load whose phase changes by less than 1 deg over the control range, a phase that is not monotonic in vctrl, and a table in which two codes fall on one 0.1 mV step. The tests of tests/test_load.py hold a case of each.
+
+5 Attempts at the phase and loss rows
+=====================================
+
+The specification's phase and loss rows are measured only on the whole phase shifter. The attempts recorded for them are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - basis
+     - phase range at ss_hot
+     - worst loss
+     - result
+   * - 1, this study
+     - schematic load, ideal coupler, assumed line Q and losses
+     - 93.6 deg
+     - 7.34 dB (estimate)
+     - meets both rows on the estimate, with 3.6 deg and 0.66 dB to spare
+
+The next attempt is the S-parameter bench with the coupler model and the extracted loads. If it misses, the levers in order are the line's Q (a wider line of the same impedance), the coupler's loss, the choice of two-finger instances with an extraction that keeps them whole (0.4 dB less loss in section 3.1), and a load at the lower-loss end of the front with less phase.
+
+6 Tests and runs
+================
+
+The analytic phase shifter and line are tested against hand cases in tests/test_rtps.py: the range 2 (atan(sqrt(r)) - atan(1/sqrt(r))) of a lossless load centred on 50 ohm, 90 deg at r = 5.83, the same range with the slope reversed when C_max and C_min swap, equation III-27 against a hand case, and the short and quarter-wave lines. The series line of the bench (an ngspice LTRA) agrees with the package's line on the same load within 0.05 deg and 0.01 dB per code (test_line_in_ngspice_matches_the_python_line). The search's picks, the code table and the sweeps are tested in tests/test_load.py, with unequal values in both orders wherever a best is picked. The sweep decks use ngspice's KLU solver, because SPARSE spends most of a run reordering a matrix of so many copies. On a deck of varactors the two solvers agree within 1e-6 (test_klu_agrees_with_sparse_on_varactors).
+
+The study run of section 3 took 115 s of wall time on eight cores. It runs outside CI.
