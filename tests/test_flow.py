@@ -85,3 +85,54 @@ def test_render_with_garbled_sizing_fails(tmp_path, capsys):
     (folder / "sizing.json").write_text("{ not json")
     assert cli.main(["render", "--build", str(folder)]) == 2
     assert "garbled" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Extracted against schematic
+# ---------------------------------------------------------------------------
+
+def test_compare_load_passes_on_the_schematic_itself(build, capsys):
+    schematic = build / "cells" / "rtps_load.spice"
+    assert cli.main(["compare-load", "--build", str(build), "--extracted", str(schematic)]) == 0
+    out = capsys.readouterr().out
+    assert "c0_ff" in out and "FAILS" not in out
+    record = json.loads((build / "compare_load.json").read_text())
+    assert all(row["holds"] and row["change"] == 0 for row in record["rows"])
+
+
+def test_compare_load_fails_on_a_load_of_half_the_capacitance(build, tmp_path, capsys):
+    text = (build / "cells" / "rtps_load.spice").read_text()
+    count = len(re.findall(r"^XM\d+ ", text, re.M))
+    # keep every other varactor: half the capacitance
+    kept = [line for line in text.splitlines()
+            if not re.match(r"^XM(\d+) ", line) or int(re.match(r"^XM(\d+) ", line)[1]) % 2]
+    half = tmp_path / "half.spice"
+    half.write_text("\n".join(kept) + "\n")
+    assert len(re.findall(r"^XM\d+ ", half.read_text(), re.M)) == count // 2
+    assert cli.main(["compare-load", "--build", str(build), "--extracted", str(half)]) == 2
+    captured = capsys.readouterr()
+    assert "FAILS" in captured.out and "outside the tolerance" in captured.err
+
+
+def test_compare_load_without_extracted_netlist_fails(build, tmp_path, capsys):
+    assert cli.main(["compare-load", "--build", str(build),
+                     "--extracted", str(tmp_path / "absent.spice")]) == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_series_line_past_resonance_is_refused(tmp_path, capsys):
+    base = ROOT / "tests" / "cases" / "description" / "valid.toml"
+    text = re.sub(r"^length_deg *= .*$", "length_deg    = 89.0", base.read_text(), flags=re.M)
+    text = re.sub(r"^impedance_ohm *= .*$", "impedance_ohm = 120.0", text, flags=re.M)
+    path = tmp_path / "resonant.toml"
+    path.write_text(text)
+    assert cli.main(["size", str(path), "--build", str(tmp_path / "build")]) == 2
+    message = capsys.readouterr().err
+    assert "load.series_line" in message and "is not below 1" in message
+    assert not (tmp_path / "build" / "sizing.json").exists()
+
+
+def test_plots_are_written(build, tmp_path):
+    assert cli.main(["plot", "--build", str(build), "--plots", str(tmp_path / "plots")]) == 0
+    for name in ("load_c_q.png", "load_phase_loss.png", "load_smith.png"):
+        assert (tmp_path / "plots" / name).stat().st_size > 10000

@@ -10,7 +10,8 @@ import shutil
 import sys
 import tempfile
 
-from nilgai_shift import compare, description, load, magic, ngspice, plots, render, report, spec
+from nilgai_shift import (compare, description, drawn, load, magic, ngspice, plots, render,
+                          report, spec)
 from nilgai_shift.layout import gds, rtps_load
 
 SIZING_VERSION = 2
@@ -102,28 +103,49 @@ def study_load(args) -> None:
     limits = budget(design, args.limits)
     runs = build / "runs" / "study"
     source = str(args.description)
-    first = load.first_pass(runs / "first", source, corners, frequency_hz, design.vdd_v, limits)
+    common = (corners, frequency_hz, design.vdd_v, limits)
+
+    # schematic passes
+    first = load.first_pass(runs / "first", source, *common)
     loads = load.finalists(first, record["load"]["bias_resistor"], record["load"]["decoupling"])
-    second = load.second_pass(runs / "second", source, loads, corners, frequency_hz,
-                              design.vdd_v, limits)
-    best = load.chosen(second)
-    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "chosen",
-                                          source, frequency_hz, design.vdd_v)
+    second = load.second_pass(runs / "second", source, loads, *common)
+
+    # drawn and extracted loads
+    candidates = load.drawn_candidates(first, record["load"], rtps_load.DRAWABLE)
+    print(f"load study: third pass, {len(candidates)} loads drawn and extracted")
+    drawings = build / "study" / "drawn"
+    sizing = {"design": {"kit": design.kit}}
+    drawn.draw_all([({**sizing, "load": entry}, drawings / name, name)
+                    for name, entry in candidates.items()])
+    netlists = drawn.extract(drawings, list(candidates), args.limits)
+    third = load.judge(runs / "third", "drawn loads, extracted", source, netlists,
+                       {name: ("imos", entry) for name, entry in candidates.items()}, *common)
+
+    # detail of the choice and of the best A-MOS load
+    best = load.chosen(third)
+    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "chosen", source,
+                                          frequency_hz, design.vdd_v,
+                                          netlist=(best["name"], netlists[best["name"]]))
     detail = load.figures(volts, impedances, best["line"], limits, frequency_hz)
+    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "schematic",
+                                          source, frequency_hz, design.vdd_v)
+    schematic = load.figures(volts, impedances, best["line"], limits, frequency_hz)
     amos = next(row for row in second if row["connection"] == "amos")
     volts, impedances = load.characterise(amos["load"], "amos", corners, runs / "amos",
                                           source, frequency_hz, design.vdd_v)
     study = {
         "source": source, "phase_margin_deg": load.PHASE_MARGIN_DEG,
         "budget": dataclasses.asdict(limits), "corners": [corner.name for corner in corners],
-        "first_pass": first, "second_pass": second, "chosen": best, "chosen_detail": detail,
+        "first_pass": first, "second_pass": second, "third_pass": third, "chosen": best,
+        "chosen_detail": detail, "chosen_schematic": schematic,
         "amos_detail": load.figures(volts, impedances, amos["line"], limits, frequency_hz),
     }
     write_files(build / "study", {"load_study.json": json.dumps(study, indent=1) + "\n"})
     line = best["line"]
     print(f"load study: chosen {best['load']['varactor']} with a {line['impedance_ohm']:g} ohm, "
           f"{line['length_deg']:g} deg line: phase range {min(line['phase_range_deg'].values()):.1f}"
-          f" deg, estimated loss {max(line['il_estimate_db'].values()):.2f} dB at the worst corner")
+          f" deg, estimated loss {max(line['il_estimate_db'].values()):.2f} dB at the worst corner,"
+          f" extracted")
 
 
 def render_step(args) -> None:
@@ -263,7 +285,8 @@ def main(argv: list[str] | None = None) -> int:
         args.run(args)
     except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
             load.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
-            plots.PlotError, report.ReportError, rtps_load.LayoutError) as error:
+            plots.PlotError, report.ReportError, rtps_load.LayoutError,
+            drawn.DrawnError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0

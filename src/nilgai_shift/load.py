@@ -40,9 +40,11 @@ LOW_FREQUENCY_HZ   = 1e8
 PHASE_MARGIN_DEG  = 3.0
 LEAST_CHANGE_DEG  = 1.0
 DAC_STEP_V        = 0.0001
-CHUNK             = 150
+CHUNK             = 50
 
 FINALISTS = {("imos", 1): 8, ("imos", 2): 2, ("amos", 1): 3}
+DRAWN_SHAPES      = 8
+DRAWN_STEPS       = (-4, -2, 0)
 
 
 class LoadError(Exception):
@@ -284,12 +286,16 @@ def sweep(folder: pathlib.Path, title: str, source: str, cells: str,
 # ---------------------------------------------------------------------------
 
 def characterise(load: dict, connection: str, corners: list[ngspice.Corner], folder: pathlib.Path,
-                 source: str, frequency_hz: float, vdd: float,
-                 step: float = SIZE_STEP_V) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Impedance of one whole load along the control sweep, at each corner."""
+                 source: str, frequency_hz: float, vdd: float, step: float = SIZE_STEP_V,
+                 netlist: tuple[str, str] | None = None) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Impedance of one whole load along the control sweep, at each corner.
+
+    The load is rendered from its template, or else NETLIST gives its name and text.
+    """
     volts = control_volts(step, vdd)
-    cells = load_cell("load_under_test", connection, load, source)
-    probes = [("load_under_test", float(v)) for v in volts]
+    name, cells = netlist or ("load_under_test", load_cell("load_under_test", connection, load,
+                                                           source))
+    probes = [(name, float(v)) for v in volts]
     raw = sweep(folder, "one load along the control sweep", source, cells, probes,
                 corners, frequency_hz)
     return volts, raw
@@ -402,31 +408,67 @@ def finalists(rows: list[dict], resistor: dict, decoupling: dict) -> list[tuple[
     return loads
 
 
-def second_pass(folder: pathlib.Path, source: str, loads: list[tuple[str, dict]],
-                corners: list[ngspice.Corner], frequency_hz: float, vdd: float,
-                budget: Budget, progress=print) -> list[dict]:
-    """Whole loads, each judged by its own ngspice run over the corners."""
+def judge(folder: pathlib.Path, title: str, source: str, netlists: dict[str, str],
+          loads: dict[str, tuple[str, dict]], corners: list[ngspice.Corner], frequency_hz: float,
+          vdd: float, budget: Budget) -> list[dict]:
+    """Whole loads, each judged by its own ngspice run over the corners.
+
+    NETLISTS holds a subcircuit of each load by name, LOADS its connection and sizes.
+    """
     volts = control_volts(STUDY_STEP_V, vdd)
-    names = [f"finalist{index}" for index in range(len(loads))]
-    cells = "\n".join(load_cell(name, connection, load, source)
-                      for name, (connection, load) in zip(names, loads))
-    probes = [(name, float(v)) for name in names for v in volts]
-    progress(f"load study: second pass, {len(loads)} whole loads")
-    raw = sweep(folder, "whole loads with bias and decoupling", source, cells, probes, corners,
+    probes = [(name, float(v)) for name in netlists for v in volts]
+    raw = sweep(folder, title, source, "\n".join(netlists.values()), probes, corners,
                 frequency_hz)
     rows = []
-    for index, (connection, load) in enumerate(loads):
+    for index, name in enumerate(netlists):
+        connection, load = loads[name]
         part = slice(index * len(volts), (index + 1) * len(volts))
         impedances = {corner: values[part] for corner, values in raw.items()}
         point = best_line(impedances, budget, frequency_hz)
         tt = impedances[corners[0].name]
         c, q = capacitance(tt, frequency_hz), -np.imag(tt) / np.real(tt)
-        rows.append({"connection": connection, "load": load, "line": point.record(),
-                     "c_max_ff": float(c.max() * 1e15), "c_ratio": float(c.max() / c.min()),
-                     "q_min": float(q.min()), "fom": float(q.min() * c.max() / c.min()),
-                     "rank": list(point.rank())})
+        rows.append({"name": name, "connection": connection, "load": load,
+                     "line": point.record(), "c_max_ff": float(c.max() * 1e15),
+                     "c_ratio": float(c.max() / c.min()), "q_min": float(q.min()),
+                     "fom": float(q.min() * c.max() / c.min()), "rank": list(point.rank())})
     rows.sort(key=lambda row: tuple(row["rank"]))
     return rows
+
+
+def second_pass(folder: pathlib.Path, source: str, loads: list[tuple[str, dict]],
+                corners: list[ngspice.Corner], frequency_hz: float, vdd: float,
+                budget: Budget, progress=print) -> list[dict]:
+    """Whole schematic loads, with their bias resistor and decoupling capacitor."""
+    named = {f"finalist{index}": entry for index, entry in enumerate(loads)}
+    netlists = {name: load_cell(name, connection, load, source)
+                for name, (connection, load) in named.items()}
+    progress(f"load study: second pass, {len(loads)} whole loads")
+    return judge(folder, "whole loads with bias and decoupling", source, netlists, named,
+                 corners, frequency_hz, vdd, budget)
+
+
+def drawn_candidates(rows: list[dict], passives: dict, drawable: dict) -> dict[str, dict]:
+    """Loads to draw: the best one-finger I-MOS shapes of the first pass, each at its
+    best instance count and at counts beside it, with the description's passives."""
+    shapes = [row for row in rows if row["geometry"]["connection"] == "imos"
+              and row["geometry"]["fingers_per_instance"] == 1 and row["quasi_static"]
+              and all(low <= row["geometry"][key] <= high
+                      for key, (low, high) in drawable.items() if key in row["geometry"])]
+    loads = {}
+    for row in shapes[:DRAWN_SHAPES]:
+        shape = row["geometry"]
+        for step in DRAWN_STEPS:
+            count = row["instances"] + step
+            if not drawable["instances"][0] <= count <= drawable["instances"][1]:
+                continue
+            name = f"drawn_{len(loads)}"
+            loads[name] = {"varactor": {"device": "sg13_lv_nmos",
+                                        "gate_length_um": shape["gate_length_um"],
+                                        "finger_width_um": shape["finger_width_um"],
+                                        "fingers_per_instance": 1, "instances": count},
+                           "bias_resistor": passives["bias_resistor"],
+                           "decoupling": passives["decoupling"]}
+    return loads
 
 
 def chosen(rows: list[dict]) -> dict:

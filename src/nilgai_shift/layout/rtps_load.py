@@ -301,8 +301,9 @@ def stack(script: Script, area: magic.Rect, bottom: str, top: str) -> None:
 # Assembly
 # ---------------------------------------------------------------------------
 
-def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path) -> Script:
-    """Tcl that places the devices, wires them and writes the GDS."""
+def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path,
+                name: str = "rtps_load") -> Script:
+    """Tcl that places the devices, wires them and writes the GDS of cell NAME."""
     check_point(sizing)
     varactor = cells["varactor"]
     plan = floorplan(sizing, varactor)
@@ -315,7 +316,7 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     script = Script()
     script.line("units microns")
     script.line("drc off")
-    script.line("load rtps_load -silent")
+    script.line(f"load {name} -silent")
     script.line("box 0 0 0 0")
 
     # varactor rows, bottom first
