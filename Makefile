@@ -15,7 +15,8 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load
 
-.PHONY: all size render layout gds signoff check-load plots study-load test check pending clean
+.PHONY: all size render layout gds signoff check-load plots study-load report-load test check \
+        pending clean
 
 all: signoff check-load plots
 
@@ -55,6 +56,10 @@ check-load: render gds
 
 plots: size
 	$(TOOL) plot --build $(BUILD) --plots build/plots
+
+# The load's datasheet table from the last sign-off run, committed in doc/.
+report-load:
+	$(TOOL) report-load --build $(BUILD) --out doc/load_extracted.rst
 
 # The design-space search of the load; it takes minutes and runs outside CI.
 study-load:

@@ -9,7 +9,7 @@ rtps_load terminates the direct and the coupled port of the 3-dB coupler. It is 
 
 The DC level of the rf node is set outside the cell. In the phase shifter the feed stubs hold it near VDD, so the gate-to-channel voltage runs from VDD down to VDD less 1.2 V over the code table.
 
-The sizes below are those of design/rtps60.toml. They give a capacitance ratio above 3 at 60 GHz on the extracted netlist at every corner (section 4). The load study chooses the final point.
+The sizes below are those of design/rtps60.toml, chosen by the load study (Load study: varactor, series line and code, section 3). A series line of 100 ohm and 8 deg at 60 GHz stands in front of the rf port. It is drawn in rtps60, not in this cell, and the testbench holds a model of it.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +19,10 @@ The sizes below are those of design/rtps60.toml. They give a capacitance ratio a
      - size
    * - varactor
      - sg13_lv_nmos, rfmode=1
-     - 8 instances of one finger, W = 3 um, L = 0.30 um
+     - 18 instances of one finger, W = 1.0 um, L = 0.6 um
    * - bias resistor
      - rppd, bar 0
-     - W = 0.5 um, L = 10 um (about 5.2 kohm)
+     - W = 0.5 um, L = 20 um
    * - decoupling capacitor
      - cap_cmim
      - 30 um by 30 um (about 1.37 pF)
@@ -49,14 +49,14 @@ The ports are listed below.
    * - gnd
      - supply
      - Metal5
-     - substrate taps and bottom plate of the decoupling capacitor
+     - bottom plate of the decoupling capacitor, tied to the substrate tap ring
 
 2 Layout
 ========
 
 Magic wrote the layout, with the kit's magicrc and Magic's SG13G2 device generators for the varactors, the rppd and the cap_cmim. The emitter (src/nilgai_shift/layout/rtps_load.py) paints the wires and the via areas itself, and Magic's GDS writer fills each via area with cuts at the kit's array spacing. The KLayout writer was not needed, because Magic's SG13G2 technology loaded.
 
-The varactors stand in rows, as many as make the array about as high as it is wide, with the last row the shortest. The design point of this commit gives two rows of four. Each varactor is its own one-finger instance with its gate contacted at both ends. A Metal2 gate bus runs between each pair of rows and takes the gate contacts of both, and a narrower bus runs outside the first and the last row. The buses meet on the left at the rf feed, a Metal2 to Metal5 stack 1.5 um wide and as high as the array. Its TopMetal1 and TopMetal2 pad reaches about 2.7 um further out, where it adds little capacitance, so that it holds more of the top vias. One substrate tap ring encloses the feed and the array.
+The varactors stand in rows, as many as make the array about as high as it is wide, with the last row the shortest. The design point of this commit gives four rows, of five, five, five and three. Each varactor is its own one-finger instance with its gate contacted at both ends. A Metal2 gate bus runs between each pair of rows and takes the gate contacts of both, and a narrower bus runs outside the first and the last row. The buses meet on the left at the rf feed, a Metal2 to Metal5 stack 1.5 um wide and as high as the array. Its TopMetal1 and TopMetal2 pad reaches about 2.7 um further out, where it adds little capacitance, so that it holds more of the top vias. One substrate tap ring encloses the feed and the array.
 
 A finger 0.8 um wide or wider keeps the generator's Via1 and Metal2 on its source and drain, and a Via2 and Via3 stack stands on each of those landings. A narrower finger's own Metal2 landing would fall under the least Metal2 area (M2.d), and growing it would bring it close to the gate buses. Its source and drain therefore stay on Metal1 and join a Metal1 to Metal3 island in the gap to the next device. In both cases a Metal4 band along the middle of each row joins the landings and runs right, out of the ring, to a trunk that steps up to TopMetal1. The trunk continues on TopMetal1 onto the capacitor's top plate. The resistor stands between the trunk and the capacitor, with its low end tied to the trunk on Metal3.
 
@@ -66,149 +66,33 @@ The gnd port is labelled on the capacitor's bottom plate, where the RF current o
 
 Magic leaves the EXTBlock marker out of its GDS for rppd. The flow adds it over the resistor's salicide block, as the kit's own rppd cell draws it (`nilgai-shift markers`).
 
-At the design point of this commit the cell measures 47.6 um by 31.2 um (1485 um2), most of it the decoupling capacitor. `signoff run signoff/rtps60.toml` passes DRC, LVS and extraction for rtps_load. Extraction includes wire resistance (parasitics = "rc") and gives 25.7 fF of wiring capacitance.
+At the design point of this commit the cell covers 1730 um2, most of it the decoupling capacitor. `signoff run signoff/rtps60.toml` passes DRC, LVS and extraction for rtps_load. Extraction includes wire resistance (parasitics = "rc") and gives 31.5 fF of wiring capacitance. Both figures come from the sign-off run of section 4.
 
 The emitter draws gate lengths from 0.3 to 1.2 um, finger widths from 0.3 to 3.0 um and 2 to 64 one-finger instances. It refuses any other point, and any point with more than one finger per instance, before Magic runs. The eight corners of that region and twelve other points in it passed DRC, LVS and extraction in `signoff run signoff/rtps60.toml`, each through `make all` with a copy of design/rtps60.toml set to the point.
 
 3 Testbench
 ===========
 
-The load bench (templates/benches/load.sp.j2, rendered into build/rtps60/benches/load.sp) holds the rf node at the corner's VDD through an ideal choke and drives it with a 1 A AC current, so v(rf) is the load impedance. For each of the 16 codes it sets vctrl and runs one .ac point at 60 GHz. The equivalent capacitance and Q follow the thesis, section II.2.3 (equations II-1 and II-2).
+The load bench (templates/benches/load.sp.j2, rendered into build/rtps60/benches/load.sp) holds the input of the series line at the corner's VDD through an ideal choke and drives it with a 1 A AC current, so v(in) is the impedance that the coupler sees. A 0 V source at the rf port reads the load's own current. The series line is an ngspice LTRA of 100 ohm and 8 deg at 60 GHz whose series resistance gives an assumed Q of 15, until the line model exists. For each of the 16 codes of the table that `nilgai-shift size` wrote, the bench sets vctrl and runs one .ac point at 60 GHz. The equivalent capacitance and Q of the load follow the thesis, section II.2.3 (equations II-1 and II-2).
 
 .. math::
 
    C_{eq} = \frac{-1}{\omega \, \Im(Z)} \qquad Q = \frac{-\Im(Z)}{\Re(Z)}
 
-The bench prints C and Q at every code, C_max, C_min, their ratio and the least Q. The ratio and the least Q are two stretch rows of the project's own configuration (load_ratio, at least 3, and load_q, with no limit). They gate nothing, but they make signoff run the bench at every corner on the extracted netlist. The code table is still linear from 0 to 1.2 V.
+From v(in) the bench forms the reflection against 50 ohm and prints its phase, unwrapped across the codes, and its loss. Through an ideal 3-dB coupler S21 is -j times this reflection (thesis equation III-19), so the range of the phase is the phase shifter's range on that basis. The estimated insertion loss adds an assumed 1.5 dB for the coupler and 0.8 dB for the DC blocks and the OBT's off-state loading to the worst reflection loss.
+
+The bench prints C, Q, phase and loss at every code, and C_max, C_min, their ratio, the least Q, the figure of merit (least Q times the ratio, thesis equation II-4), the phase range, the worst reflection loss and the estimated insertion loss. Five stretch rows of the project's own configuration take the ratio (load_ratio, at least 3), the least Q and the figure of merit (load_q and load_fom, no limit), the phase range (load_phase_estimate, at least 90 deg) and the estimated insertion loss (load_loss_estimate, at most 8 dB). They gate nothing, but they make signoff run the bench at every corner on the extracted netlist and print whether the estimate meets the specification's values.
 
 4 Results
 =========
 
-The table below gives C and Q at codes 0 (vctrl = 0 V) and 15 (vctrl = 1.2 V) at 60 GHz. Each figure comes from `signoff sim signoff/rtps60.toml load --corner CORNER`, on Magic's extracted netlist (extracted) or, with `--schematic`, on the rendered schematic, run on 2026-12-20 on the design point of this commit.
+The tables below give the load at each code and corner at 60 GHz on Magic's extracted netlist. They were written by `nilgai-shift report-load` from the load bench of `signoff run signoff/rtps60.toml`, run on 2026-12-20 on the design point of this commit. The phase is given as the step from code 0.
 
-.. list-table::
-   :header-rows: 1
+.. include:: load_extracted.rst
 
-   * - corner
-     - netlist
-     - C code 0 (fF)
-     - Q code 0
-     - C code 15 (fF)
-     - Q code 15
-     - C_max / C_min
-     - least Q
-   * - tt
-     - extracted
-     - 100.91
-     - 2.58
-     - 32.84
-     - 7.78
-     - 3.07
-     - 2.02
-   * - tt
-     - schematic
-     - 105.64
-     - 2.72
-     - 30.63
-     - 5.99
-     - 3.45
-     - 1.91
-   * - ss_hot
-     - extracted
-     - 96.27
-     - 2.53
-     - 32.04
-     - 7.83
-     - 3.00
-     - 2.04
-   * - ss_hot
-     - schematic
-     - 100.53
-     - 2.61
-     - 29.45
-     - 5.96
-     - 3.41
-     - 1.88
-   * - ff_cold
-     - extracted
-     - 105.14
-     - 2.58
-     - 33.79
-     - 7.71
-     - 3.11
-     - 1.95
-   * - ff_cold
-     - schematic
-     - 110.31
-     - 2.77
-     - 32.03
-     - 5.99
-     - 3.44
-     - 1.86
+On this basis the phase range is 84.8 deg at ss_hot, 5.2 deg short of the specification's 90 deg, and the estimated insertion loss is at most 7.92 dB. The phase row is not met. The load study records this as the first of three attempts and gives the analysis (Load study: varactor, series line and code, section 5).
 
-The least Q lies near code 8, where the channel forms, and not at either end of the table. With the linear table the capacitance falls from 80 fF at code 8 to 42 fF at code 10 at tt (extracted), so three codes hold most of the tuning, as finding R12 of the design review predicts.
-
-The load study now favours narrow, long fingers. The emitter draws such a point in six rows of four. The table below gives the same figures for 24 instances of one finger with L = 1.0 um and W = 0.5 um, the rest of the design point unchanged, from the same commands run on the same day with design/rtps60.toml set to that point. That cell measures 50.9 um by 31.2 um (1588 um2) and has 34.7 fF of wiring capacitance.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - netlist
-     - C code 0 (fF)
-     - Q code 0
-     - C code 15 (fF)
-     - Q code 15
-     - C_max / C_min
-     - least Q
-   * - tt
-     - extracted
-     - 152.13
-     - 1.31
-     - 37.29
-     - 4.47
-     - 4.08
-     - 1.31
-   * - tt
-     - schematic
-     - 150.39
-     - 1.35
-     - 26.42
-     - 3.05
-     - 5.69
-     - 1.35
-   * - ss_hot
-     - extracted
-     - 126.82
-     - 1.49
-     - 36.64
-     - 4.35
-     - 3.46
-     - 1.49
-   * - ss_hot
-     - schematic
-     - 122.90
-     - 1.48
-     - 25.53
-     - 2.90
-     - 4.81
-     - 1.48
-   * - ff_cold
-     - extracted
-     - 182.53
-     - 1.21
-     - 38.06
-     - 4.59
-     - 4.80
-     - 1.21
-   * - ff_cold
-     - schematic
-     - 182.66
-     - 1.31
-     - 27.49
-     - 3.22
-     - 6.64
-     - 1.31
+The code table divides the phase range into equal steps at tt, where each step is 5.9 deg. The table holds the same voltages at every corner, while the gate-to-channel voltage follows VDD. At ss_hot the lower VDD moves the C-V step by 0.12 V towards code 0, so code 1 alone takes 16 deg and codes 10 to 14 less than 1.2 deg each. At ff_cold the step moves the other way, and code 15 alone takes 41 deg.
 
 5 Second computations
 =====================
@@ -216,46 +100,109 @@ The load study now favours narrow, long fingers. The emitter draws such a point 
 5.1 Schematic against extracted netlist
 ---------------------------------------
 
-At the design point of this commit the extracted C differs from the schematic C by less than 10 % at both codes and every corner. At code 0 the extracted C is 4.2 to 4.7 % lower. The extracted devices carry pre_layout=0, which removes the model's own allowance for gate fringe and contact capacitance that the extraction is then meant to add. At code 15 the extracted C is 5.5 to 8.8 % higher, because the wiring adds a few femtofarads to the rf node, which the depleted varactor does not swamp.
+`make check-load` extracts rtps_load with `signoff extract`, runs the load bench at tt on the schematic and on the extracted netlist, and compares C and Q at code 0. C must agree within 10 % and Q within 30 %, so a factor of 2 in either fails. The table below gives both codes at each corner, from `signoff sim signoff/rtps60.toml load --corner CORNER`, with and without `--schematic`, run on 2026-12-20 on the design point of this commit.
 
-Q at code 0 is 2.5 to 2.6 in the extracted netlist against 2.6 to 2.8 in the schematic. At tt the series resistance Re(Z) is 9.2 ohm in the schematic and 10.2 ohm extracted, so the wiring, the vias and the contacts add about 1.0 ohm. At code 15 the extracted Q is higher than the schematic's, because the added wiring capacitance has a far higher Q than the depleted varactor.
+.. list-table::
+   :header-rows: 1
 
-At the narrow point the extracted C at code 0 is within 3.2 % of the schematic's and Q at code 0 is 93 to 100 % of the schematic's, but C at code 15 is 38 to 44 % higher. The gate heads set most of that excess. Magic's extraction of one narrow varactor cell alone gives 0.46 fF from gate to substrate and 0.02 fF from gate to source and drain, 11.5 fF for 24 instances. The model's pre_layout allowance is only 6.5 fF at code 15, the difference between the schematic with pre_layout=1 (26.4 fF) and with pre_layout=0 (19.9 fF) at tt. No wiring brings C at code 15 within 10 % for fingers this narrow and contacted at both ends, which the model's two gate contacts (ngcon=2) call for.
+   * - corner
+     - netlist
+     - C code 0 (fF)
+     - Q code 0
+     - C code 15 (fF)
+     - Q code 15
+     - C_max / C_min
+     - phase range (deg)
+   * - tt
+     - extracted
+     - 166.0
+     - 1.54
+     - 37.9
+     - 4.64
+     - 4.37
+     - 88.4
+   * - tt
+     - schematic
+     - 167.5
+     - 1.69
+     - 31.6
+     - 3.67
+     - 5.30
+     - 102.0
+   * - ss_hot
+     - extracted
+     - 147.7
+     - 1.45
+     - 37.3
+     - 4.53
+     - 3.96
+     - 84.8
+   * - ss_hot
+     - schematic
+     - 148.8
+     - 1.51
+     - 30.6
+     - 3.53
+     - 4.87
+     - 99.2
+   * - ff_cold
+     - extracted
+     - 179.2
+     - 1.67
+     - 38.8
+     - 4.74
+     - 4.62
+     - 89.7
+   * - ff_cold
+     - schematic
+     - 180.7
+     - 1.93
+     - 32.8
+     - 3.82
+     - 5.51
+     - 102.2
+
+At code 0 the extracted C is within 1 % of the schematic's and Q is 4 to 14 % lower, from the wiring and via resistance. At code 15 the extracted C is 18 to 22 % higher. The extracted devices carry pre_layout=0, which removes the model's own allowance for the gate's fringe and contacts, and Magic then adds the gate heads over field oxide, the gate buses and the rf feed, which come to more than that allowance. The added capacitance has a high Q, so Q at code 15 rises, and the ratio falls from 5.3 to 4.4 at tt. This costs 12 to 14 deg of phase range over the corners and is the main reason that the phase row is missed.
 
 5.2 Hand estimate of C_max
 --------------------------
 
-The hand estimate is the oxide capacitance of the gate area plus the overlap and outer fringe capacitances, computed by src/nilgai_shift/hand.py from the parameters of the kit's PSP model card for sg13_lv_nmos with rfmode=1, read from the kit's files at run time. The oxide is 2.24 nm thick (15.4 fF/um2), and in rfmode the model widens each finger by 0.47 um. The test test_hand_estimate_against_simulation compares it with C_gg of the bare varactor array at V_GS = 1.2 V from an ngspice .ac run at 100 MHz.
+The hand estimate is the oxide capacitance of the gate area plus the overlap and outer fringe capacitances, computed by src/nilgai_shift/hand.py from the parameters of the kit's PSP model card for sg13_lv_nmos with rfmode=1, read from the kit's files at run time. The oxide is 2.24 nm thick (15.4 fF/um2), and in rfmode the model widens each finger by 0.47 um. The test test_hand_estimate_against_simulation compares it with C_gg of the bare varactor array at V_GS = 1.2 V from an ngspice .ac run at 100 MHz. The figures below come from that test's run on 2026-12-20 on the design point of this commit.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - array of 8 (fF)
+     - array of 18 (fF)
    * - oxide
-     - 108.5
+     - 228.3
    * - overlap, both sides
-     - 25.3
+     - 24.3
    * - outer fringe, both sides
-     - 2.2
+     - 2.1
    * - hand C_max
-     - 136.0
-   * - simulated C_gg at 1.2 V
-     - 114.9
-   * - simulated C_gg at 0 V
-     - 36.4
+     - 254.7
+   * - simulated C_gg at 1.2 V, 100 MHz
+     - 211.9
+   * - simulated C_gg at 0 V, 100 MHz
+     - 48.2
 
-The simulated C_gg is 0.845 of the hand figure. The hand figure is the oxide limit. Poly depletion and the depth of the inversion charge below the interface, which the model holds, lower the inversion capacitance of a 2.24 nm oxide by about that much. The test requires the ratio to lie between 0.7 and 1.0, which fails on a factor of 2 either way.
+The simulated C_gg is 0.83 of the hand figure. The hand figure is the oxide limit, and poly depletion and the depth of the inversion charge below the interface, which the model holds, lower the inversion capacitance of a 2.24 nm oxide by about that much. The test requires the ratio to lie between 0.7 and 1.0, which fails on a factor of 2 either way.
 
-The 60 GHz figure at code 0 agrees with this. In series with the 1.37 pF decoupling capacitor, 114.9 fF gives 106.1 fF against the 105.6 fF of the schematic bench at tt.
+In series with the 1.37 pF decoupling capacitor, 211.9 fF gives 183.5 fF. The schematic bench reads 167.5 fF at code 0 at 60 GHz (section 5.1), 0.91 of that, because the channel of a 0.6 um gate charges only partly within a period at 60 GHz (Load study: varactor, series line and code, section 2.3).
+
+5.3 Series line of the bench
+----------------------------
+
+The phase and loss that the bench prints come from the LTRA in ngspice. The package computes the same line in closed form (src/nilgai_shift/rtps.py), and the test test_line_in_ngspice_matches_the_python_line applies it to the load impedance that the bench reads at each code. The two agree within 0.05 deg and 0.01 dB at every code.
 
 6 Open points
 =============
 
-The ratio of 3.00 to 3.11 on the extracted netlist at the design point of this commit, and 3.46 to 4.80 at the narrow point, is far from the effective ratio of 6 to 10 that the phase range needs (design review R6). The series line and the load study must supply the rest, and the phase and loss rows stay on signoff/pending until then.
+The gate heads, the gate buses and the rf feed add about 6 fF to the load at code 15 beyond the model's own allowance, which costs 12 to 14 deg of phase range. A layout with gates contacted at one end, or fewer and wider instances with less head per femtofarad, would lower it. The layout must keep the extracted Q, which the one-end contact lowers.
 
-At the narrow point the extracted parasitics cost more in ratio than in Q. The extracted ratio is 4.08 at tt against 5.69 in the schematic, while Q at code 0 keeps 97 % of the schematic's. The load study should count the extracted gate parasitics of each candidate finger, since they grow with the number of instances rather than with the total gate width.
-
-The accumulation-mode connection has not been characterised. It stays a row of signoff/pending.
+A table of control voltages referred to VDD (vctrl = VDD less a fixed gate-to-channel voltage per code) would hold the phase steps over the supply corners. The architecture places the control DAC outside the block with fixed voltages, so this is left to the DAC's own design and to the OBT calibration.
 
 Antenna rules are not run by signoff, and none were run here. In the phase shifter the gates hang on long TopMetal2 lines.
+
+The accumulation-mode load is not drawn. The load study shows it worse at 60 GHz on the kit's RF model (Load study: varactor, series line and code, section 3.3).

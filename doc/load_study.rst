@@ -29,9 +29,13 @@ The estimated insertion loss is therefore the worst reflection loss of the load 
 2.1 Search
 ----------
 
-The search (`nilgai-shift study-load`, behind `make study-load`) runs in two passes over the corners of the specification (tt, ss_hot and ff_cold). The rf node sits at the corner's VDD, as the feed stubs hold it, and the control voltage steps from 0 to 1.2 V in 50 mV steps.
+The search (`nilgai-shift study-load`, behind `make study-load`) runs in three passes over the corners of the specification (tt, ss_hot and ff_cold). The rf node sits at the corner's VDD, as the feed stubs hold it, and the control voltage steps from 0 to 1.2 V in 50 mV steps.
 
-The first pass simulates one varactor instance of each shape with ideal bias. An array of N equal instances in parallel has 1/N of its impedance, so each shape is scaled to every instance count of the table below, and each count is tried behind every series line of the grid. The best count and line of each shape are kept. The second pass simulates whole loads, rendered from the same template as the signed-off cell with their rppd and cap_cmim, for the best eleven shapes in the quasi-static range (section 2.3), with the bias resistor and the decoupling capacitor varied around the very best, and three accumulation-mode loads for the comparison.
+The first pass simulates one varactor instance of each shape with ideal bias. An array of N equal instances in parallel has 1/N of its impedance, so each shape is scaled to every instance count of the table below, and each count is tried behind every series line of the grid. The best count and line of each shape are kept.
+
+The second pass simulates whole schematic loads, rendered from the same template as the signed-off cell with their rppd and cap_cmim. It takes the best eleven I-MOS shapes in the quasi-static range (section 2.3), with the bias resistor and the decoupling capacitor varied around the very best, and the three best accumulation-mode loads for the comparison of section 3.3.
+
+The third pass draws the best eight one-finger I-MOS shapes of the first pass, each at its best instance count and at two and four instances fewer, with the layout emitter of the flow. Magic writes each GDS, `signoff extract` extracts it with wire resistance, and ngspice runs the extracted netlists. The choice is made on this pass, because sign-off judges the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -106,22 +110,24 @@ The channel of an I-MOS varactor charges from its source and drain ends through 
      - 0.22
      - 2.08
 
-Beyond about 1 um the 60 GHz capacitance no longer grows with the gate, and Q rises again, as on a distributed RC line. A load built there tunes through the model's non-quasi-static form (PSP with five collocation points) far from the short RF devices that the kit fitted it to. The search therefore leaves out every shape whose C_max at 60 GHz is below 0.8 of its C_max at 100 MHz. These shapes are still simulated and listed. The best of them (gate length 3 um, 0.3 um fingers, two per instance) would give 95 deg at 3.8 dB on the same basis, which is why the limit is stated here. It could be lifted only by a measurement or a field simulation of such a device.
+Beyond about 1 um the 60 GHz capacitance no longer grows with the gate, and Q rises again, as on a distributed RC line. A load built there tunes through the model's non-quasi-static form (PSP with five collocation points) far from the short RF devices that the kit fitted it to. The search therefore leaves out every shape whose C_max at 60 GHz is below 0.8 of its C_max at 100 MHz. These shapes are still simulated and listed. The best of them in the first pass (gate length 3 um, 0.3 um fingers, two per instance) would give 95 deg at 3.8 dB on the same basis, which is why the limit is stated here. It could be lifted only by a measurement or a field simulation of such a device.
 
 2.4 Choice
 ----------
 
-Among the points that keep the series line rule and an estimated loss within the specification's 8 dB at every corner, the study takes the least worst-corner loss among those whose phase range is at least 93 deg at every corner. The 3 deg over the specification's 90 deg are kept for the extracted wiring and the OBT's off-state loading. Where no point reaches 93 deg, it takes the widest range within 8 dB.
+Among the points that keep the series line rule and an estimated loss within the specification's 8 dB at every corner, the study takes the least worst-corner loss among those whose phase range is at least 93 deg at every corner. The 3 deg over the specification's 90 deg are kept for the OBT's off-state loading. Where no point reaches 93 deg, it takes the widest range within 8 dB.
 
-Magic extracts a drawn multi-finger device finger by finger, while the kit counts the gate resistance once per instance. Only one-finger instances therefore keep the schematic, the layout and the extracted netlist in one form (design review R9), and the choice is made among them. The two-finger points are listed for comparison.
+Magic extracts a drawn multi-finger device finger by finger, while the kit counts the gate resistance once per instance. Only one-finger instances therefore keep the schematic, the layout and the extracted netlist in one form (design review R9), and only they are drawn. The two-finger points of the second pass are listed for comparison.
 
 3 Results
 =========
 
-3.1 Best whole loads
---------------------
+Every figure of this section comes from `make study-load` (`nilgai-shift study-load design/rtps60.toml`), run on 2026-12-20 on the code of this commit. It took 4 min 43 s of wall time on eight cores and runs outside CI. Its record is build/rtps60/study/load_study.json, and build/plots/load_study.png shows the first pass. In the tables, phase is the worst range over the three corners (at ss_hot in every row), loss is the worst estimated insertion loss over the corners (section 1), and FoM is the least Q times C_max / C_min of the whole load at tt (thesis equation II-4).
 
-The table below lists the best whole loads of the second pass in their order of choice. Each figure comes from `make study-load` (`nilgai-shift study-load design/rtps60.toml`), run on 2026-12-20 on the code of this commit, schematic netlists. Phase is the worst range over the three corners (always at ss_hot here), the loss is the worst estimated insertion loss over the corners (section 1), and FoM is the least Q times C_max / C_min of the whole load at tt (thesis equation II-4).
+3.1 Schematic loads
+-------------------
+
+The table below lists the best whole schematic loads of the second pass, in the order of the choice rule.
 
 .. list-table::
    :header-rows: 1
@@ -174,37 +180,80 @@ The table below lists the best whole loads of the second pass in their order of 
      - 93.2
      - 7.43
      - 7.69
-   * - 0.8
-     - 2.0
-     - 1
-     - 12
-     - 90, 7
-     - 94.3
-     - 7.62
-     - 6.93
+
+At schematic level every point within the quasi-static range lies on one front, about 93 deg at 7 to 8 dB. The bias resistor's length moved the loss by less than 0.001 dB. The smaller capacitor cost 0.14 dB, because its reactance in series with the channel lowers the ratio.
+
+3.2 Drawn and extracted loads
+-----------------------------
+
+The table below lists the best drawn loads of the third pass on their extracted netlists, in the order of the choice rule, with the ratio at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - W (um)
+     - instances
+     - line (ohm, deg)
+     - phase (deg)
+     - loss (dB)
+     - FoM
+     - C_max / C_min
    * - 0.6
      - 1.0
-     - 1
-     - 20
-     - 90, 8
-     - 93.9
-     - 7.66
-     - 7.59
-   * - 0.5
-     - 0.5
-     - 1
-     - 32
+     - 18
      - 100, 8
-     - 93.2
-     - 7.75
-     - 7.51
+     - 84.8
+     - 7.93
+     - 6.19
+     - 4.37
+   * - 0.7
+     - 1.0
+     - 18
+     - 100, 7
+     - 83.4
+     - 7.71
+     - 6.03
+     - 4.58
+   * - 0.7
+     - 1.0
+     - 16
+     - 100, 6
+     - 82.9
+     - 7.93
+     - 6.06
+     - 4.57
+   * - 0.7
+     - 0.75
+     - 20
+     - 100, 8
+     - 82.7
+     - 7.98
+     - 5.72
+     - 4.34
+   * - 0.6
+     - 1.0
+     - 16
+     - 100, 6
+     - 82.2
+     - 7.98
+     - 6.22
+     - 4.36
+   * - 0.8
+     - 2.0
+     - 10
+     - 80, 8
+     - 81.9
+     - 7.95
+     - 5.56
+     - 4.78
 
-The first-pass picture of the whole design space is build/plots/load_study.png, written by `make study-load`. Every point within the quasi-static range lies on one front, about 93 deg at 7 to 8 dB. The bias resistor's length moved the loss by less than 0.001 dB. The smaller capacitor cost 0.14 dB, because its reactance in series with the channel lowers the ratio.
+No drawn load reaches 90 deg at ss_hot within 8 dB. The extracted netlist adds capacitance on the rf node that the model's pre-layout allowance does not hold (the gate heads over field oxide, the gate buses and the rf feed, about 6 fF for the chosen load). It has a high Q and it lands on C_min, so the ratio falls by about a sixth and the range by 12 to 14 deg. The schematic front of section 3.1 therefore moves from about 93 deg to about 85 deg.
 
-3.2 Chosen point
+3.3 Chosen point
 ----------------
 
-The chosen load has 24 one-finger sg13_lv_nmos instances, 0.75 um wide and 0.7 um long, an rppd of 0.5 by 20 um and a cap_cmim of 30 by 30 um. The series line in front of it is 90 ohm and 7 deg long at 60 GHz, so that w C_max Z0 tan(theta) = 0.89. These values are in design/rtps60.toml. The table below gives its schematic figures at each corner from the same study run, on the 50 mV control sweep.
+The chosen load has 18 one-finger sg13_lv_nmos instances, 1.0 um wide and 0.6 um long, an rppd of 0.5 by 20 um and a cap_cmim of 30 by 30 um. The series line in front of it is 100 ohm and 8 deg long at 60 GHz, so that w C_max Z0 tan(theta) = 0.95. These values are in design/rtps60.toml. The table below gives its figures at each corner from the same study run, extracted and schematic, on the 10 mV control sweep behind the chosen line.
 
 .. list-table::
    :header-rows: 1
@@ -213,43 +262,53 @@ The chosen load has 24 one-finger sg13_lv_nmos instances, 0.75 um wide and 0.7 u
      - tt
      - ss_hot
      - ff_cold
-   * - C_max (fF)
-     - 191.3
-     - 163.2
-     - 212.7
-   * - C_min (fF)
-     - 34.5
-     - 33.4
-     - 35.8
-   * - C_max / C_min
-     - 5.55
-     - 4.89
-     - 5.94
-   * - least Q
+   * - C_max, extracted (fF)
+     - 166.0
+     - 147.7
+     - 179.2
+   * - C_min, extracted (fF)
+     - 37.9
+     - 37.3
+     - 38.8
+   * - C_max / C_min, extracted
+     - 4.37
+     - 3.96
+     - 4.62
+   * - least Q, extracted
+     - 1.41
+     - 1.42
      - 1.40
-     - 1.40
-     - 1.40
-   * - FoM
-     - 7.78
-     - 6.86
-     - 8.34
-   * - phase range (deg)
-     - 97.2
-     - 93.6
-     - 97.9
-   * - estimated insertion loss (dB)
-     - 7.29
-     - 7.34
-     - 7.21
+   * - FoM, extracted
+     - 6.19
+     - 5.64
+     - 6.49
+   * - phase range, extracted (deg)
+     - 88.4
+     - 84.8
+     - 89.7
+   * - estimated insertion loss, extracted (dB)
+     - 7.92
+     - 7.94
+     - 7.89
+   * - C_max / C_min, schematic
+     - 5.30
+     - 4.87
+     - 5.51
+   * - phase range, schematic (deg)
+     - 102.0
+     - 99.2
+     - 102.2
+   * - estimated insertion loss, schematic (dB)
+     - 8.15
+     - 8.20
+     - 8.07
 
-On this basis the chosen point reaches 90 deg at ss_hot within 8 dB, by 3.6 deg and 0.66 dB. Both margins are thin. The extracted wiring, the coupler's own loss and the line's Q replace assumptions in the next steps, and any of them can take the margin. The study counts as the first of the three recorded attempts at the phase and loss rows (section 5).
+The sign-off run of the same point gives the same extracted figures per code at each corner (rtps_load: reflective load of the RTPS, section 4).
 
-The figures of the chosen point on the extracted netlist at the three corners are in rtps_load: reflective load of the RTPS, section 4.
-
-3.3 Varactor connections
+3.4 Varactor connections
 ------------------------
 
-The accumulation-mode connection puts the varactor in an isolated p-well tied to source and drain, with the gate near 0 V behind its own cap_cmim DC block and an rppd to ground (architecture section 1.3). Its junction to nBuLay is left out of the schematic. The table below compares the best load of each connection, whole, from the same study run at tt.
+The accumulation-mode connection puts the varactor in an isolated p-well tied to source and drain, with the gate near 0 V behind its own cap_cmim DC block and an rppd to ground (architecture section 1.3). Its junction to nBuLay is left out of the schematic. The table below compares the best load of each connection at tt from the same study run. The I-MOS column is the chosen load on its schematic netlist, so that both stand on the same footing.
 
 .. list-table::
    :header-rows: 1
@@ -258,33 +317,33 @@ The accumulation-mode connection puts the varactor in an isolated p-well tied to
      - I-MOS, chosen
      - A-MOS, best of the search
    * - shape
-     - L 0.7 um, W 0.75 um, 24 instances
+     - L 0.6 um, W 1.0 um, 18 instances
      - L 0.4 um, W 0.3 um, 26 instances
    * - C_max / C_min at 60 GHz
-     - 5.55
-     - 1.16
+     - 5.30
+     - 1.17
    * - least Q at 60 GHz
-     - 1.40
-     - 2.52
+     - 1.44
+     - 2.69
    * - FoM at 60 GHz
-     - 7.78
-     - 2.93
+     - 7.61
+     - 3.13
    * - C_max at 60 GHz over C_max at 100 MHz, one instance
-     - 0.81
+     - 0.90
      - 0.21
    * - phase range, worst corner (deg)
-     - 93.6
-     - 21.0
+     - 99.2
+     - 20.8
    * - estimated insertion loss, worst corner (dB)
-     - 7.34
-     - 7.97
+     - 8.20
+     - 7.85
 
-The I-MOS connection wins by a factor of 2.7 in FoM and by more than four times in phase range. The accumulation charge of an nmos in a p-well is holes, which reach the channel through the well, and the kit's RF model holds that path as a body resistance of 0.002 ng / W ohm (several kilohm for sub-micron fingers). At 100 MHz the accumulation capacitance appears, and at 60 GHz only a fifth of it is left, so the ratio collapses to about 1.2 for every shape searched. The DC block and the gate bias, which the A-MOS load needs because rf_a and rf_b sit near VDD, cost it a little more. The I-MOS load is therefore signed off, and the accumulation-mode load is not drawn. The test test_accumulation_tunes_at_100_mhz_but_not_at_60_ghz keeps this finding.
+The I-MOS connection wins by a factor of 2.4 in FoM and by almost five times in phase range. The accumulation charge of an nmos in a p-well is holes, which reach the channel through the well, and the kit's RF model holds that path as a body resistance of 0.002 ng / W ohm (several kilohm for sub-micron fingers). At 100 MHz the accumulation capacitance appears, and at 60 GHz about a fifth of it is left, so the ratio collapses to about 1.2 for every shape searched. The DC block and the gate bias, which the A-MOS load needs because rf_a and rf_b sit near VDD, cost it a little more. The I-MOS load is therefore signed off, and the accumulation-mode load is not drawn. The test test_accumulation_tunes_at_100_mhz_but_not_at_60_ghz keeps this finding.
 
 4 Code table
 ============
 
-The C-V step of the varactor is steep, so a linear table of control voltages puts most of the phase range into a few codes. `nilgai-shift size` therefore characterises the chosen load, with its series line, in 10 mV steps at every corner, and writes into build/rtps60/sizing.json the 16 control voltages that divide the phase range at tt into equal steps. The first and last codes are 0 and 1.2 V, and the others are interpolated on the phase curve and rounded to 0.1 mV. Every bench reads the table from there. The table below is the one that `make` wrote on 2026-12-20 for the chosen point.
+The C-V step of the varactor is steep, so a linear table of control voltages puts most of the phase range into a few codes. `nilgai-shift size` therefore characterises the chosen load, with its series line, in 10 mV steps at every corner, and writes into build/rtps60/sizing.json the 16 control voltages that divide the phase range at tt into equal steps. The first and last codes are 0 and 1.2 V, and the others are interpolated on the phase curve and rounded to 0.1 mV. Every bench reads the table from there. The sizing step runs before the layout exists, so it characterises the schematic load. The table below is the one that `make` wrote on 2026-12-20 for the chosen point.
 
 .. list-table::
    :header-rows: 1
@@ -292,17 +351,17 @@ The C-V step of the varactor is steep, so a linear table of control voltages put
    * - codes
      - vctrl (V)
    * - 0 to 3
-     - 0.0000, 0.3417, 0.4756, 0.5581
+     - 0.0000, 0.3805, 0.5013, 0.5706
    * - 4 to 7
-     - 0.6190, 0.6678, 0.7079, 0.7407
+     - 0.6199, 0.6594, 0.6932, 0.7232
    * - 8 to 11
-     - 0.7676, 0.7905, 0.8107, 0.8295
+     - 0.7498, 0.7734, 0.7945, 0.8142
    * - 12 to 15
-     - 0.8483, 0.8694, 0.8999, 1.2000
+     - 0.8338, 0.8557, 0.8870, 1.2000
 
-The phase step is 6.5 deg at tt. The table is made at tt, and the DAC gives the same voltages at every corner, while V_GS = VDD - vctrl moves with VDD by -0.12 V at ss_hot and +0.12 V at ff_cold. At ss_hot most of the range therefore falls in codes 0 to 8, and at ff_cold a quarter of it falls in the last code (build/plots/load_phase_loss.png). The calibration map of the OBT is built on the steps that the test measures, and this shift is what it must carry.
+On the extracted netlist at tt the steps run from 5.5 to 6.8 deg about their mean of 5.9 deg (sign-off run of rtps_load: reflective load of the RTPS, section 4). The table is made at tt, and the DAC gives the same voltages at every corner, while V_GS = VDD - vctrl moves with VDD by -0.12 V at ss_hot and +0.12 V at ff_cold. At ss_hot most of the range therefore falls in codes 0 to 8, and at ff_cold code 15 alone takes 41 deg. The calibration map of the OBT is built on the steps that the test measures, and this shift is what it must carry.
 
-The sizing step refuses a load whose phase changes by less than 1 deg over the control range, a phase that is not monotonic in vctrl, and a table in which two codes fall on one 0.1 mV step. The tests of tests/test_load.py hold a case of each.
+The sizing step refuses a load whose phase changes by less than 1 deg over the control range, a phase that is not monotonic in vctrl, a table in which two codes fall on one 0.1 mV step, and a series line that breaks the rule of section 2.2. The tests of tests/test_load.py and tests/test_flow.py hold a case of each.
 
 5 Attempts at the phase and loss rows
 =====================================
@@ -318,16 +377,24 @@ The specification's phase and loss rows are measured only on the whole phase shi
      - worst loss
      - result
    * - 1, this study
-     - schematic load, ideal coupler, assumed line Q and losses
-     - 93.6 deg
-     - 7.34 dB (estimate)
-     - meets both rows on the estimate, with 3.6 deg and 0.66 dB to spare
+     - extracted load, ideal coupler, assumed line Q and losses
+     - 84.8 deg
+     - 7.94 dB (estimate)
+     - phase row missed by 5.2 deg, loss row met on the estimate by 0.06 dB
 
-The next attempt is the S-parameter bench with the coupler model and the extracted loads. If it misses, the levers in order are the line's Q (a wider line of the same impedance), the coupler's loss, the choice of two-finger instances with an extraction that keeps them whole (0.4 dB less loss in section 3.1), and a load at the lower-loss end of the front with less phase.
+The analysis is this. The load's Q at 60 GHz is about 1.4 at its worst code whatever its shape, from the kit's per-instance gate resistance and from the channel, which at 60 GHz charges only partly beyond half a micron. The phase range then grows only with the series line's inductance, which the rule of section 2.2 bounds, and each degree of it costs loss. On the schematic the front is about 93 deg at 7 to 8 dB (section 3.1). The extracted wiring takes a sixth of the ratio at C_min and 12 to 14 deg of the range (section 3.2).
+
+The levers for the next attempts, in the order they are expected to pay, are listed below.
+
+- The gate heads, buses and rf feed of rtps_load: about 6 fF at C_min, worth up to 14 deg. A gate contacted at one end halves the heads and raises the gate resistance.
+- Two-finger instances with an extraction that keeps them whole, 0.4 dB less loss at the same range on the schematic (section 3.1).
+- The coupler's over-coupling and impedance, which the coupler model will allow the search to vary (thesis section III.1.1).
+- The line's Q and the coupler's loss, which the models of the next step replace. Each 0.5 dB they save buys several degrees on the front.
+- A long-channel load outside the quasi-static range (section 2.3), only if a measurement or a field simulation supports the model there.
 
 6 Tests and runs
 ================
 
-The analytic phase shifter and line are tested against hand cases in tests/test_rtps.py: the range 2 (atan(sqrt(r)) - atan(1/sqrt(r))) of a lossless load centred on 50 ohm, 90 deg at r = 5.83, the same range with the slope reversed when C_max and C_min swap, equation III-27 against a hand case, and the short and quarter-wave lines. The series line of the bench (an ngspice LTRA) agrees with the package's line on the same load within 0.05 deg and 0.01 dB per code (test_line_in_ngspice_matches_the_python_line). The search's picks, the code table and the sweeps are tested in tests/test_load.py, with unequal values in both orders wherever a best is picked. The sweep decks use ngspice's KLU solver, because SPARSE spends most of a run reordering a matrix of so many copies. On a deck of varactors the two solvers agree within 1e-6 (test_klu_agrees_with_sparse_on_varactors).
+The analytic phase shifter and line are tested against hand cases in tests/test_rtps.py: the range 2 (atan(sqrt(r)) - atan(1/sqrt(r))) of a lossless load centred on 50 ohm, 90 deg at r = 5.83, the same range with the slope reversed when C_max and C_min swap, equation III-27 against a hand case, and the short and quarter-wave lines. The series line of the load bench (an ngspice LTRA) agrees with the package's line on the same load within 0.05 deg and 0.01 dB per code (test_line_in_ngspice_matches_the_python_line). The search's picks, the code table and the sweeps are tested in tests/test_load.py and tests/test_drawn.py, with unequal values in both orders wherever a best is picked.
 
-The study run of section 3 took 115 s of wall time on eight cores. It runs outside CI.
+The sweep decks use ngspice's KLU solver, because SPARSE spends most of a run reordering a matrix of so many copies. On a deck of varactors the two solvers agree within 1e-6 (test_klu_agrees_with_sparse_on_varactors).

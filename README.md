@@ -2,7 +2,7 @@
 
 nilgai-shift sizes a 60 GHz reflection-type phase shifter (RTPS) and its oscillation-based test (OBT) core on IHP SG13G2 from one description file, design/rtps60.toml. It renders the cells and testbenches as SPICE from Jinja2 templates, draws the layouts through Magic Tcl with Magic's SG13G2 device generators, and hands both to the installed sign-off command. The method follows the thesis Design of mm-wave Reflection-Type Phase Shifters with Oscillation-Based Test capabilities.
 
-The first drawn cell is the reflective load, rtps_load. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
+The first drawn cell is the reflective load, rtps_load, sized by the load study. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,13 @@ The main job runs the flow from the description to sign-off:
 
     make
 
-It runs `nilgai-shift size`, `render` and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built.
+It runs `nilgai-shift size` (which characterises the load in ngspice and writes the equal-phase code table), `render` and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. It then compares the extracted load with its schematic (`make check-load`) and draws the load's curves into build/plots/ (`make plots`).
+
+The search of the load's design space takes a few minutes and runs on its own:
+
+    make study-load
+
+It writes build/rtps60/study/load_study.json and build/plots/load_study.png.
 
 The tests run with:
 
@@ -43,4 +49,4 @@ The Python packages come from PyPI, each under its own name: numpy, scipy, sciki
 | signoff/rtps60.limits.toml | copy of the locked specification |
 | signoff/pending | what is not yet met or built, with the reason |
 | tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere |
-| doc/ | load characterisation and design review |
+| doc/ | load characterisation, load study and design review |
