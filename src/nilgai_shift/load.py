@@ -15,19 +15,26 @@ from nilgai_shift import ngspice, render, rtps
 # Search space
 # ---------------------------------------------------------------------------
 
-CONNECTIONS       = ("imos", "amos")
-GATE_LENGTHS_UM   = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0)
-FINGER_WIDTHS_UM  = (0.3, 0.5, 0.75, 1.0, 2.0, 3.0)
-FINGERS           = (1, 2)
-INSTANCES         = (4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30, 32, 36, 40, 44, 48)
-LINE_IMPEDANCES   = (30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0, 100.0)
-LINE_LENGTHS_DEG  = tuple(float(step) for step in range(61))
-RESISTOR_LENGTHS  = (5.0, 10.0, 20.0)
-DECOUPLING_SIDES  = (20.0, 30.0)
+GATE_LENGTHS_UM    = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0, 3.0)
+FINGER_WIDTHS_UM   = (0.3, 0.5, 0.75, 1.0, 2.0, 3.0)
+FINGERS            = (1, 2)
+INSTANCES          = (4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30, 32, 36, 40, 44, 48)
+LINE_IMPEDANCES    = (30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0, 100.0)
+LINE_LENGTHS_DEG   = tuple(float(step) for step in range(61))
+RESISTOR_LENGTHS   = (5.0, 10.0, 20.0)
+DECOUPLING_SIDES   = (20.0, 30.0)
 
-STUDY_STEP_V      = 0.05
-SIZE_STEP_V       = 0.01
-CODES             = 16
+FINALISTS          = {("imos", 1): 8, ("imos", 2): 2, ("amos", 1): 3}
+DRAWN_SHAPES       = 8
+DRAWN_STEPS        = (-4, -2, 0)
+
+STUDY_STEP_V       = 0.05
+SIZE_STEP_V        = 0.01
+CODES              = 16
+LEAST_CHANGE_DEG   = 1.0
+DAC_STEP_V         = 0.0001
+CHUNK              = 50
+
 # A channel longer than about half a micron no longer charges within a period at
 # 60 GHz, and its tuning then rests on the model's non-quasi-static form far from
 # the short RF devices it was fitted to. Shapes whose C_max at 60 GHz falls
@@ -35,16 +42,8 @@ CODES             = 16
 QUASI_STATIC_FLOOR = 0.8
 LOW_FREQUENCY_HZ   = 1e8
 
-# Range kept over the specification's phase limit for the extracted wiring and the
-# OBT's off-state loading.
-PHASE_MARGIN_DEG  = 3.0
-LEAST_CHANGE_DEG  = 1.0
-DAC_STEP_V        = 0.0001
-CHUNK             = 50
-
-FINALISTS = {("imos", 1): 8, ("imos", 2): 2, ("amos", 1): 3}
-DRAWN_SHAPES      = 8
-DRAWN_STEPS       = (-4, -2, 0)
+# Range kept over the specification's phase limit for the OBT's off-state loading.
+PHASE_MARGIN_DEG   = 3.0
 
 
 class LoadError(Exception):
