@@ -160,12 +160,7 @@ def layout(args) -> None:
     target = build / "layout"
     stage = pathlib.Path(tempfile.mkdtemp(dir=build, prefix=".layout-"))
     try:
-        script = rtps_load.device_script(sizing)
-        (stage / "devices.tcl").write_text(script.text())
-        output = magic.run(stage / "devices.tcl", sizing["design"]["kit"], stage)
-        cells = rtps_load.device_cells(output, stage)
-        gds_path = pathlib.Path("..") / ".." / "gds" / "rtps_load.gds"
-        (stage / "rtps_load.tcl").write_text(rtps_load.cell_script(sizing, cells, gds_path).text())
+        rtps_load.write_scripts(sizing, stage, pathlib.Path("..") / ".." / "gds" / "rtps_load.gds")
     except Exception:
         shutil.rmtree(stage, ignore_errors=True)
         raise

@@ -7,7 +7,7 @@ import os
 import pathlib
 import subprocess
 
-from nilgai_shift import magic, render
+from nilgai_shift import load, magic
 from nilgai_shift.layout import gds, rtps_load
 
 
@@ -18,23 +18,16 @@ class DrawnError(Exception):
 def draw(sizing: dict, folder: pathlib.Path, name: str) -> pathlib.Path:
     """Draw one load with Magic as cell NAME, write its GDS and its schematic."""
     folder.mkdir(parents=True, exist_ok=True)
-    kit = sizing["design"]["kit"]
-    devices = rtps_load.device_script(sizing)
-    (folder / "devices.tcl").write_text(devices.text())
-    cells = rtps_load.device_cells(magic.run(folder / "devices.tcl", kit, folder), folder)
     path = folder / f"{name}.gds"
     if path.exists():
         path.unlink()
-    script = rtps_load.cell_script(sizing, cells, pathlib.Path(path.name), name)
-    (folder / f"{name}.tcl").write_text(script.text())
-    magic.run(folder / f"{name}.tcl", kit, folder)
+    script = rtps_load.write_scripts(sizing, folder, pathlib.Path(path.name), name)
+    magic.run(script, sizing["design"]["kit"], folder)
     if not path.is_file():
         raise DrawnError(f"{path}: Magic wrote no GDS")
     gds.mark_resistors(path)
-    context = render.cell_context(sizing["load"], "the load study")
-    context["cell_name"] = name
-    template = render.environment().get_template("cells/rtps_load.spice.j2")
-    (folder / f"{name}.spice").write_text(template.render(context))
+    (folder / f"{name}.spice").write_text(load.load_cell(name, "imos", sizing["load"],
+                                                         "the load study"))
     return path
 
 

@@ -133,6 +133,18 @@ def capacitance(impedance: np.ndarray, frequency_hz: float) -> np.ndarray:
     return -1 / (2 * math.pi * frequency_hz * np.imag(impedance))
 
 
+def quality(impedance: np.ndarray) -> np.ndarray:
+    return -np.imag(impedance) / np.real(impedance)
+
+
+def summary(impedance: np.ndarray, frequency_hz: float) -> dict[str, float]:
+    """C_max, C_min, their ratio, the least Q and the FoM over one control sweep."""
+    c, q = capacitance(impedance, frequency_hz), quality(impedance)
+    return {"c_max_ff": float(c.max() * 1e15), "c_min_ff": float(c.min() * 1e15),
+            "c_ratio": float(c.max() / c.min()), "q_min": float(q.min()),
+            "fom": float(q.min() * c.max() / c.min())}
+
+
 def rule_product(c_max: float, impedance_ohm, length_rad, frequency_hz: float):
     """w C_max Z0 tan(theta), the distributed form of L C_max w^2 (III-25 to III-27).
 
@@ -239,9 +251,9 @@ def load_cell(name: str, connection: str, load: dict, source: str) -> str:
     return render.environment().get_template(template[connection]).render(context)
 
 
-def feed_volts(connection: str, corner: ngspice.Corner, whole: bool) -> float:
-    """DC level of the rf node: VDD from the feed stubs, or 0 V for a bare A-MOS gate."""
-    return corner.vdd if whole or connection == "imos" else 0.0
+def feed_volts(connection: str, corner: ngspice.Corner) -> float:
+    """DC level of a bare varactor's gate: VDD from the feed stubs, or 0 V for an A-MOS."""
+    return corner.vdd if connection == "imos" else 0.0
 
 
 def control_volts(step: float, vdd: float) -> np.ndarray:
@@ -309,15 +321,12 @@ def figures(volts: np.ndarray, impedances: dict[str, np.ndarray], line: dict, bu
     theta = math.radians(line["length_deg"])
     table = {}
     for corner, impedance in impedances.items():
-        c = capacitance(impedance, frequency_hz)
-        q = -np.imag(impedance) / np.real(impedance)
         gamma = rtps.reflection(rtps.line_input(impedance, line["impedance_ohm"], theta,
                                                 budget.line_quality), budget.reference_ohm)
         table[corner] = {
-            "c_max_ff": float(c.max() * 1e15), "c_min_ff": float(c.min() * 1e15),
-            "c_ratio": float(c.max() / c.min()), "q_min": float(q.min()),
-            "fom": float(q.min() * c.max() / c.min()),
-            "c_ff": (c * 1e15).tolist(), "q": q.tolist(),
+            **summary(impedance, frequency_hz),
+            "c_ff": (capacitance(impedance, frequency_hz) * 1e15).tolist(),
+            "q": quality(impedance).tolist(),
             "phase_deg": rtps.unwrapped_phase_deg(gamma).tolist(),
             "loss_db": rtps.loss_db(gamma).tolist(),
         }
@@ -346,7 +355,7 @@ def first_pass(folder: pathlib.Path, source: str, corners: list[ngspice.Corner],
     connection = {shape.name: shape.connection for shape in shapes}
     progress(f"load study: first pass, {len(shapes)} varactor shapes, {len(volts)} control "
              f"voltages, {len(corners)} corners")
-    feed = lambda corner, cell: feed_volts(connection[cell], corner, False)
+    feed = lambda corner, cell: feed_volts(connection[cell], corner)
     raw = sweep(folder, "single varactors with ideal bias", source, cells, probes, corners,
                 frequency_hz, feed=feed)
     full = {"imos": 0.0, "amos": vdd}
@@ -363,7 +372,7 @@ def first_pass(folder: pathlib.Path, source: str, corners: list[ngspice.Corner],
             if best is None or point.rank() < best[1].rank():
                 best = (count, point)
         tt = single[corners[0].name]
-        c, q = capacitance(tt, frequency_hz), -np.imag(tt) / np.real(tt)
+        c, q = capacitance(tt, frequency_hz), quality(tt)
         edge = 0 if shape.connection == "imos" else -1
         slow_c = float(capacitance(slow[index], LOW_FREQUENCY_HZ))
         follow = float(c[edge]) / slow_c
@@ -372,9 +381,9 @@ def first_pass(folder: pathlib.Path, source: str, corners: list[ngspice.Corner],
                      "single_slow_ff": slow_c * 1e15,
                      "follow": follow, "quasi_static": follow >= QUASI_STATIC_FLOOR,
                      "single_c_max_ff": float(c.max() * 1e15),
-                     "c_ratio": float(c.max() / c.min()), "q_min": float(q.min()),
-                     "fom": float(q.min() * c.max() / c.min()), "line": best[1].record(),
-                     "rank": list(best[1].rank())})
+                     **{key: value for key, value in summary(tt, frequency_hz).items()
+                        if key in ("c_ratio", "q_min", "fom")},
+                     "line": best[1].record(), "rank": list(best[1].rank())})
     rows.sort(key=lambda row: (not row["quasi_static"], tuple(row["rank"])))
     return rows
 
@@ -424,12 +433,10 @@ def judge(folder: pathlib.Path, title: str, source: str, netlists: dict[str, str
         part = slice(index * len(volts), (index + 1) * len(volts))
         impedances = {corner: values[part] for corner, values in raw.items()}
         point = best_line(impedances, budget, frequency_hz)
-        tt = impedances[corners[0].name]
-        c, q = capacitance(tt, frequency_hz), -np.imag(tt) / np.real(tt)
+        figures = summary(impedances[corners[0].name], frequency_hz)
+        del figures["c_min_ff"]
         rows.append({"name": name, "connection": connection, "load": load,
-                     "line": point.record(), "c_max_ff": float(c.max() * 1e15),
-                     "c_ratio": float(c.max() / c.min()), "q_min": float(q.min()),
-                     "fom": float(q.min() * c.max() / c.min()), "rank": list(point.rank())})
+                     "line": point.record(), **figures, "rank": list(point.rank())})
     rows.sort(key=lambda row: tuple(row["rank"]))
     return rows
 
@@ -480,4 +487,4 @@ def chosen(rows: list[dict]) -> dict:
         varactor = row["load"]["varactor"]
         if row["connection"] == "imos" and varactor["fingers_per_instance"] == 1:
             return row
-    raise LoadError("load study: no I-MOS load of one-finger instances reached the second pass")
+    raise LoadError("load study: no I-MOS load of one-finger instances among the judged loads")

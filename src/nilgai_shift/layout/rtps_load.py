@@ -301,6 +301,18 @@ def stack(script: Script, area: magic.Rect, bottom: str, top: str) -> None:
 # Assembly
 # ---------------------------------------------------------------------------
 
+def write_scripts(sizing: dict, folder: pathlib.Path, gds: pathlib.Path,
+                  name: str = "rtps_load") -> pathlib.Path:
+    """Draw the devices with Magic in FOLDER and write the Tcl of cell NAME there."""
+    script = device_script(sizing)
+    (folder / "devices.tcl").write_text(script.text())
+    output = magic.run(folder / "devices.tcl", sizing["design"]["kit"], folder)
+    cells = device_cells(output, folder)
+    path = folder / f"{name}.tcl"
+    path.write_text(cell_script(sizing, cells, gds, name).text())
+    return path
+
+
 def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path,
                 name: str = "rtps_load") -> Script:
     """Tcl that places the devices, wires them and writes the GDS of cell NAME."""
