@@ -136,3 +136,10 @@ def test_plots_are_written(build, tmp_path):
     assert cli.main(["plot", "--build", str(build), "--plots", str(tmp_path / "plots")]) == 0
     for name in ("load_c_q.png", "load_phase_loss.png", "load_smith.png"):
         assert (tmp_path / "plots" / name).stat().st_size > 10000
+
+
+def test_plots_without_curves_fail(tmp_path, capsys):
+    folder = tmp_path / "empty"
+    folder.mkdir()
+    assert cli.main(["plot", "--build", str(folder), "--plots", str(tmp_path / "plots")]) == 2
+    assert "load_curves.json: cannot read" in capsys.readouterr().err
