@@ -10,11 +10,12 @@ import shutil
 import sys
 import tempfile
 
-from nilgai_shift import (compare, description, drawn, load, magic, ngspice, plots, render,
-                          report, spec)
+from nilgai_shift import (compare, coupled, coupler, cscpw, description, drawn, evenodd,
+                          field2d, linecheck, load, magic, models, netlist, ngspice, plots, render,
+                          report, spec, stack)
 from nilgai_shift.layout import gds, rtps_load
 
-SIZING_VERSION = 2
+SIZING_VERSION = 3
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
 
 
@@ -81,6 +82,8 @@ def size(args) -> None:
                         f"{estimate['line']['rule_product']:.3g} is not below 1")
     typical = estimate["corners"][corners[0].name]
     table = load.code_table(volts, typical["phase_deg"])
+    lines = models.size_lines(design, design.kit, frequency_hz)
+    print(f"size: coupler and lines modelled in {lines['seconds']} s")
     sizing = {
         "version":  SIZING_VERSION,
         "source":   str(args.description),
@@ -89,6 +92,7 @@ def size(args) -> None:
         "budget":   record["budget"],
         "estimate": {"note": "schematic load, series line of assumed quality, ideal coupler",
                      **estimate["line"]},
+        **lines,
     }
     write_files(build, {"sizing.json": json.dumps(sizing, indent=2) + "\n",
                         "load_curves.json": json.dumps(estimate) + "\n"})
@@ -151,7 +155,8 @@ def study_load(args) -> None:
 def render_step(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
-    write_files(build, render.render_all(sizing, sizing["source"]))
+    write_files(build, {**render.render_all(sizing, sizing["source"]),
+                        "models/lines.spice": models.lines_spice(sizing)})
 
 
 def layout(args) -> None:
@@ -193,6 +198,46 @@ def compare_load(args) -> None:
          "schematic": figures[0], "extracted": figures[1]}, indent=1) + "\n"})
     if not all(row["holds"] for row in rows):
         raise StepError("rtps_load: extracted C or Q outside the tolerance of the schematic")
+
+
+def check_lines(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    try:
+        record = sizing["coupler"]
+        geometry = cscpw.Geometry(**record["geometry"])
+        frequency_hz = sizing["design"]["frequency_ghz"] * 1e9
+        kit = sizing["design"]["kit"]
+        lines = sizing["lines"]
+    except (KeyError, TypeError) as error:
+        raise StepError(f"{build / 'sizing.json'}: no coupler or line record ({error})") from error
+    beol = stack.load(kit)
+    pair = models.coupled_from(record["per_unit_length"])
+    sections = {"coupler": linecheck.series_checks(geometry, beol, frequency_hz)
+                + linecheck.capacitance_checks(geometry, beol)
+                + [linecheck.plate_check(geometry, beol)]
+                + linecheck.coupling_checks(record["figures"])
+                + [linecheck.ladder_check(pair, build / "runs" / "check-lines")]}
+    for name, entry in lines.items():
+        sections[name] = linecheck.microstrip_checks(cscpw.Microstrip(entry["width_um"], 100.0),
+                                                     beol, frequency_hz)
+    failed = []
+    for name, rows in sections.items():
+        print(f"{name}: model against its second computation")
+        for entry in rows:
+            verdict = "holds" if entry["holds"] else "FAILS"
+            if entry["reference"] == 0:
+                print(f"  {entry['figure']:10} {entry['model']:11.4g} {'':11} "
+                      f"(within {entry['tolerance']:g}: {verdict})  {entry['source']}")
+            else:
+                print(f"  {entry['figure']:10} {entry['model']:11.4g} {entry['reference']:11.4g} "
+                      f"{100 * entry['change']:+7.2f} % (within {100 * entry['tolerance']:g} %: "
+                      f"{verdict})  {entry['source']}")
+            if not entry["holds"]:
+                failed.append(f"{name} {entry['figure']}")
+    write_files(build, {"line_checks.json": json.dumps(sections, indent=1) + "\n"})
+    if failed:
+        raise StepError("line model outside its second computation: " + ", ".join(failed))
 
 
 def plot(args) -> None:
@@ -256,6 +301,10 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     step.set_defaults(run=compare_load)
 
+    step = steps.add_parser("check-lines", help="line models against their second computations")
+    step.add_argument("--build", type=pathlib.Path)
+    step.set_defaults(run=check_lines)
+
     step = steps.add_parser("plot", help="draw the load's curves and the study into PNG files")
     step.add_argument("--build", type=pathlib.Path)
     step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
@@ -281,7 +330,9 @@ def main(argv: list[str] | None = None) -> int:
     except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
             load.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
             plots.PlotError, report.ReportError, rtps_load.LayoutError,
-            drawn.DrawnError) as error:
+            drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
+            coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,
+            models.ModelsError, linecheck.CheckError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0

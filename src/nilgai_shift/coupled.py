@@ -122,7 +122,12 @@ class ShuntNetwork:
 
         for kind, a, b, value in items:
             if kind == "r" and value == 0 and root(a) != root(b):
-                merged[root(b)] = root(a)
+                keep, drop = root(a), root(b)
+                if drop in ("s1", "s2", "0"):
+                    keep, drop = drop, keep
+                if drop in ("s1", "s2", "0"):
+                    raise LineError(f"a shorted resistor joins {keep} and {drop}")
+                merged[drop] = keep
         for kind, a, b, value in items:
             if kind == "r" and value == 0:
                 continue

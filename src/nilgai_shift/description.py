@@ -43,6 +43,22 @@ DESIGN_LIMITS = {
         "impedance_ohm":        (20.0, 120.0, "ohm"),
         "length_deg":           (0.0,  90.0,  "deg"),
     },
+    "coupler": {
+        "spacing_um":           (2.0,  30.0,  "um"),
+        "finger_width_um":      (0.2,  2.0,   "um"),
+        "finger_space_um":      (0.2,  2.0,   "um"),
+        "cut_width_um":         (0.2,  10.0,  "um"),
+        "coupling":             (0.5,  0.9,   ""),
+        "impedance_ohm":        (20.0, 120.0, "ohm"),
+    },
+    "feed_stub": {
+        "impedance_ohm":        (20.0, 120.0, "ohm"),
+        "length_deg":           (0.0,  180.0, "deg"),
+    },
+    "obt_line": {
+        "impedance_ohm":        (20.0, 120.0, "ohm"),
+        "length_deg":           (0.0,  180.0, "deg"),
+    },
     "budget": {
         "line_quality":         (1.0,  100.0, ""),
         "coupler_loss_db":      (0.0,  10.0,  "dB"),
@@ -50,8 +66,11 @@ DESIGN_LIMITS = {
     },
 }
 
+SHIELDS = ("Metal4", "Metal5")
+CUTS    = ("uncut", "centre", "side")
+
 SECTIONS = {
-    "":                   ("design", "load", "budget"),
+    "":                   ("design", "load", "coupler", "lines", "budget"),
     "design":             ("name", "kit", "frequency_ghz", "vdd_v"),
     "load":               ("varactor", "bias_resistor", "decoupling", "series_line"),
     "load.varactor":      ("device", "gate_length_um", "finger_width_um",
@@ -59,6 +78,11 @@ SECTIONS = {
     "load.bias_resistor": ("device", "width_um", "length_um"),
     "load.decoupling":    ("device", "width_um", "length_um"),
     "load.series_line":   ("impedance_ohm", "length_deg"),
+    "coupler":            ("shield", "cut", "spacing_um", "finger_width_um", "finger_space_um",
+                           "cut_width_um", "coupling", "impedance_ohm"),
+    "lines":              ("feed_stub", "obt_line"),
+    "lines.feed_stub":    ("impedance_ohm", "length_deg"),
+    "lines.obt_line":     ("impedance_ohm", "length_deg"),
     "budget":             ("line_quality", "coupler_loss_db", "blocks_and_obt_db"),
 }
 
@@ -121,6 +145,24 @@ class Load:
 
 
 @dataclasses.dataclass(frozen=True)
+class Coupler:
+    shield:          str
+    cut:             str
+    spacing_um:      float
+    finger_width_um: float
+    finger_space_um: float
+    cut_width_um:    float
+    coupling:        float
+    impedance_ohm:   float
+
+
+@dataclasses.dataclass(frozen=True)
+class Lines:
+    feed_stub: Line
+    obt_line:  Line
+
+
+@dataclasses.dataclass(frozen=True)
 class Budget:
     line_quality:      float
     coupler_loss_db:   float
@@ -135,6 +177,8 @@ class Description:
     frequency_ghz: float
     vdd_v:         float
     load:          Load
+    coupler:       Coupler
+    lines:         Lines
     budget:        Budget
 
 # ---------------------------------------------------------------------------
@@ -307,6 +351,35 @@ def _read_line(reader: _Reader, load: dict) -> Line:
     )
 
 
+def _read_choice(reader: _Reader, table: dict, section: str, key: str, choices) -> str:
+    value = reader.string(table, section, key)
+    if value not in choices:
+        reader.fail(f"{section}.{key}", f"{value!r} is not one of {', '.join(choices)}")
+    return value
+
+
+def _read_coupler(reader: _Reader, top: dict) -> Coupler:
+    section = "coupler"
+    table   = reader.table(top, section)
+    values  = {key: reader.measure(table, section, "coupler", key)
+               for key in SECTIONS[section][2:]}
+    return Coupler(shield=_read_choice(reader, table, section, "shield", SHIELDS),
+                   cut=_read_choice(reader, table, section, "cut", CUTS), **values)
+
+
+def _read_lines(reader: _Reader, top: dict) -> Lines:
+    lines = reader.table(top, "lines")
+    result = {}
+    for name in SECTIONS["lines"]:
+        section = f"lines.{name}"
+        table   = reader.table(lines, section)
+        result[name] = Line(
+            impedance_ohm = reader.measure(table, section, name, "impedance_ohm"),
+            length_deg    = reader.measure(table, section, name, "length_deg"),
+        )
+    return Lines(**result)
+
+
 def _read_budget(reader: _Reader, top: dict) -> Budget:
     table = reader.table(top, "budget")
     return Budget(
@@ -358,5 +431,7 @@ def load(path: str | os.PathLike) -> Description:
             decoupling    = _read_capacitor(reader, load_table),
             series_line   = _read_line(reader, load_table),
         ),
+        coupler       = _read_coupler(reader, top),
+        lines         = _read_lines(reader, top),
         budget        = _read_budget(reader, top),
     )

@@ -29,6 +29,28 @@ length_um = 10.0
 impedance_ohm = 50.0
 length_deg    = 30.0
 
+# -------------------------------------------------------------- coupler ----
+
+[coupler]
+shield          = "Metal4"
+cut             = "side"
+spacing_um      = 5.0
+finger_width_um = 0.5
+finger_space_um = 0.5
+cut_width_um    = 2.0
+coupling        = 0.72
+impedance_ohm   = 50.0
+
+# ---------------------------------------------------------------- lines ----
+
+[lines.feed_stub]
+impedance_ohm = 80.0
+length_deg    = 90.0
+
+[lines.obt_line]
+impedance_ohm = 75.0
+length_deg    = 85.0
+
 [budget]
 line_quality      = 15.0
 coupler_loss_db   = 1.5
