@@ -15,10 +15,11 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load
 
-.PHONY: all size render layout gds signoff check-load plots study-load report-load test check \
+.PHONY: all size render layout gds signoff check-load check-lines plots study-load report-load test \
+        check \
         pending clean
 
-all: signoff check-load plots
+all: signoff check-load check-lines plots
 
 # ------------------------------------------------------------------ flow ---
 
@@ -53,6 +54,10 @@ signoff: render gds
 check-load: render gds
 	$(SIGNOFF) extract signoff/rtps60.toml rtps_load
 	$(TOOL) compare-load --build $(BUILD) --extracted build/extracted/rtps_load.spice
+
+# Line models against their second computations: field solver, Wheeler's rule, ngspice.
+check-lines: render
+	$(TOOL) check-lines --build $(BUILD)
 
 plots: size
 	$(TOOL) plot --build $(BUILD) --plots build/plots

@@ -7,7 +7,7 @@ import pathlib
 import pytest
 
 from nilgai_shift import kit
-from nilgai_shift.description import DescriptionError, load
+from nilgai_shift.description import CUTS, SHIELDS, DescriptionError, load
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "rtps60.toml"
@@ -40,6 +40,20 @@ def replaced(tmp_path, section, key, value):
             continue
         lines.append(line)
     assert found, f"{section}.{key} is not in the base file"
+    return write(tmp_path, "\n".join(lines) + "\n")
+
+
+def dropped(tmp_path, section):
+    """Base file without the table SECTION."""
+    lines, current, found = [], None, False
+    for line in BASE.read_text().splitlines():
+        if line.startswith("["):
+            current = line.strip("[] ")
+        if current == section:
+            found = True
+            continue
+        lines.append(line)
+    assert found, f"[{section}] is not in the base file"
     return write(tmp_path, "\n".join(lines) + "\n")
 
 
@@ -78,6 +92,9 @@ def test_real_design_loads():
     assert varactor.total_width_um == pytest.approx(
         varactor.instance_width_um * varactor.instances)
     assert description.load.series_line.impedance_ohm > 0
+    assert description.coupler.shield in SHIELDS
+    assert description.coupler.cut in CUTS
+    assert description.lines.obt_line.impedance_ohm > 0
     assert description.budget.line_quality > 0
 
 
@@ -89,6 +106,11 @@ def test_base_case_loads():
     assert description.load.bias_resistor.device == "rppd"
     assert description.load.decoupling.width_um == 10.0
     assert description.load.series_line.length_deg == 30.0
+    assert description.coupler.shield == "Metal4"
+    assert description.coupler.cut == "side"
+    assert description.coupler.coupling == 0.72
+    assert description.lines.feed_stub.impedance_ohm == 80.0
+    assert description.lines.obt_line.length_deg == 85.0
     assert description.budget.coupler_loss_db == 1.5
 
 
@@ -110,11 +132,40 @@ def test_description_is_frozen():
     ("load.series_line",   "impedance_ohm",   "120"),
     ("load.series_line",   "length_deg",      "0"),
     ("load.series_line",   "length_deg",      "90"),
+    ("coupler",            "spacing_um",      "2"),
+    ("coupler",            "spacing_um",      "30"),
+    ("coupler",            "finger_width_um", "0.2"),
+    ("coupler",            "finger_width_um", "2"),
+    ("coupler",            "finger_space_um", "0.2"),
+    ("coupler",            "finger_space_um", "2"),
+    ("coupler",            "cut_width_um",    "0.2"),
+    ("coupler",            "cut_width_um",    "10"),
+    ("coupler",            "coupling",        "0.5"),
+    ("coupler",            "coupling",        "0.9"),
+    ("coupler",            "impedance_ohm",   "20"),
+    ("coupler",            "impedance_ohm",   "120"),
+    ("lines.feed_stub",    "impedance_ohm",   "20"),
+    ("lines.feed_stub",    "impedance_ohm",   "120"),
+    ("lines.feed_stub",    "length_deg",      "0"),
+    ("lines.feed_stub",    "length_deg",      "180"),
+    ("lines.obt_line",     "impedance_ohm",   "20"),
+    ("lines.obt_line",     "impedance_ohm",   "120"),
+    ("lines.obt_line",     "length_deg",      "0"),
+    ("lines.obt_line",     "length_deg",      "180"),
     ("budget",             "line_quality",    "1"),
     ("budget",             "coupler_loss_db", "0"),
 ])
 def test_value_at_limit_accepted(tmp_path, section, key, value):
     load(replaced(tmp_path, section, key, value))
+
+
+@pytest.mark.parametrize("key, value", [
+    *(("shield", name) for name in SHIELDS),
+    *(("cut",    name) for name in CUTS),
+])
+def test_choice_accepted(tmp_path, key, value):
+    description = load(replaced(tmp_path, "coupler", key, f'"{value}"'))
+    assert getattr(description.coupler, key) == value
 
 
 def test_integer_accepted_for_number(tmp_path):
@@ -140,16 +191,37 @@ def test_reader_writes_nothing(tmp_path):
     ("load.bias_resistor", "length_um"),
     ("load.decoupling",    "width_um"),
     ("load.series_line",   "length_deg"),
+    ("coupler",            "shield"),
+    ("coupler",            "cut"),
+    ("coupler",            "spacing_um"),
+    ("coupler",            "finger_width_um"),
+    ("coupler",            "finger_space_um"),
+    ("coupler",            "cut_width_um"),
+    ("coupler",            "coupling"),
+    ("coupler",            "impedance_ohm"),
+    ("lines.feed_stub",    "impedance_ohm"),
+    ("lines.feed_stub",    "length_deg"),
+    ("lines.obt_line",     "impedance_ohm"),
+    ("lines.obt_line",     "length_deg"),
     ("budget",             "blocks_and_obt_db"),
 ])
 def test_missing_key(tmp_path, section, key):
     rejected(replaced(tmp_path, section, key, None), f"{section}.{key}", "missing")
 
 
+@pytest.mark.parametrize("section", ["coupler", "lines.feed_stub", "lines.obt_line"])
+def test_missing_table(tmp_path, section):
+    rejected(dropped(tmp_path, section), section, "missing")
+
+
 @pytest.mark.parametrize("section, line, key", [
-    ("design",        "frequency_ghz_typo = 60", "design.frequency_ghz_typo"),
-    ("load.varactor", "finger_count = 2",        "load.varactor.finger_count"),
-    ("load.varactor", "[load.extra]",            "load.extra"),
+    ("design",          "frequency_ghz_typo = 60", "design.frequency_ghz_typo"),
+    ("load.varactor",   "finger_count = 2",        "load.varactor.finger_count"),
+    ("load.varactor",   "[load.extra]",            "load.extra"),
+    ("coupler",         'shield_layer = "Metal4"', "coupler.shield_layer"),
+    ("lines.feed_stub", "width_um = 5",            "lines.feed_stub.width_um"),
+    ("lines.obt_line",  "length_um = 50",          "lines.obt_line.length_um"),
+    ("lines.obt_line",  "[lines.extra]",           "lines.extra"),
 ])
 def test_unknown_key(tmp_path, section, line, key):
     rejected(added(tmp_path, section, line), key, "unknown key")
@@ -223,6 +295,39 @@ def test_installed_kit_not_supported(tmp_path, monkeypatch):
     ("budget",             "line_quality",         "0.99",
      "0.99 is outside the allowed range 1 to 100"),
     ("budget",             "coupler_loss_db",      "-0.01",   "outside the allowed range"),
+    ("coupler",            "spacing_um",           "1.995",
+     "1.995 um is outside the allowed range 2 to 30 um"),
+    ("coupler",            "spacing_um",           "30.005",  "outside the allowed range"),
+    ("coupler",            "finger_width_um",      "0.195",
+     "0.195 um is outside the allowed range 0.2 to 2 um"),
+    ("coupler",            "finger_width_um",      "2.005",   "outside the allowed range"),
+    ("coupler",            "finger_space_um",      "0.195",   "outside the allowed range"),
+    ("coupler",            "finger_space_um",      "2.005",   "outside the allowed range"),
+    ("coupler",            "cut_width_um",         "0.195",   "outside the allowed range"),
+    ("coupler",            "cut_width_um",         "10.005",
+     "10.005 um is outside the allowed range 0.2 to 10 um"),
+    ("coupler",            "coupling",             "0.49",
+     "0.49 is outside the allowed range 0.5 to 0.9"),
+    ("coupler",            "coupling",             "0.91",    "outside the allowed range"),
+    ("coupler",            "impedance_ohm",        "19.99",   "outside the allowed range"),
+    ("coupler",            "impedance_ohm",        "120.01",  "outside the allowed range"),
+    ("lines.feed_stub",    "impedance_ohm",        "19.99",   "outside the allowed range"),
+    ("lines.feed_stub",    "impedance_ohm",        "120.01",  "outside the allowed range"),
+    ("lines.feed_stub",    "length_deg",           "-0.01",   "outside the allowed range"),
+    ("lines.feed_stub",    "length_deg",           "180.01",
+     "180.01 deg is outside the allowed range 0 to 180 deg"),
+    ("lines.obt_line",     "impedance_ohm",        "19.99",
+     "19.99 ohm is outside the allowed range 20 to 120 ohm"),
+    ("lines.obt_line",     "impedance_ohm",        "120.01",  "outside the allowed range"),
+    ("lines.obt_line",     "length_deg",           "-0.01",   "outside the allowed range"),
+    ("lines.obt_line",     "length_deg",           "180.01",  "outside the allowed range"),
+    ("coupler",            "shield",               '"Metal3"',
+     "'Metal3' is not one of Metal4, Metal5"),
+    ("coupler",            "shield",               '"metal4"',  "is not one of"),
+    ("coupler",            "shield",               '""',        "is not one of"),
+    ("coupler",            "cut",                  '"diagonal"',
+     "'diagonal' is not one of uncut, centre, side"),
+    ("coupler",            "cut",                  '"Side"',    "is not one of"),
     ("budget",             "blocks_and_obt_db",    "10.01",   "outside the allowed range"),
     ("design",             "frequency_ghz",        "0",       "must be greater than 0"),
     ("design",             "vdd_v",                "-1.2",    "must be greater than 0"),
@@ -232,9 +337,16 @@ def test_value_past_limit(tmp_path, section, key, value, reason):
     rejected(replaced(tmp_path, section, key, value), f"{section}.{key}", reason)
 
 
-def test_off_grid_value(tmp_path):
-    path = replaced(tmp_path, "load.varactor", "finger_width_um", "1.002")
-    rejected(path, "load.varactor.finger_width_um", "off the 5 nm manufacturing grid")
+@pytest.mark.parametrize("section, key, value", [
+    ("load.varactor", "finger_width_um", "1.002"),
+    ("coupler",       "spacing_um",      "5.002"),
+    ("coupler",       "finger_width_um", "0.502"),
+    ("coupler",       "finger_space_um", "0.498"),
+    ("coupler",       "cut_width_um",    "2.001"),
+])
+def test_off_grid_value(tmp_path, section, key, value):
+    path = replaced(tmp_path, section, key, value)
+    rejected(path, f"{section}.{key}", "off the 5 nm manufacturing grid")
 
 
 @pytest.mark.parametrize("section, key, value, reason", [
@@ -243,6 +355,13 @@ def test_off_grid_value(tmp_path):
     ("load.varactor",      "instances",            "true", "expected an integer, found boolean"),
     ("load.varactor",      "instances",            "2.0",  "expected an integer, found float"),
     ("load.bias_resistor", "device",               "1",    "expected a string"),
+    ("coupler",            "shield",               "4",    "expected a string, found integer 4"),
+    ("coupler",            "cut",                  "true", "expected a string, found boolean"),
+    ("coupler",            "spacing_um",           '"5"',  "expected a number, found string"),
+    ("coupler",            "coupling",             "true", "expected a number, found boolean"),
+    ("coupler",            "impedance_ohm",        "[50]", "expected a number, found array"),
+    ("lines.feed_stub",    "impedance_ohm",        '"80"', "expected a number, found string"),
+    ("lines.obt_line",     "length_deg",           "nan",  "expected a finite number"),
 ])
 def test_wrong_type(tmp_path, section, key, value, reason):
     rejected(replaced(tmp_path, section, key, value), f"{section}.{key}", reason)

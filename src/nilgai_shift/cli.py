@@ -242,7 +242,7 @@ def check_lines(args) -> None:
 
 def plot(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
-    written = plots.load_curves(build, args.plots)
+    written = plots.load_curves(build, args.plots) + plots.coupler(build, args.plots)
     if (build / "study" / "load_study.json").exists():
         written += plots.load_study(build, args.plots)
     for path in written:

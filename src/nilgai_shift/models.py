@@ -99,9 +99,9 @@ def lines_spice(sizing: dict) -> str:
             f"W_G {geometry['ground_width']} um, G {geometry['gap']} um, "
             f"shield {geometry['shield']} {geometry['cut']} cut, length {geometry['length']} um",
             f"* R and L hold at {pair.frequency_hz / 1e9:g} GHz, for the S-parameter benches",
-            "", netlist.coupler_ladder("coupler", pair),
-            "* transient only: ngspice's CPL stops with a singular matrix in .ac and .sp",
-            netlist.coupler_cpl("coupler_cpl", pair)]
+            "* The ladder serves .tran as well. The CPL version of the same matrices is left",
+            "* out: with this coupler's series loss ngspice's CPL diverges in .tran.",
+            "", netlist.coupler_ladder("coupler", pair)]
     for name in SINGLE_LINES:
         if name not in lines:
             raise ModelsError(f"sizing: no line record {name}; run nilgai-shift size")

@@ -138,3 +138,62 @@ def load_study(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
     figure.savefig(path, dpi=120)
     plt.close(figure)
     return [path]
+
+
+# ---------------------------------------------------------------------------
+# Coupler
+# ---------------------------------------------------------------------------
+
+def coupler(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
+    """Cross-section of the synthesised coupler and its S-parameters over frequency."""
+    from nilgai_shift import evenodd, linecheck, models, stack
+    from nilgai_shift.cscpw import Geometry, ModelError
+
+    sizing = _read(build / "sizing.json")
+    try:
+        record = sizing["coupler"]
+        geometry = Geometry(**record["geometry"])
+        line = models.coupled_from(record["per_unit_length"])
+        centre = sizing["design"]["frequency_ghz"] * 1e9
+    except (KeyError, TypeError, ModelError, models.ModelsError) as error:
+        raise PlotError(f"{build / 'sizing.json'}: no usable coupler record ({error})") from error
+    folder.mkdir(parents=True, exist_ok=True)
+    figure, (section, waves, phase) = plt.subplots(3, 1, figsize=(8, 11))
+
+    # Cross-section, strips as drawn bars and the shield parts
+    beol = stack.load(sizing["design"]["kit"])
+    conductors, floating = linecheck.shield_conductors(geometry, beol)
+    colours = ["tab:blue", "tab:blue"] + ["tab:grey"] * floating + ["tab:orange"]
+    for conductor, colour in zip(conductors, colours):
+        for rect in conductor:
+            section.add_patch(plt.Rectangle((rect.x0, rect.y0), rect.x1 - rect.x0,
+                                            rect.y1 - rect.y0, color=colour))
+    section.autoscale()
+    section.set_xlabel("x (um)")
+    section.set_ylabel("height (um)")
+    section.set_title(f"CS-CPW cross-section: W_S {geometry.strip_width} um, S {geometry.spacing} um, "
+                      f"G {geometry.gap} um, W_G {geometry.ground_width} um, "
+                      f"{geometry.shield} {geometry.cut} cut", fontsize=9)
+
+    # Waves from the even and odd modes
+    hertz = np.linspace(20e9, 100e9, 161)
+    s = evenodd.coupler(line, list(hertz)).s
+    for (row, column), name in (((1, 0), "coupled S21"), ((2, 0), "through S31"),
+                                ((3, 0), "isolated S41"), ((0, 0), "return S11")):
+        waves.plot(hertz / 1e9, 20 * np.log10(np.abs(s[:, row, column])), label=name)
+    waves.axvline(centre / 1e9, color="k", lw=0.5)
+    waves.set_ylabel("dB")
+    waves.set_ylim(-50, 0)
+    waves.legend(fontsize=8)
+    waves.set_title(f"length {geometry.length} um, R and L held at {line.frequency_hz / 1e9:g} GHz",
+                    fontsize=9)
+    difference = np.degrees(np.angle(s[:, 1, 0] / s[:, 2, 0]))
+    phase.plot(hertz / 1e9, np.abs(difference))
+    phase.axvline(centre / 1e9, color="k", lw=0.5)
+    phase.set_xlabel("frequency (GHz)")
+    phase.set_ylabel("|phase S21 - phase S31| (deg)")
+    figure.tight_layout()
+    path = folder / "coupler.png"
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return [path]

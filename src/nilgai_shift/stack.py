@@ -208,7 +208,11 @@ def read_xs(path: pathlib.Path) -> dict[str, tuple[float, float]]:
     for number, raw in enumerate(lines, 1):
         line = raw.strip()
         if match := _ASSIGN.match(line):
-            values[match.group(1)] = float(match.group(2))
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise StackError(path, f"line {number}",
+                                 f"{match.group(1)} = {match.group(2)!r} is not a number") from None
             continue
         if (match := _GROW.match(line)) and match.group(1) in XS_CONDUCTORS:
             if match.group(2) not in values:
@@ -295,7 +299,8 @@ def read_rules(path: pathlib.Path) -> dict[str, float]:
     result = {}
     for key in RULE_KEYS:
         value = rules.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+        if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                or not math.isfinite(value) or not value > 0):
             raise StackError(path, f"drc_rules.{key}", f"missing or not a positive number: {value!r}")
         result[key] = float(value)
     return result
