@@ -15,7 +15,8 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load
 
-.PHONY: all size render layout gds signoff check-load check-lines plots study-load report-load test \
+.PHONY: all size render layout gds signoff check-load check-lines plots study-load report-load report-lines \
+        test \
         check \
         pending clean
 
@@ -65,6 +66,10 @@ plots: size
 # The load's datasheet table from the last sign-off run, committed in doc/.
 report-load:
 	$(TOOL) report-load --build $(BUILD) --out doc/load_extracted.rst
+
+# The coupler and line tables from the last sizing and line checks, committed in doc/.
+report-lines: check-lines
+	$(TOOL) report-lines --build $(BUILD) --out doc/coupler_figures.rst
 
 # The design-space search of the load; it takes minutes and runs outside CI.
 study-load:

@@ -53,7 +53,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - minor
      - BEOL data come from the kit's interconnect technology file, with heights cross-checked against the cross-section file.
      - stack reader tests with a missing and a garbled file
-     - no
+     - yes: the stack reader takes every height, thickness, permittivity and sheet resistance from the interconnect file and cross-checks the heights with the cross-section file (Coupler and lines, section 2). Tests in tests/test_stack.py, among them test_missing_itf, test_garbled_itf_line, test_xs_garbled_number and the cross-check cases that change a thickness or a gap of the cross-section file
    * - R6
      - 90 deg and 8 dB cannot both be met on the ideal-ratio budget. With the RF model's Q a ratio of 6 gives 84 to 92 deg and 7.8 to 8.8 dB.
      - critical
@@ -110,23 +110,59 @@ The second review read the plan and the specification and simulated nothing. Its
      - failing case, in short
      - rule for the part
      - status
-   * - 1
+   * - 1 (R13)
      - rf_out is wired to vga_trim with no switch, but every OBT bench leaves rf_out open. One input near 50 ohm adds about 5 mS to a tank of about 1 mS, so at ss_hot with 1 mA of tail the margin falls to 0.8 to 1.1, and the frequency follows the trim state.
      - The negres, startup and calibration benches attach the extracted vga_trim at rf_out. vga_trim gets a test state under en that keeps the margin at 2 or more.
      - holds for the plan; not built yet, listed
-   * - 2
+   * - 2 (R14)
      - Each stub has its own cold-end rppd. With about 320 ohm and g_m near 19 mS the DC loop gain of the cross-coupled pair is about 6, so a latched state exists, which a matched .op and a kicked start-up run never reach.
      - g_m times each stub's own rppd stays below 1 at ff_cold. A larger drop goes into one resistor shared by both stubs. Start-up runs add pair mismatch and a slow en edge.
      - holds for the plan; not built yet, listed
-   * - 3
+   * - 3 (R15)
      - A load or port on the wrong end of a coupler strip is the same net in LVS and the same geometry to readback, so a coupler with swapped ends passes every check while the chip takes its output from the coupled port.
      - Readback finds where each series line, DC block, feed stub and OBT line meets its strip. lines.spice is built from that, and the geometry check fails on any difference from the intended connection.
      - holds for the plan; not built yet, listed
-   * - 4
+   * - 4 (R16)
      - The coupler's L and R have no independent check. An L matrix twice too large still passes every check that shares the same matrices, and the real coupler lands near 35 ohm and a quarter wave near 85 GHz.
      - L is compared with mu0 eps0 times the inverse of a separately computed air-filled capacitance matrix, and R with a skin-depth hand calculation, each within 20 %.
-     - holds for the plan; not built yet, listed
-   * - 5
+     - built: make check-lines compares the even- and odd-mode L of the model with mu0 eps0 inv(C_air) from the two-dimensional field solver of the same bars in air, with no shield (1.6 % and 7.1 % on the synthesised coupler, Coupler and lines, section 7). Tests: test_coupler_l_and_r_meet_their_second_computation, test_scaled_coupler_l_fails (halved and doubled L fail), test_swapped_mutual_l_fails, and the field solver's own tests against closed forms
+   * - 5 (R17)
      - The accumulation-mode load needs its RF node near 0 V, while the same node feeds the pair's collectors and bases near VDD. No sizing resolves this, and a DC block added late lowers the ratio that won the study.
      - The accumulation-mode load is defined with its own series DC block and gate bias near 0 V, and the load study counts their loss and ratio penalty.
      - holds for the plan; not built yet, listed
+
+4 Third review
+==============
+
+A third reviewer with no part in the change worked concrete cases through the accumulation-mode rule, the feed node, vga_trim's test state, the readback of strip ends and the coupler's L and R checks, with short ngspice runs on the kit's models. Its findings R18 to R20 are listed below in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 22 8
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - test or run that covers it
+     - exists
+   * - R18
+     - A shared feed resistor that drops about the oscillation amplitude in test mode shifts V_RF by 0.15 to 0.28 V between corners. The calibration map is built at tt, so a 30 to 70 mV difference from tt gives 5.1 to 11.5 deg RMS against 5 deg.
+     - critical
+     - V_RF equal in both modes within 10 mV at every corner. No drop that follows the tail current. The feed node is tied to vdd through the small stub resistors, or held by a regulated feed that acts in both modes. The calibration bench prints V_RF in test mode less V_RF in normal mode, and the amplitude.
+     - calibration bench at three corners
+     - no: the feed node, obt_core and the calibration bench are not built (pending rows plan:bench:calibration and plan:case:pair_latch)
+   * - R19
+     - The same drop takes the tail's headroom. The common emitter falls from 0.27 to 0.17 V at ss_hot and to 0.09 V at the slow-cold crossing, and the tail current by 13 to 21 %, so the margin sized at ss_hot falls.
+     - major
+     - Headroom stated without any test-mode drop. Mirror and enable switch sized for it. The mirror's V_DS printed at ss_hot and at the slow-cold crossing.
+     - startup bench and the crossing study
+     - no: obt_core, the startup bench and the crossing study are not built (pending rows plan:bench:startup and plan:study:crossing_corners)
+   * - R20
+     - A perimeter skin-depth figure for the coupler's R leaves out edge crowding and the ground return, so a correct model is about 2.2 times it and fails, while a model with R halved by a bug passes within 9 %.
+     - major
+     - R is checked with Wheeler's incremental-inductance rule on the separately computed air-filled inductance, with the walls receded by half a skin depth, within 20 %. A halved and a doubled R must both fail.
+     - model tests
+     - yes: make check-lines compares the even- and odd-mode R of the mesh with Wheeler's rule on the field solver's air-filled inductance (-5.5 % and -7.3 % on the synthesised coupler, Coupler and lines, section 7). Tests: test_coupler_l_and_r_meet_their_second_computation, test_scaled_coupler_r_fails (R halved and doubled both fail), test_scaled_microstrip_r_fails, and the field solver's Wheeler tests against wide parallel plates
+
+The reviewer also found sound the rule that g_m times each stub's own resistor stays below 1, the inductance check against mu0 eps0 times the inverse air capacitance (internal inductance about 3 % at 60 GHz), and the readback of strip ends.

@@ -83,7 +83,7 @@ def size(args) -> None:
     typical = estimate["corners"][corners[0].name]
     table = load.code_table(volts, typical["phase_deg"])
     lines = models.size_lines(design, design.kit, frequency_hz)
-    print(f"size: coupler and lines modelled in {lines['seconds']} s")
+    print(f"size: coupler and lines modelled in {lines['line_timing']['seconds']} s")
     sizing = {
         "version":  SIZING_VERSION,
         "source":   str(args.description),
@@ -259,6 +259,22 @@ def report_load(args) -> None:
     print(f"wrote {args.out}")
 
 
+def report_lines(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    path = build / "line_checks.json"
+    try:
+        checks = json.loads(path.read_text())
+    except OSError as error:
+        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift check-lines") from error
+    except json.JSONDecodeError as error:
+        raise StepError(f"{path}: garbled: {error}") from error
+    source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines, "
+              f"build {build}")
+    args.out.write_text(report.lines_tables(sizing, checks, source))
+    print(f"wrote {args.out}")
+
+
 def markers(args) -> None:
     for path in args.gds:
         count = gds.mark_resistors(path)
@@ -316,6 +332,11 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     step.add_argument("--out", type=pathlib.Path, required=True)
     step.set_defaults(run=report_load)
+
+    step = steps.add_parser("report-lines", help="tabulate the coupler, lines and their checks")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--out", type=pathlib.Path, required=True)
+    step.set_defaults(run=report_lines)
 
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")

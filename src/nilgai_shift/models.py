@@ -75,7 +75,9 @@ def size_lines(design, kit: str, frequency_hz: float) -> dict:
                        "plane": "Metal1", "per_unit_length": single_record(line)}
     records["lines"] = lines
     records["stack"] = {"source": stack.source, "notes": list(stack.notes)}
-    records["seconds"] = round(time.perf_counter() - started, 1)
+    records["line_timing"] = {"seconds": round(time.perf_counter() - started, 1),
+                              "work": "stack and rules read, coupler synthesised, three "
+                                      "microstrips sized, one process on one machine"}
     return records
 
 
