@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import datetime
 import dataclasses
 import json
 import pathlib
@@ -269,8 +270,8 @@ def report_lines(args) -> None:
         raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift check-lines") from error
     except json.JSONDecodeError as error:
         raise StepError(f"{path}: garbled: {error}") from error
-    source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines, "
-              f"build {build}")
+    source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines in {build}, "
+              f"tabulated on {datetime.date.today().isoformat()}")
     args.out.write_text(report.lines_tables(sizing, checks, source))
     print(f"wrote {args.out}")
 
