@@ -170,6 +170,7 @@ class Edge:
     half_face:  float
     distance:   float | None   # gap to the neighbouring strip, None if open
     room:       float          # shield width beside the edge before a cut or mirror plane
+    partner:    float = math.inf   # the neighbour's half face
 
 
 class PathModel:
@@ -205,7 +206,10 @@ class PathModel:
 
         u = _face(w)
         over = self._over_edge(u)
-        use = np.ones_like(u, dtype=bool) if d is None else self._arc_length(u, d) >= over
+        if d is None:
+            use = np.ones_like(u, dtype=bool)
+        else:
+            use = (self._arc_length(u, d) >= over) | (u > edge.partner)
         result["up"] = float(np.trapezoid(np.where(use, 1.0 / over, 0.0), u))
         return {name: EPS0 * value for name, value in result.items()}
 
@@ -298,11 +302,11 @@ def capacitances(geometry: Geometry, stack: Stack) -> dict[str, dict[str, float]
                 "strip_ground": {"coplanar": pair["strip_ground"]}}
 
     strip = {}
-    for edge in (Edge(ws / 2, s, inner_room), Edge(ws / 2, g, outer_room)):
+    for edge in (Edge(ws / 2, s, inner_room, ws / 2), Edge(ws / 2, g, outer_room, wg / 2)):
         for name, value in model.to_shield(edge).items():
             strip[name] = strip.get(name, 0.0) + value
     ground = {}
-    for edge in (Edge(wg / 2, g, outer_room), Edge(wg / 2, None, math.inf)):
+    for edge in (Edge(wg / 2, g, outer_room, ws / 2), Edge(wg / 2, None, math.inf)):
         for name, value in model.to_shield(edge).items():
             ground[name] = ground.get(name, 0.0) + value
     # Above the strips nothing screens the signal from the ground strips
