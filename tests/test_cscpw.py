@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from nilgai_shift import cscpw, linecheck, stack
+from nilgai_shift import cscpw, linecheck, microstrip, stack
 from nilgai_shift.stack import EPS0
 
 STACK = stack.load()
@@ -73,6 +73,16 @@ def test_log_distance_of_far_bars_is_the_centre_distance():
     assert cscpw.log_distance(first, second)[0] == pytest.approx(math.log(50.0), abs=1e-5)
 
 
+@pytest.mark.parametrize("mirror", [False, True])
+def test_far_cells_keep_the_exact_kernel(monkeypatch, mirror):
+    bars, _ = cscpw.coupler_bars(COUPLER, STACK, HZ)
+    cells, _, _ = cscpw.mesh(bars, 0.5)
+    split = cscpw._inductance_kernel(cells, mirror)
+    monkeypatch.setattr(cscpw, "NEAR_SIZES", 1e9)
+    exact = cscpw._inductance_kernel(cells, mirror)
+    assert np.abs(split - exact).max() < 1e-3 * cscpw.MU0 / (2 * math.pi)
+
+
 # ---------------------------------------------------------------------------
 # Mesh
 # ---------------------------------------------------------------------------
@@ -85,9 +95,9 @@ def test_mesh_doubling_moves_r_and_l_little(series):
 
 
 def test_microstrip_mesh_doubling_moves_r_and_l_little():
-    line = cscpw.Microstrip(2.27, 100.0)
-    coarse = cscpw.microstrip_series(line, STACK, HZ)
-    fine = cscpw.microstrip_series(line, STACK, HZ, density=2)
+    line = microstrip.Microstrip(2.27, 100.0)
+    coarse = microstrip.microstrip_series(line, STACK, HZ)
+    fine = microstrip.microstrip_series(line, STACK, HZ, density=2)
     assert fine[0] / coarse[0] == pytest.approx(1.0, abs=MESH_R_TOLERANCE)
     assert fine[1] / coarse[1] == pytest.approx(1.0, abs=MESH_L_TOLERANCE)
 
@@ -281,8 +291,8 @@ def test_cut_wider_than_the_gap_is_refused():
 
 def test_plane_above_the_strip_is_refused():
     with pytest.raises(cscpw.ModelError, match="plane"):
-        cscpw.microstrip_capacitance(cscpw.Microstrip(3.0, 100.0, strip="Metal1",
-                                                      plane="TopMetal1"), STACK)
+        microstrip.microstrip_capacitance(microstrip.Microstrip(3.0, 100.0, strip="Metal1",
+                                                                plane="TopMetal1"), STACK)
 
 
 def test_bad_frequency_is_refused():

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from nilgai_shift import cli, cscpw, linecheck, stack
+from nilgai_shift import cli, cscpw, linecheck, microstrip, stack
 
 STACK = stack.load()
 HZ    = 60e9
@@ -15,7 +15,7 @@ HZ    = 60e9
 COUPLER = cscpw.Geometry(strip_width=11.5, spacing=5.0, ground_width=30.0, gap=43.5,
                          finger_width=0.5, finger_space=0.5, cut="side", cut_width=2.0,
                          shield="Metal4", length=480.0)
-STRIP   = cscpw.Microstrip(2.27, 100.0)
+STRIP   = microstrip.Microstrip(2.27, 100.0)
 
 
 @pytest.fixture(scope="module")
@@ -113,13 +113,13 @@ def test_microstrip_meets_its_second_computation():
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_scaled_microstrip_r_fails(monkeypatch, scale):
     # Deliberate test bug: the strip's R scaled in a wrapped copy of the model.
-    original = cscpw.microstrip_series
+    original = microstrip.microstrip_series
 
     def scaled(*args, **kwargs):
         resistance, inductance = original(*args, **kwargs)
         return resistance * scale, inductance
 
-    monkeypatch.setattr(cscpw, "microstrip_series", scaled)
+    monkeypatch.setattr(microstrip, "microstrip_series", scaled)
     rows = linecheck.microstrip_checks(STRIP, STACK, HZ)
     assert not next(entry for entry in rows if entry["figure"] == "R strip")["holds"]
 
@@ -145,3 +145,10 @@ def test_check_lines_passes_on_the_sized_design(sized_build, capsys):
     text = capsys.readouterr().out
     assert "FAILS" not in text and "L even" in text and "R strip" in text
     assert (sized_build / "line_checks.json").exists()
+
+
+def test_microstrip_in_the_stack_has_air_above():
+    line = microstrip.single_line(STRIP, STACK, HZ)
+    uniform = microstrip.microstrip_capacitance(STRIP, linecheck.homogeneous(STACK))
+    assert line.capacitance < 0.9 * uniform
+    assert 1.0 < (line.capacitance * line.inductance) * 299792458.0 ** 2 < 4.1 * 1.1

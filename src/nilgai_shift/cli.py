@@ -12,7 +12,7 @@ import sys
 import tempfile
 
 from nilgai_shift import (compare, coupled, coupler, cscpw, description, drawn, evenodd,
-                          field2d, linecheck, load, magic, models, netlist, ngspice, plots, render,
+                          field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
                           report, spec, stack)
 from nilgai_shift.layout import gds, rtps_load
 
@@ -220,7 +220,7 @@ def check_lines(args) -> None:
                 + linecheck.coupling_checks(record["figures"])
                 + [linecheck.ladder_check(pair, build / "runs" / "check-lines")]}
     for name, entry in lines.items():
-        sections[name] = linecheck.microstrip_checks(cscpw.Microstrip(entry["width_um"], 100.0),
+        sections[name] = linecheck.microstrip_checks(microstrip.Microstrip(entry["width_um"], 100.0),
                                                      beol, frequency_hz)
     failed = []
     for name, rows in sections.items():

@@ -9,7 +9,7 @@ import math
 import numpy as np
 from scipy import optimize
 
-from nilgai_shift import cscpw, evenodd
+from nilgai_shift import cscpw, evenodd, microstrip as strips
 from nilgai_shift.stack import Stack
 
 COUPLING_TOLERANCE  = 0.005
@@ -22,6 +22,7 @@ START_WIDTHS        = (6.0, 10.0, 15.0, 24.0)
 START_GAPS          = (25.0, 40.0, 60.0, 90.0)
 START_GROUNDS       = (8.0, 20.0)
 VELOCITY_WEIGHT     = 0.05
+FAR_MISS            = 10.0     # tolerances, beyond which the fine mesh cannot help
 
 
 class SynthesisError(Exception):
@@ -96,13 +97,19 @@ def synthesise(choice, stack: Stack, rules: dict[str, float], frequency_hz: floa
     bounds = ([lowest_width, lowest_gap, lowest_width],
               [cscpw.WIDTH_MAX_UM, GAP_MAX_UM, cscpw.WIDTH_MAX_UM])
     found = optimize.least_squares(residual, start, args=(SEARCH_DENSITY,),
-                                   bounds=bounds, diff_step=1e-3, xtol=1e-6, max_nfev=80)
+                                   bounds=bounds, diff_step=1e-3, xtol=1e-6, max_nfev=25)
+    if np.max(np.abs(found.fun[:2])) > FAR_MISS:
+        k, z = (found.fun[0] * COUPLING_TOLERANCE + choice.coupling,
+                found.fun[1] * IMPEDANCE_TOLERANCE + choice.impedance_ohm)
+        raise SynthesisError(f"no coupler within the bounds meets k {choice.coupling} and Z_C "
+                             f"{choice.impedance_ohm} ohm; the closest gives k {k:.3f} and "
+                             f"Z_C {z:.1f} ohm")
 
     # The fine mesh moves the figures by a nearly constant step, so the coarse
     # solve is repeated with that step added instead of solving on the fine mesh.
     offset = residual(found.x, FINAL_DENSITY) - residual(found.x, SEARCH_DENSITY)
     found = optimize.least_squares(lambda x: residual(x, SEARCH_DENSITY) + offset, found.x,
-                                   bounds=bounds, diff_step=1e-3, xtol=1e-6, max_nfev=40)
+                                   bounds=bounds, diff_step=1e-3, xtol=1e-6, max_nfev=15)
     width, gap, ground = (_snap(value) for value in found.x)
 
     # Length, rules and the final figures
@@ -154,7 +161,7 @@ def microstrip(target_ohm: float, length_deg: float, stack: Stack, rules: dict[s
     narrowest, widest = rules["TM2_a"], cscpw.WIDTH_MAX_UM
 
     def impedance(width, density=SEARCH_DENSITY):
-        line = cscpw.single_line(cscpw.Microstrip(width, 100.0), stack, frequency_hz, density)
+        line = strips.single_line(strips.Microstrip(width, 100.0), stack, frequency_hz, density)
         return abs(line.impedance(omega))
 
     highest, lowest = impedance(narrowest), impedance(widest)
@@ -167,7 +174,7 @@ def microstrip(target_ohm: float, length_deg: float, stack: Stack, rules: dict[s
                                 xtol=SNAP_UM / 2)
         width, met = max(_snap(width), narrowest), True
 
-    line = cscpw.single_line(cscpw.Microstrip(width, 100.0), stack, frequency_hz, FINAL_DENSITY)
+    line = strips.single_line(strips.Microstrip(width, 100.0), stack, frequency_hz, FINAL_DENSITY)
     gamma = line.gamma(omega)
     length = _snap(math.radians(length_deg) / gamma.imag * 1e6) if length_deg > 0 else 0.0
     return {"width_um": width, "length_um": length, "target_ohm": target_ohm, "met": met,

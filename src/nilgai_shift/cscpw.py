@@ -29,7 +29,7 @@ WIDTH_MAX_UM  = 30.0
 # Mesh: edge cell as a fraction of the skin depth, largest growth between cells
 EDGE_CELL     = 0.5
 GROWTH        = 1.4
-NEAR_SIZES    = 5.0
+NEAR_SIZES    = 2.5
 
 
 class ModelError(Exception):
@@ -260,9 +260,19 @@ def cut_capacitance(geometry: Geometry, stack: Stack) -> float:
         below = min(middle - half_cut, outer_edge - middle - half_cut)
     if above <= 0:
         raise ModelError(f"cut width {geometry.cut_width:g} um leaves no finger beside the cut")
-    ends = shield.thickness_um / geometry.cut_width * geometry.finger_width / geometry.pitch
-    fringe = sum(math.log(1 + 2 * arm / geometry.cut_width) for arm in (above, below)) / math.pi
-    return EPS0 * eps * (ends + fringe)
+    ends = eps * shield.thickness_um / geometry.cut_width * geometry.finger_width / geometry.pitch
+
+    # Half circles over each cut, through the layers above the shield and the oxide below
+    fringe = 0.0
+    for arm, base in ((above, shield.top_um), (below, None)):
+        u = _face(arm)
+        radius = geometry.cut_width / 2 + u
+        if base is None:
+            permittivity = np.full_like(u, eps)
+        else:
+            permittivity = _arc_permittivity(stack, base, radius)
+        fringe += float(np.trapezoid(permittivity / (math.pi * radius), u))
+    return EPS0 * (ends + fringe)
 
 
 def coplanar_strips(distance: float, width: float, thickness: float, eps_side: float,
@@ -413,15 +423,22 @@ def _inductance_kernel(cells: np.ndarray, mirror: bool) -> np.ndarray:
     other_centres = np.column_stack([(others[:, 0] + others[:, 1]) / 2,
                                      (others[:, 2] + others[:, 3]) / 2])
     size = np.maximum(cells[:, 1] - cells[:, 0], cells[:, 3] - cells[:, 2])
-    distance = np.hypot(centres[:, None, 0] - other_centres[None, :, 0],
-                        centres[:, None, 1] - other_centres[None, :, 1])
-    log = np.log(np.where(distance > 0, distance, 1.0))
+    dx = centres[:, None, 0] - other_centres[None, :, 0]
+    dy = centres[:, None, 1] - other_centres[None, :, 1]
+    distance = np.hypot(dx, dy)
+    distance2 = np.where(distance > 0, distance * distance, 1.0)
+
+    # Far pairs: ln of the centre distance with the second-order term of the spreads
+    spread_x = ((cells[:, 1] - cells[:, 0]) ** 2)[:, None] + ((others[:, 1] - others[:, 0]) ** 2)[None, :]
+    spread_y = ((cells[:, 3] - cells[:, 2]) ** 2)[:, None] + ((others[:, 3] - others[:, 2]) ** 2)[None, :]
+    log = (0.5 * np.log(distance2)
+           + (spread_y - spread_x) / 12 * (dx * dx - dy * dy) / (2 * distance2 ** 2))
     near = np.argwhere(distance < NEAR_SIZES * np.maximum(size[:, None], size[None, :]))
     log[near[:, 0], near[:, 1]] = log_distance(cells[near[:, 0]], others[near[:, 1]])
     return -MU0 / (2 * math.pi) * log
 
 
-def _admittance(cells, sigma, groups, omega, mirror_sign):
+def mode_admittance(cells, sigma, groups, omega, mirror_sign):
     """Conductor admittance matrix of a half structure for one mode."""
     kernel = _inductance_kernel(cells, False)
     if mirror_sign:
@@ -466,11 +483,11 @@ def coupler_series(geometry: Geometry, stack: Stack, frequency_hz: float,
     members = [np.flatnonzero(np.isin(owner, groups[role])) for role in ("signal", "ground")]
 
     # Even mode: both strips alike, return in the grounds
-    even = np.linalg.inv(_admittance(cells, sigma, members, omega, +1))
+    even = np.linalg.inv(mode_admittance(cells, sigma, members, omega, +1))
     z_even = even[0, 0] - even[0, 1] - even[1, 0] + even[1, 1]
 
     # Odd mode: the grounds at zero, the mirror plane carries no net current
-    odd = _admittance(cells, sigma, members, omega, -1)
+    odd = mode_admittance(cells, sigma, members, omega, -1)
     z_odd = 1.0 / odd[0, 0]
 
     z_self, z_mutual = (z_even + z_odd) / 2, (z_even - z_odd) / 2
@@ -512,68 +529,3 @@ def coupling_from_coefficients(k_l: float, k_c: float) -> float:
     """k from the magnetic and electric coupling coefficients (I-51)."""
     ratio = math.sqrt((1 + k_l) / (1 - k_l) * (1 - k_c) / (1 + k_c))
     return (ratio - 1) / (ratio + 1)
-
-
-# ---------------------------------------------------------------------------
-# Microstrip
-# ---------------------------------------------------------------------------
-
-@dataclasses.dataclass(frozen=True)
-class Microstrip:
-    """A strip over a solid plane, um."""
-    width:       float
-    length:      float
-    strip:       str = "TopMetal2"
-    plane:       str = PLANE_LAYER
-    plane_reach: float = 10.0   # plane beyond each strip edge, in strip heights
-
-    def __post_init__(self):
-        for name in ("width", "length", "plane_reach"):
-            value = getattr(self, name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise ModelError(f"microstrip: {name} = {value!r} must be a positive number")
-
-
-def microstrip_capacitance(line: Microstrip, stack: Stack) -> dict[str, float]:
-    strip, plane = stack.conductor(line.strip), stack.conductor(line.plane)
-    if plane.top_um >= strip.bottom_um:
-        raise ModelError(f"microstrip: plane {line.plane} does not lie below {line.strip}")
-    model = PathModel(stack, plane.top_um, strip.bottom_um, strip.top_um)
-    total = {}
-    for _ in range(2):
-        for name, value in model.to_shield(Edge(line.width / 2, None, math.inf)).items():
-            total[name] = total.get(name, 0.0) + value
-    return total
-
-
-def microstrip_series(line: Microstrip, stack: Stack, frequency_hz: float,
-                      density: float = 1, perfect_plane: bool = False) -> tuple[float, float]:
-    """Loop R (ohm/m) and L (H/m) of the strip with its return in the plane.
-
-    PERFECT_PLANE gives the plane a conductivity a million times the metal's,
-    which leaves the strip's own share of R.
-    """
-    if not frequency_hz > 0:
-        raise ModelError(f"frequency {frequency_hz} must be positive")
-    omega = 2 * math.pi * frequency_hz
-    strip, plane = stack.conductor(line.strip), stack.conductor(line.plane)
-    height = strip.bottom_um - plane.top_um
-    reach = line.width / 2 + line.plane_reach * height
-    bars = [((0.0, line.width / 2, strip.bottom_um, strip.top_um), strip.conductivity,
-             strip.skin_depth_um(frequency_hz)),
-            ((0.0, reach, plane.bottom_um, plane.top_um),
-             plane.conductivity * (1e6 if perfect_plane else 1.0),
-             plane.skin_depth_um(frequency_hz))]
-    cells, sigma, owner = mesh(bars, density)
-    members = [np.flatnonzero(owner == 0), np.flatnonzero(owner == 1)]
-    half = np.linalg.inv(_admittance(cells, sigma, members, omega, +1))
-    loop = (half[0, 0] - half[0, 1] - half[1, 0] + half[1, 1]) / 2
-    return float(loop.real), float(loop.imag / omega)
-
-
-def single_line(line: Microstrip, stack: Stack, frequency_hz: float,
-                density: float = 1) -> coupled.SingleLine:
-    resistance, inductance = microstrip_series(line, stack, frequency_hz, density)
-    capacitance = sum(microstrip_capacitance(line, stack).values())
-    return coupled.SingleLine(resistance, inductance, capacitance, line.length * 1e-6,
-                              frequency_hz)

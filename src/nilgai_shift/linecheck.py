@@ -7,13 +7,15 @@ import math
 
 import numpy as np
 
-from nilgai_shift import coupled, cscpw, field2d
+from nilgai_shift import coupled, cscpw, field2d, layered
+from nilgai_shift import microstrip as strips_module
 from nilgai_shift.stack import EPS0, Stack
 
 INDUCTANCE_TOLERANCE  = 0.20
 RESISTANCE_TOLERANCE  = 0.20
 CAPACITANCE_TOLERANCE = 0.20
 PLATE_TOLERANCE       = 1e-9
+SOLVER_TOLERANCE      = 0.03
 COUPLING_TOLERANCE    = 1e-9
 
 
@@ -135,10 +137,13 @@ def shield_conductors(geometry: cscpw.Geometry, stack: Stack):
 
 
 def capacitance_checks(geometry: cscpw.Geometry, stack: Stack) -> list[dict]:
-    """Path-model C_even and C_odd against the field solver, one dielectric throughout.
+    """Path-model C_even and C_odd against two field solvers.
 
-    Both treat the fingers as a plane, so this compares the field paths and
-    not the plane approximation.
+    The method of moments takes one dielectric throughout, the finite
+    differences the kit's layers with air above; neither has a substrate. Both
+    treat the fingers as plates, so this compares the field paths and not the
+    plane approximation. The plain CPW (cut 'none') is compared in one
+    dielectric only, because without a shield the missing substrate matters.
     """
     uniform = homogeneous(stack)
     permittivity = uniform.dielectrics[0].permittivity
@@ -149,9 +154,21 @@ def capacitance_checks(geometry: cscpw.Geometry, stack: Stack) -> list[dict]:
     if floating:
         strips = strips - matrix[:2, 2:] @ np.linalg.solve(matrix[2:, 2:], matrix[2:, :2])
     model = cscpw.shunt_network(geometry, uniform).capacitance_matrix()
-    return [row(f"C {mode}", value, reference, CAPACITANCE_TOLERANCE,
-                f"field solver, eps_r {permittivity:g} throughout")
+    rows = [row(f"C {mode}", value, reference, CAPACITANCE_TOLERANCE,
+                f"method of moments, eps_r {permittivity:g} throughout")
             for mode, value, reference in zip(("even", "odd"), _modes(model), _modes(strips))]
+    if geometry.cut == "none":
+        return rows
+
+    # The kit's layers, where only the finite-difference solver applies
+    matrix = layered.capacitance_matrix(conductors, strips_module.layers(stack),
+                                        reference=len(conductors) - 1)
+    matrix = layered.reduce_floating(matrix, list(range(2, 2 + floating)))
+    model = cscpw.shunt_network(geometry, stack).capacitance_matrix()
+    return rows + [row(f"C {mode}, stack", value, reference, CAPACITANCE_TOLERANCE,
+                       "finite differences in the kit's layers, air above")
+                   for mode, value, reference in zip(("even", "odd"), _modes(model),
+                                                     _modes(matrix))]
 
 
 def plate_check(geometry: cscpw.Geometry, stack: Stack) -> dict:
@@ -179,8 +196,9 @@ def coupling_checks(figures: dict) -> list[dict]:
 # Microstrip checks
 # ---------------------------------------------------------------------------
 
-def microstrip_checks(line: cscpw.Microstrip, stack: Stack, frequency_hz: float) -> list[dict]:
-    """L, C and the strip's share of R against the field solver over a perfect plane.
+def microstrip_checks(line: strips_module.Microstrip, stack: Stack, frequency_hz: float) -> list[dict]:
+    """L and the strip's share of R against the method of moments over a perfect plane,
+    and the finite-difference C in one dielectric against the method of moments.
 
     The Metal1 plane is thinner than two skin depths at 60 GHz, where
     Wheeler's rule no longer holds, so R is checked with the plane made
@@ -189,8 +207,8 @@ def microstrip_checks(line: cscpw.Microstrip, stack: Stack, frequency_hz: float)
     strip, plane = stack.conductor(line.strip), stack.conductor(line.plane)
     conductors = [[field2d.Rect(-line.width / 2, strip.bottom_um, line.width / 2, strip.top_um)]]
     surface = plane.top_um
-    _, inductance = cscpw.microstrip_series(line, stack, frequency_hz)
-    strip_resistance, _ = cscpw.microstrip_series(line, stack, frequency_hz, perfect_plane=True)
+    _, inductance = strips_module.microstrip_series(line, stack, frequency_hz)
+    strip_resistance, _ = strips_module.microstrip_series(line, stack, frequency_hz, perfect_plane=True)
     air = field2d.loop_inductance(conductors, ground_plane_y=surface)[0, 0]
     wheeler = field2d.wheeler_resistance(conductors, [strip.skin_depth_um(frequency_hz) / 2],
                                          frequency_hz, ground_plane_y=surface)[0, 0]
@@ -198,12 +216,12 @@ def microstrip_checks(line: cscpw.Microstrip, stack: Stack, frequency_hz: float)
     permittivity = uniform.dielectrics[0].permittivity
     capacitance = field2d.capacitance_matrix(conductors, ground_plane_y=surface,
                                              relative_permittivity=permittivity)[0, 0]
-    model_c = sum(cscpw.microstrip_capacitance(line, uniform).values())
+    model_c = strips_module.microstrip_capacitance(line, uniform)
     return [row("L", inductance, air, INDUCTANCE_TOLERANCE, "mu0 eps0 / C, air, plane"),
             row("R strip", strip_resistance, wheeler, RESISTANCE_TOLERANCE,
                 "Wheeler on the strip, walls receded half a skin depth, perfect plane"),
-            row("C", model_c, capacitance, CAPACITANCE_TOLERANCE,
-                f"field solver, eps_r {permittivity:g} throughout")]
+            row("C", model_c, capacitance, SOLVER_TOLERANCE,
+                f"method of moments, eps_r {permittivity:g} throughout")]
 
 
 # ---------------------------------------------------------------------------
