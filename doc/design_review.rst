@@ -166,3 +166,60 @@ A third reviewer with no part in the change worked concrete cases through the ac
      - yes: make check-lines compares the even- and odd-mode R of the mesh with Wheeler's rule on the field solver's air-filled inductance (-5.5 % and -7.3 % on the synthesised coupler, Coupler and lines, section 7). Tests: test_coupler_l_and_r_meet_their_second_computation, test_scaled_coupler_r_fails (R halved and doubled both fail), test_scaled_microstrip_r_fails, and the field solver's Wheeler tests against wide parallel plates
 
 The reviewer also found sound the rule that g_m times each stub's own resistor stays below 1, the inductance check against mu0 eps0 times the inverse air capacitance (internal inductance about 3 % at 60 GHz), and the readback of strip ends.
+
+5 Review of the changes in step 3
+=================================
+
+Step 3 (the coupler model, its synthesis and the line netlists) changed the plan in five places: no CPL version of the coupler, lines.spice written from the synthesised geometry until readback exists, the ground width synthesised with the strip width and gap, single lines as TopMetal2 microstrips over a Metal1 plane (which cannot reach the load study's 100 ohm), and the ladder's R held at 60 GHz. One reviewer with no part in the change was given only the specification and the changed plan. It built its own cases at the worst corner (a varactor bank in ngspice at ss_hot, its own two-dimensional Laplace solve of the microstrip, its own CPL and ladder decks, and a cross-coupled npn13G2 pair with a 15 GHz tank) and reported the findings below. The figures in the second column are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - response
+     - where it stands
+   * - F1
+     - The buildable 2.0 um strip at 8 deg carries 30.1 pH against 36.9 pH for 100 ohm at 8 deg, and costs about 5 deg of phase range at every corner (90.6 to 85.6 deg at ss_hot in the reviewer's bench). A longer line with the same inductance recovers only part, because it adds shunt C, and full recovery breaks the line rule at ff_cold. The load bench still uses the 100 ohm line, so the loss stays hidden.
+     - major
+     - Accepted. The reviewer took the strip at 81.5 ohm, the model's figure before F2 was mended; with the mended model the strip gives 92.4 ohm, so the cost is smaller but not zero. The load bench and the line are moved together onto the buildable line in step 4, with line and varactor sized again under the line rule.
+     - pending row plan:case:series_line_impedance
+   * - F2
+     - The microstrip figures implied an effective permittivity of 4.53, above the oxide's 4.1. The reviewer's layered Laplace solve gave 2.9 to 3.5 and put C about 20 % high, so the stubs and OBT lines came out near 81 and 77 deg instead of 90 and 85 deg.
+     - major
+     - Accepted and mended: the microstrip C now comes from a finite-difference solve of the kit's layers (Coupler and lines, section 5). The effective permittivity is 3.5 and the lines were sized again. The coupler's capacitances are also compared with the layered solve (-8.4 % even, +1.1 % odd).
+     - built; tests in tests/test_layered.py and tests/test_linecheck.py
+   * - F3
+     - The plan's own R figures mean the ladder's R is 2.4 times too high at 10 GHz and 1.7 times at 20 GHz. In the reviewer's toy pair a tank Q of 2.3 instead of 5.5 gave an amplitude of 0.53 V instead of 0.91 V, so vce_peak and mos_stress read low, which is not conservative. The 60 GHz L also misses about 20 nH/m of internal inductance at 10 GHz.
+     - major
+     - Accepted as a rule for step 6: the OBT benches take R and L at the oscillation frequency, or a fitted R(f) network, and the stress rows are read with them.
+     - pending row plan:case:line_r_at_obt
+   * - F4
+     - lines.spice from synthesis and from readback share one path with no mark of which it is, so a sign-off run could use synthesised geometry without slits, bends or tees.
+     - major
+     - Accepted in part: lines.spice now states its geometry source and a digest of the geometry. The benches that refuse a synthesised source come with readback in step 5.
+     - third comment line of lines.spice; pending row plan:case:lines_provenance
+   * - F5
+     - k_L of 0.694 against abs(k_C) of 0.747 gives 25.7 dB of isolation, which the formula 2 abs(Gamma) abs(S21) abs(S31) leaves out. In the reviewer's full four-port with loads the phase range moved by -3.8 to +6.9 deg and the worst loss by -0.25 to +0.31 dB against an equal-velocity coupler.
+     - minor
+     - Accepted: the S-parameter bench of step 4 takes the coupler as the ladder, a full four-port, so the rows include it. A stronger weight on equal velocities is limited by the ground width, which already sits at the project's 30 um limit.
+     - step 4 (plan:bench:sparam)
+   * - F6
+     - A solid Metal1 plane breaks the slit rule for plates over 35 x 35 um and weighs on the Metal1 density.
+     - minor
+     - Accepted for step 5: the plane is drawn with slits, read back and modelled.
+     - pending row plan:case:line_plane_slits
+   * - F7
+     - The coupler is 63 um longer than the 420 um of the area budget, and the four long lines (2.3 mm) put the core-area row at risk.
+     - minor
+     - Noted for the rtps60 layout of step 5, where lines are folded and the core-area row is first judged.
+     - pending row plan:cell:rtps60
+   * - F8
+     - The 10 GHz .tran check of the ladder uses the same R on both sides, so it tests only the discretisation, and at 20 GHz with a 2 ps step the ladder errs by 0.8 %.
+     - minor
+     - Accepted for step 6: the ladder is checked at 15 and 20 GHz with the start-up bench's own time step and against R(f).
+     - pending row plan:case:ladder_tran_check
+
+The reviewer found sound: dropping the CPL (its own CPL decks gave 1.12 V out for 0.5 V in at a 0.5 ps step and 1.5e80 V at 0.1 ps, and held only with R divided by 1000); k = 0.72 on its own (the imbalance costs 0.003 dB); the spacing and slit rules for the synthesised geometry; the line rule with the assumed line (0.846 at ff_cold); and a line Q near 16 by hand. The coupler figures quoted in F5 are those of the plan as reviewed; the mended model gives k_L 0.679 and abs(k_C) 0.758 (Coupler and lines, section 7).
