@@ -147,7 +147,7 @@ def test_mirrored_strips_are_equal_and_coupling_negative():
 
 def test_raw_matrix_is_symmetric_and_neutral():
     conductors = [[Rect(0, 1, 4, 2)], [Rect(-20, -10, 20, -8)], [Rect(6, 0, 7, 4)]]
-    bounds, owners = field2d._check_geometry(conductors, None)
+    bounds, owners = field2d.check_geometry(conductors, None)
     slabs = layered._check_layers(LAYERED_STACK)
     grid_x, grid_y = layered._grid(bounds, slabs, None, None, None)
     permittivity, filled = layered._cells(grid_x, grid_y, bounds, owners, slabs)

@@ -31,7 +31,7 @@ class FieldError(Exception):
 # Checks
 # ---------------------------------------------------------------------------
 
-def _finite_number(value, name: str) -> float:
+def finite_number(value, name: str) -> float:
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise FieldError(f"{name} {value!r} is not a finite number")
     return float(value)
@@ -41,13 +41,13 @@ def _check_rect(rect, name: str) -> Rect:
     if not isinstance(rect, Rect):
         raise FieldError(f"{name} is {type(rect).__name__}, not a Rect")
     for field in ("x0", "y0", "x1", "y1"):
-        _finite_number(getattr(rect, field), f"{name}.{field}")
+        finite_number(getattr(rect, field), f"{name}.{field}")
     if rect.x1 <= rect.x0 or rect.y1 <= rect.y0:
         raise FieldError(f"{name} {rect} needs x0 < x1 and y0 < y1")
     return rect
 
 
-def _gaps(bounds: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+def gaps(bounds: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Gaps in x and in y between every pair of rectangles; negative where they overlap."""
     x0, y0, x1, y1 = bounds.T
     gap_x = np.maximum(x0[None, :] - x1[:, None], x0[:, None] - x1[None, :])
@@ -55,7 +55,7 @@ def _gaps(bounds: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return gap_x, gap_y
 
 
-def _check_geometry(conductors, ground_plane_y) -> tuple[np.ndarray, np.ndarray]:
+def check_geometry(conductors, ground_plane_y) -> tuple[np.ndarray, np.ndarray]:
     """Bounds of every rectangle as rows of x0 y0 x1 y1, and each one's conductor."""
     if isinstance(conductors, (str, bytes, Rect)) or not hasattr(conductors, "__len__"):
         raise FieldError("conductors must be a sequence of conductors")
@@ -74,7 +74,7 @@ def _check_geometry(conductors, ground_plane_y) -> tuple[np.ndarray, np.ndarray]
             owners.append(k)
     bounds, owners = np.array(rows, dtype=float), np.array(owners)
 
-    gap_x, gap_y = _gaps(bounds)
+    gap_x, gap_y = gaps(bounds)
     contact = (gap_x <= 0) & (gap_y <= 0)
     np.fill_diagonal(contact, False)
     for a, b in zip(*np.nonzero(np.triu(contact))):
@@ -86,7 +86,7 @@ def _check_geometry(conductors, ground_plane_y) -> tuple[np.ndarray, np.ndarray]
                          "join them into one rectangle or leave a gap")
 
     if ground_plane_y is not None:
-        plane = _finite_number(ground_plane_y, "ground_plane_y")
+        plane = finite_number(ground_plane_y, "ground_plane_y")
         low = np.nonzero(bounds[:, 1] <= plane)[0]
         if low.size:
             raise FieldError(f"conductor {owners[low[0]]} reaches down to y = "
@@ -94,7 +94,7 @@ def _check_geometry(conductors, ground_plane_y) -> tuple[np.ndarray, np.ndarray]
     return bounds, owners
 
 
-def _check_reference(reference, count: int, ground_plane_y) -> int | None:
+def check_reference(reference, count: int, ground_plane_y) -> int | None:
     if ground_plane_y is not None:
         if reference is not None:
             raise FieldError("a reference conductor cannot be given with a ground plane; "
@@ -144,14 +144,14 @@ def _mesh(bounds: np.ndarray, ground_plane_y, panel_um) -> list[list[np.ndarray]
     span = max(bounds[:, 2].max() - bounds[:, 0].min(), top - bottom)
     if panel_um is None:
         panel_um = span / PANELS_PER_SPAN
-    panel_um = _finite_number(panel_um, "panel_um")
+    panel_um = finite_number(panel_um, "panel_um")
     if panel_um <= 0:
         raise FieldError(f"panel_um {panel_um} must be positive")
     grading = max(1.0, span / panel_um)
 
     # corner scale: the bar's own size or its clearance to anything else
     width, height = bounds[:, 2] - bounds[:, 0], bounds[:, 3] - bounds[:, 1]
-    gap_x, gap_y = _gaps(bounds)
+    gap_x, gap_y = gaps(bounds)
     clearance = np.hypot(np.maximum(gap_x, 0), np.maximum(gap_y, 0))
     np.fill_diagonal(clearance, np.inf)
     corner = np.minimum(np.minimum(width, height), clearance.min(axis=1))
@@ -269,10 +269,10 @@ def capacitance_matrix(conductors, reference=None, relative_permittivity=1.0,
     PANELS_PER_SPAN, is the longest panel, and all panel lengths scale
     with it.
     """
-    bounds, owners = _check_geometry(conductors, ground_plane_y)
+    bounds, owners = check_geometry(conductors, ground_plane_y)
     count = len(conductors)
-    reference = _check_reference(reference, count, ground_plane_y)
-    permittivity = _finite_number(relative_permittivity, "relative_permittivity")
+    reference = check_reference(reference, count, ground_plane_y)
+    permittivity = finite_number(relative_permittivity, "relative_permittivity")
     if permittivity <= 0:
         raise FieldError(f"relative_permittivity {permittivity} must be positive")
 
@@ -288,7 +288,7 @@ def capacitance_matrix(conductors, reference=None, relative_permittivity=1.0,
 def recede(rect: Rect, depth_um: float) -> Rect:
     """RECT shrunk by DEPTH_UM on all four sides."""
     rect = _check_rect(rect, "rectangle")
-    depth = _finite_number(depth_um, "recession depth")
+    depth = finite_number(depth_um, "recession depth")
     if depth < 0:
         raise FieldError(f"recession depth {depth} um is negative")
     if 2 * depth >= min(rect.x1 - rect.x0, rect.y1 - rect.y0):
@@ -315,9 +315,9 @@ def loop_inductance(conductors, reference=None, ground_plane_y=None, **kw) -> np
 
 def skin_depth_um(sheet_resistance_ohm: float, thickness_um: float, frequency_hz: float) -> float:
     """Skin depth, um, of a metal whose resistivity is sheet resistance x thickness."""
-    sheet = _finite_number(sheet_resistance_ohm, "sheet resistance")
-    thickness = _finite_number(thickness_um, "thickness")
-    frequency = _finite_number(frequency_hz, "frequency")
+    sheet = finite_number(sheet_resistance_ohm, "sheet resistance")
+    thickness = finite_number(thickness_um, "thickness")
+    frequency = finite_number(frequency_hz, "frequency")
     if sheet <= 0 or thickness <= 0 or frequency <= 0:
         raise FieldError(f"sheet resistance {sheet}, thickness {thickness} um and "
                          f"frequency {frequency} Hz must be positive")
@@ -335,10 +335,10 @@ def wheeler_resistance(conductors, depths_um, frequency_hz, reference=None,
     change of mesh. A ground plane stays perfect.
     """
     _air_only(kw)
-    bounds, owners = _check_geometry(conductors, ground_plane_y)
+    bounds, owners = check_geometry(conductors, ground_plane_y)
     count = len(conductors)
-    reference = _check_reference(reference, count, ground_plane_y)
-    frequency = _finite_number(frequency_hz, "frequency")
+    reference = check_reference(reference, count, ground_plane_y)
+    frequency = finite_number(frequency_hz, "frequency")
     if frequency <= 0:
         raise FieldError(f"frequency {frequency} Hz must be positive")
     try:
@@ -350,7 +350,7 @@ def wheeler_resistance(conductors, depths_um, frequency_hz, reference=None,
 
     receded = [[recede(rect, depth) for rect in conductor]
                for conductor, depth in zip(conductors, depths)]
-    receded_bounds, _ = _check_geometry(receded, ground_plane_y)
+    receded_bounds, _ = check_geometry(receded, ground_plane_y)
     mesh = _mesh(bounds, ground_plane_y, kw.get("panel_um"))
 
     inductances = []

@@ -25,7 +25,7 @@ ASYMMETRY_LIMIT = 0.01        # of sqrt(C_ii C_jj), before symmetrising
 # ---------------------------------------------------------------------------
 
 def _positive(value, name: str) -> float:
-    number = field2d._finite_number(value, name)
+    number = field2d.finite_number(value, name)
     if number <= 0:
         raise FieldError(f"{name} {number} must be positive")
     return number
@@ -40,8 +40,8 @@ def _check_layers(layers) -> np.ndarray:
         if isinstance(layer, (str, bytes)) or not hasattr(layer, "__len__") or len(layer) != 3:
             raise FieldError(f"layer {k} {layer!r} is not "
                              "(bottom_um, top_um, relative_permittivity)")
-        bottom = field2d._finite_number(layer[0], f"layer {k} bottom")
-        top = field2d._finite_number(layer[1], f"layer {k} top")
+        bottom = field2d.finite_number(layer[0], f"layer {k} bottom")
+        top = field2d.finite_number(layer[1], f"layer {k} top")
         if top <= bottom:
             raise FieldError(f"layer {k} has top {top} um not above its bottom {bottom} um")
         permittivity = _positive(layer[2], f"layer {k} relative permittivity")
@@ -112,7 +112,7 @@ def _grid(bounds, layers, ground_plane_y, cell_um, box_um):
 
     # corner scale: the bar's own size or its clearance to anything else
     width, height = bounds[:, 2] - bounds[:, 0], bounds[:, 3] - bounds[:, 1]
-    gap_x, gap_y = field2d._gaps(bounds)
+    gap_x, gap_y = field2d.gaps(bounds)
     clearance = np.hypot(np.maximum(gap_x, 0), np.maximum(gap_y, 0))
     np.fill_diagonal(clearance, np.inf)
     corner = np.minimum(np.minimum(width, height), clearance.min(axis=1))
@@ -232,9 +232,9 @@ def capacitance_matrix(conductors, layers, reference=None, ground_plane_y=None,
     conductors on each open side, where the normal field is zero. Charges
     are the flux through the faces of each conductor's cells.
     """
-    bounds, owners = field2d._check_geometry(conductors, ground_plane_y)
+    bounds, owners = field2d.check_geometry(conductors, ground_plane_y)
     count = len(conductors)
-    reference = field2d._check_reference(reference, count, ground_plane_y)
+    reference = field2d.check_reference(reference, count, ground_plane_y)
     layers = _check_layers(layers)
 
     grid_x, grid_y = _grid(bounds, layers, ground_plane_y, cell_um, box_um)
