@@ -96,7 +96,11 @@ def read_raw(path: pathlib.Path, names: list[str]) -> dict[str, np.ndarray]:
     missing = [name for name in names if name.lower() not in present]
     if missing:
         raise NgspiceError(f"{path}: no trace {', '.join(missing[:3])}")
-    waves = {name: np.asarray(raw.get_trace(name).get_wave(0), dtype=complex) for name in names}
+    try:
+        waves = {name: np.asarray(raw.get_trace(name).get_wave(0), dtype=complex)
+                 for name in names}
+    except (ValueError, KeyError, IndexError) as error:
+        raise NgspiceError(f"{path}: cannot read a trace: {error}") from error
     for name, wave in waves.items():
         if wave.size == 0 or not np.all(np.isfinite(wave)):
             raise NgspiceError(f"{path}: trace {name} is empty or not finite")
