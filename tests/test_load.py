@@ -190,6 +190,23 @@ def test_missing_and_garbled_raw_raise(tmp_path):
         ngspice.read_raw(garbled, ["v(p0)"])
 
 
+def test_raw_trace_that_spicelib_cannot_read_fails(tmp_path, monkeypatch):
+    # A raw file that names one vector twice makes spicelib raise ValueError on reading it.
+    class Doubled:
+        def __init__(self, *args, **kwargs):
+            pass
+
+        def get_trace_names(self):
+            return ["v(p0)", "v(p0)"]
+
+        def get_trace(self, name):
+            raise ValueError(f"{name} appears twice")
+
+    monkeypatch.setattr(ngspice, "RawRead", Doubled)
+    with pytest.raises(ngspice.NgspiceError, match="cannot read a trace"):
+        ngspice.read_raw(tmp_path / "doubled.raw", ["v(p0)"])
+
+
 # ---------------------------------------------------------------------------
 # Specification file
 # ---------------------------------------------------------------------------
@@ -298,19 +315,3 @@ def test_finalists_skip_long_channels_and_vary_passives_of_the_best(order):
     assert len(varied) == len(load.RESISTOR_LENGTHS) * len(load.DECOUPLING_SIDES)
     assert [kind for kind, entry in loads].count("amos") == 1
 
-
-def test_raw_trace_that_spicelib_cannot_read_fails(tmp_path, monkeypatch):
-    # A raw file that names one vector twice makes spicelib raise ValueError on reading it.
-    class Doubled:
-        def __init__(self, *args, **kwargs):
-            pass
-
-        def get_trace_names(self):
-            return ["v(p0)", "v(p0)"]
-
-        def get_trace(self, name):
-            raise ValueError(f"{name} appears twice")
-
-    monkeypatch.setattr(ngspice, "RawRead", Doubled)
-    with pytest.raises(ngspice.NgspiceError, match="cannot read a trace"):
-        ngspice.read_raw(tmp_path / "doubled.raw", ["v(p0)"])
