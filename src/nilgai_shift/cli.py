@@ -16,7 +16,7 @@ from nilgai_shift import (compare, coupled, coupler, cscpw, description, drawn, 
                           report, spec, stack)
 from nilgai_shift.layout import gds, rtps_load
 
-SIZING_VERSION = 3
+SIZING_VERSION = 4
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
 
 
@@ -90,6 +90,7 @@ def size(args) -> None:
         "source":   str(args.description),
         "design":   {key: record[key] for key in ("name", "kit", "frequency_ghz", "vdd_v")},
         "load":     {**record["load"], "code_table": table},
+        "blocks":   record["blocks"],
         "budget":   record["budget"],
         "estimate": {"note": "schematic load, series line of assumed quality, ideal coupler",
                      **estimate["line"]},

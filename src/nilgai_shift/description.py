@@ -23,6 +23,9 @@ DEVICES = {
     "varactor":      "sg13_lv_nmos",
     "bias_resistor": "rppd",
     "decoupling":    "cap_cmim",
+    "dc_block":       "cap_cmim",
+    "stub_capacitor": "cap_cmim",
+    "stub_resistor":  "rppd",
 }
 
 # Design limits, checked besides the kit's model limits.
@@ -42,6 +45,18 @@ DESIGN_LIMITS = {
     "series_line": {
         "impedance_ohm":        (20.0, 120.0, "ohm"),
         "length_deg":           (0.0,  90.0,  "deg"),
+    },
+    "dc_block": {
+        "width_um":             (2.0, 30.0,  "um"),
+        "length_um":            (2.0, 30.0,  "um"),
+    },
+    "stub_capacitor": {
+        "width_um":             (2.0, 30.0,  "um"),
+        "length_um":            (2.0, 30.0,  "um"),
+    },
+    "stub_resistor": {
+        "width_um":             (0.5, 100.0, "um"),
+        "length_um":            (0.5, 200.0, "um"),
     },
     "coupler": {
         "spacing_um":           (2.0,  30.0,  "um"),
@@ -70,7 +85,7 @@ SHIELDS = ("Metal4", "Metal5")
 CUTS    = ("uncut", "centre", "side")
 
 SECTIONS = {
-    "":                   ("design", "load", "coupler", "lines", "budget"),
+    "":                   ("design", "load", "coupler", "lines", "blocks", "budget"),
     "design":             ("name", "kit", "frequency_ghz", "vdd_v"),
     "load":               ("varactor", "bias_resistor", "decoupling", "series_line"),
     "load.varactor":      ("device", "gate_length_um", "finger_width_um",
@@ -83,6 +98,10 @@ SECTIONS = {
     "lines":              ("feed_stub", "obt_line"),
     "lines.feed_stub":    ("impedance_ohm", "length_deg"),
     "lines.obt_line":     ("impedance_ohm", "length_deg"),
+    "blocks":             ("dc_block", "stub_capacitor", "stub_resistor"),
+    "blocks.dc_block":       ("device", "width_um", "length_um"),
+    "blocks.stub_capacitor": ("device", "width_um", "length_um"),
+    "blocks.stub_resistor":  ("device", "width_um", "length_um"),
     "budget":             ("line_quality", "coupler_loss_db", "blocks_and_obt_db"),
 }
 
@@ -163,6 +182,13 @@ class Lines:
 
 
 @dataclasses.dataclass(frozen=True)
+class Blocks:
+    dc_block:       Capacitor
+    stub_capacitor: Capacitor
+    stub_resistor:  Resistor
+
+
+@dataclasses.dataclass(frozen=True)
 class Budget:
     line_quality:      float
     coupler_loss_db:   float
@@ -179,6 +205,7 @@ class Description:
     load:          Load
     coupler:       Coupler
     lines:         Lines
+    blocks:        Blocks
     budget:        Budget
 
 # ---------------------------------------------------------------------------
@@ -380,6 +407,21 @@ def _read_lines(reader: _Reader, top: dict) -> Lines:
     return Lines(**result)
 
 
+def _read_blocks(reader: _Reader, top: dict) -> Blocks:
+    blocks = reader.table(top, "blocks")
+    result = {}
+    for name, kind in (("dc_block", Capacitor), ("stub_capacitor", Capacitor),
+                       ("stub_resistor", Resistor)):
+        section = f"blocks.{name}"
+        table   = reader.table(blocks, section)
+        result[name] = kind(
+            device    = reader.device(table, section, name),
+            width_um  = reader.measure(table, section, name, "width_um"),
+            length_um = reader.measure(table, section, name, "length_um"),
+        )
+    return Blocks(**result)
+
+
 def _read_budget(reader: _Reader, top: dict) -> Budget:
     table = reader.table(top, "budget")
     return Budget(
@@ -433,5 +475,6 @@ def load(path: str | os.PathLike) -> Description:
         ),
         coupler       = _read_coupler(reader, top),
         lines         = _read_lines(reader, top),
+        blocks        = _read_blocks(reader, top),
         budget        = _read_budget(reader, top),
     )

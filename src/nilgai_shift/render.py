@@ -66,6 +66,36 @@ def load_context(sizing: dict, source: str) -> dict:
     return context
 
 
+SWEEP_GHZ    = (50.0, 70.0)
+SWEEP_POINTS = 21
+
+
+def sparam_context(sizing: dict, source: str) -> dict:
+    frequency_ghz = sizing["design"]["frequency_ghz"]
+    start, stop = SWEEP_GHZ
+    step = (stop - start) / (SWEEP_POINTS - 1)
+    centre = round((frequency_ghz - start) / step)
+    if not 0 <= centre < SWEEP_POINTS or abs(start + centre * step - frequency_ghz) > 1e-9:
+        raise ValueError(f"{frequency_ghz} GHz is not a point of the {start}-{stop} GHz sweep")
+    obt = sizing["lines"]["obt_line"]
+    blocks = sizing["blocks"]
+    return {
+        "source":         source,
+        "frequency_ghz":  frequency_ghz,
+        "lines_ghz":      sizing["coupler"]["per_unit_length"]["frequency_hz"] / 1e9,
+        "reference_ohm":  rtps.REFERENCE_OHM,
+        "obt_open_ohm":   round(obt["impedance_ohm"] / math.tan(math.radians(obt["length_deg"])), 1),
+        "sweep":          _record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
+                                   "start_hz": start * 1e9, "stop_hz": stop * 1e9,
+                                   "centre_index": centre}),
+        "dc_block":       _record(blocks["dc_block"]),
+        "stub_capacitor": _record(blocks["stub_capacitor"]),
+        "stub_resistor":  _record(blocks["stub_resistor"]),
+        "codes":          [_record({"index": index, "volts": volts})
+                           for index, volts in enumerate(sizing["load"]["code_table"])],
+    }
+
+
 def render_all(sizing: dict, source: str) -> dict[str, str]:
     """Text of every cell and bench, keyed by its path under the build folder."""
     env = environment()
@@ -73,4 +103,6 @@ def render_all(sizing: dict, source: str) -> dict[str, str]:
     return {
         "cells/rtps_load.spice": env.get_template("cells/rtps_load.spice.j2").render(context),
         "benches/load.sp":       env.get_template("benches/load.sp.j2").render(context),
+        "benches/sparam.sp":     env.get_template("benches/sparam.sp.j2").render(
+            sparam_context(sizing, source)),
     }

@@ -51,6 +51,25 @@ length_deg    = 90.0
 impedance_ohm = 75.0
 length_deg    = 85.0
 
+# --------------------------------------------------------------- blocks ----
+
+# DC blocks at rf_in and rf_out, and the cold end of each feed stub. The stub
+# resistor is a placeholder until the feed node is chosen with the OBT core.
+[blocks.dc_block]
+device    = "cap_cmim"
+width_um  = 30.0
+length_um = 30.0
+
+[blocks.stub_capacitor]
+device    = "cap_cmim"
+width_um  = 30.0
+length_um = 30.0
+
+[blocks.stub_resistor]
+device    = "rppd"
+width_um  = 4.0
+length_um = 2.0
+
 [budget]
 line_quality      = 15.0
 coupler_loss_db   = 1.5
