@@ -15,12 +15,13 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load
 
-.PHONY: all size render layout gds signoff check-load check-lines plots study-load report-load report-lines \
+.PHONY: all size render layout gds signoff check-load check-lines check-analytic plots plots-sparam study-load report-load report-lines \
+        report-sparam \
         test \
         check \
         pending clean
 
-all: signoff check-load check-lines plots
+all: signoff check-load check-lines check-analytic plots plots-sparam
 
 # ------------------------------------------------------------------ flow ---
 
@@ -60,8 +61,20 @@ check-load: render gds
 check-lines: render
 	$(TOOL) check-lines --build $(BUILD)
 
+# The analytic phase shifter against the sparam bench, schematic loads at tt.
+check-analytic: render
+	$(TOOL) check-analytic --build $(BUILD)
+
 plots: size
 	$(TOOL) plot --build $(BUILD) --plots build/plots
+
+# The phase shifter's curves from the sign-off's own sparam runs.
+plots-sparam: signoff
+	$(TOOL) plot-sparam --build $(BUILD) --signoff build/signoff/rtps60 --plots build/plots
+
+# The phase shifter's datasheet tables from the last sign-off run and analytic check.
+report-sparam:
+	$(TOOL) report-sparam --build $(BUILD) --out doc
 
 # The load's datasheet table from the last sign-off run, committed in doc/.
 report-load:

@@ -11,9 +11,9 @@ import shutil
 import sys
 import tempfile
 
-from nilgai_shift import (compare, coupled, coupler, cscpw, description, drawn, evenodd,
+from nilgai_shift import (agreement, compare, coupled, coupler, cscpw, description, drawn, evenodd,
                           field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
-                          report, spec, stack)
+                          report, spec, stack, touchstone)
 from nilgai_shift.layout import gds, rtps_load
 
 SIZING_VERSION = 4
@@ -251,6 +251,15 @@ def plot(args) -> None:
         print(f"wrote {path}")
 
 
+def plot_sparam(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    corners = [corner.name for corner in spec.corners(args.limits)]
+    for path in plots.sparam(args.signoff, corners, args.plots,
+                             sizing["design"]["frequency_ghz"] * 1e9):
+        print(f"wrote {path}")
+
+
 def report_load(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
@@ -259,6 +268,45 @@ def report_load(args) -> None:
     source = f"the load bench of {args.signoff}, extracted netlist"
     args.out.write_text(report.load_table(figures, sizing["load"]["code_table"], source))
     print(f"wrote {args.out}")
+
+
+def check_analytic(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    typical = spec.corners(args.limits)[0]
+    try:
+        cell = (build / "cells" / "rtps_load.spice").read_text()
+        lines = (build / "models" / "lines.spice").read_text()
+        bench = (build / "benches" / "sparam.sp").read_text()
+    except OSError as error:
+        raise StepError(f"{error.filename}: cannot read: {error.strerror}") from error
+    runs = build / "runs" / "analytic"
+    gamma = agreement.reflections(runs / "loads", sizing, typical, cell, lines)
+    simulated, printed = agreement.simulated(runs / "sparam", sizing, typical, cell, lines, bench)
+    rows = agreement.compare(agreement.analytic(sizing, gamma), simulated)
+    ideal = agreement.compare(agreement.ideal_analytic(sizing, gamma), simulated)
+    again = agreement.figures_from_touchstone(
+        sorted((runs / "sparam").glob(f"{touchstone.PREFIX}*.s2p")),
+        sizing["design"]["frequency_ghz"] * 1e9)
+    print(f"sparam bench at {typical.name}, schematic loads: analytic against ngspice")
+    print("  code  analytic step  ngspice step  change   analytic loss  ngspice loss  III-11 change")
+    for row, plain in zip(rows, ideal):
+        print(f"  {row['code']:4d} {row['analytic_step_deg']:14.2f} {row['simulated_step_deg']:13.2f} "
+              f"{row['phase_change_deg']:+7.2f} {row['analytic_loss_db']:15.2f} "
+              f"{row['simulated_loss_db']:13.2f} {plain['phase_change_deg']:+14.2f}")
+    mismatched = [name for name, value in again.items()
+                  if name not in printed or abs(printed[name] - value) > 1e-3 * max(1.0, abs(value))]
+    for name, value in again.items():
+        print(f"  {name}: bench {printed.get(name, float('nan')):.4f}, from Touchstone {value:.4f}")
+    write_files(build, {"analytic.json": json.dumps(
+        {"corner": typical.name, "rows": rows, "ideal_coupler_rows": ideal,
+         "bench": {name: printed.get(name) for name in again}, "touchstone": again},
+        indent=1) + "\n"})
+    failed = [str(row["code"]) for row in rows if not row["holds"]]
+    if failed or mismatched:
+        raise StepError(f"analytic against ngspice outside {agreement.PHASE_TOLERANCE_DEG} deg or "
+                        f"{agreement.LOSS_TOLERANCE_DB} dB at codes {', '.join(failed) or 'none'}; "
+                        f"bench figures unlike the Touchstone files: {', '.join(mismatched) or 'none'}")
 
 
 def report_lines(args) -> None:
@@ -275,6 +323,28 @@ def report_lines(args) -> None:
               f"tabulated on {datetime.date.today().isoformat()}")
     args.out.write_text(report.lines_tables(sizing, checks, source))
     print(f"wrote {args.out}")
+
+
+def report_sparam(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    corners = [corner.name for corner in spec.corners(args.limits)]
+    figures = report.bench_figures(args.signoff, "sparam", corners)
+    today = datetime.date.today().isoformat()
+    source = f"the sparam bench of {args.signoff}, extracted loads, tabulated on {today}"
+    (args.out / "sparam_extracted.rst").write_text(
+        report.sparam_tables(figures, sizing["load"]["code_table"], source))
+    path = build / "analytic.json"
+    try:
+        result = json.loads(path.read_text())
+    except OSError as error:
+        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift check-analytic") from error
+    except json.JSONDecodeError as error:
+        raise StepError(f"{path}: garbled: {error}") from error
+    (args.out / "sparam_analytic.rst").write_text(report.analytic_table(
+        result, f"nilgai-shift check-analytic in {build}, schematic loads at "
+                f"{result.get('corner')}, tabulated on {today}"))
+    print(f"wrote {args.out / 'sparam_extracted.rst'} and {args.out / 'sparam_analytic.rst'}")
 
 
 def markers(args) -> None:
@@ -328,6 +398,13 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
     step.set_defaults(run=plot)
 
+    step = steps.add_parser("plot-sparam", help="draw the sign-off's sparam runs into PNG files")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
+    step.set_defaults(run=plot_sparam)
+
     step = steps.add_parser("report-load", help="tabulate the load bench of the last sign-off run")
     step.add_argument("--build", type=pathlib.Path)
     step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
@@ -335,10 +412,22 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--out", type=pathlib.Path, required=True)
     step.set_defaults(run=report_load)
 
+    step = steps.add_parser("check-analytic", help="analytic phase shifter against the sparam bench")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.set_defaults(run=check_analytic)
+
     step = steps.add_parser("report-lines", help="tabulate the coupler, lines and their checks")
     step.add_argument("--build", type=pathlib.Path)
     step.add_argument("--out", type=pathlib.Path, required=True)
     step.set_defaults(run=report_lines)
+
+    step = steps.add_parser("report-sparam", help="tabulate the sparam bench and the analytic check")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
+    step.set_defaults(run=report_sparam)
 
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")
@@ -355,7 +444,8 @@ def main(argv: list[str] | None = None) -> int:
             plots.PlotError, report.ReportError, rtps_load.LayoutError,
             drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
             coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,
-            models.ModelsError, linecheck.CheckError) as error:
+            models.ModelsError, linecheck.CheckError, agreement.AgreementError,
+            touchstone.TouchstoneError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0

@@ -197,3 +197,56 @@ def coupler(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return [path]
+
+
+# ---------------------------------------------------------------------------
+# Phase shifter
+# ---------------------------------------------------------------------------
+
+def sparam(signoff: pathlib.Path, corners: list[str], folder: pathlib.Path,
+           frequency_hz: float) -> list[pathlib.Path]:
+    """S21 phase and loss against code at each corner, and S11 on a Smith chart."""
+    from nilgai_shift import rtps, touchstone
+
+    runs = {}
+    for corner in corners:
+        paths = sorted((signoff / "spec" / "sparam" / corner).glob(f"{touchstone.PREFIX}*.s2p"))
+        if not paths:
+            raise PlotError(f"{signoff / 'spec' / 'sparam' / corner}: no Touchstone files; "
+                            f"run the sign-off first")
+        try:
+            runs[corner] = [touchstone.read(path) for path in paths]
+        except touchstone.TouchstoneError as error:
+            raise PlotError(str(error)) from error
+    folder.mkdir(parents=True, exist_ok=True)
+
+    figure, (phase, loss) = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
+    for corner, networks in runs.items():
+        index = int(np.argmin(np.abs(networks[0].f - frequency_hz)))
+        s21 = np.array([network.s[index, 1, 0] for network in networks])
+        steps = rtps.unwrapped_phase_deg(s21)
+        codes = np.arange(len(networks))
+        phase.plot(codes, steps - steps[0], "o-", color=COLOURS.get(corner), label=corner)
+        loss.plot(codes, rtps.loss_db(s21), "o-", color=COLOURS.get(corner), label=corner)
+    phase.set_ylabel("S21 phase from code 0 (deg)")
+    phase.legend()
+    loss.set_ylabel("insertion loss (dB)")
+    loss.set_xlabel("code")
+    figure.suptitle(f"rtps60 at {frequency_hz / 1e9:g} GHz, extracted loads, from {signoff}",
+                    fontsize=9)
+    figure.tight_layout()
+    first = folder / "sparam_codes.png"
+    figure.savefig(first, dpi=110)
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 6))
+    for corner, networks in runs.items():
+        for code, network in enumerate(networks):
+            network.plot_s_smith(m=0, n=0, ax=axis, color=COLOURS.get(corner),
+                                 label=corner if code == 0 else None, draw_labels=False,
+                                 show_legend=code == 0)
+    axis.set_title("S11, 50 to 70 GHz, every code", fontsize=9)
+    second = folder / "sparam_smith.png"
+    figure.savefig(second, dpi=110)
+    plt.close(figure)
+    return [first, second]

@@ -13,7 +13,7 @@ class RtpsError(Exception):
     pass
 
 
-def _finite(values, name: str) -> np.ndarray:
+def finite(values, name: str) -> np.ndarray:
     array = np.atleast_1d(np.asarray(values, dtype=complex))
     if array.size == 0:
         raise RtpsError(f"{name}: no values")
@@ -28,7 +28,7 @@ def _finite(values, name: str) -> np.ndarray:
 
 def reflection(impedance, reference: float = REFERENCE_OHM) -> np.ndarray:
     """Reflection coefficient of a load against a real reference (III-4)."""
-    impedance = _finite(impedance, "load impedance")
+    impedance = finite(impedance, "load impedance")
     return (impedance - reference) / (impedance + reference)
 
 
@@ -40,7 +40,7 @@ def line_input(load, impedance, length_rad, quality: float) -> np.ndarray:
     j beta l sqrt(1 - j / Q) and the line's own impedance Z0 sqrt(1 - j / Q).
     IMPEDANCE and LENGTH_RAD may be arrays that broadcast against LOAD.
     """
-    load = _finite(load, "load impedance")
+    load = finite(load, "load impedance")
     impedance, length_rad = np.asarray(impedance, dtype=float), np.asarray(length_rad, dtype=float)
     if np.any(impedance <= 0) or quality <= 0 or np.any(length_rad < 0):
         raise RtpsError(f"line: impedance {impedance}, length {length_rad} rad and "
@@ -86,7 +86,7 @@ def ideal_coupler(coupling: float = 1 / math.sqrt(2),
 
 def response(gamma, s21: complex, s31: complex) -> tuple[np.ndarray, np.ndarray]:
     """S11 and S41 of the phase shifter with two equal loads (III-10, III-11)."""
-    gamma = _finite(gamma, "load reflection")
+    gamma = finite(gamma, "load reflection")
     return gamma * (s21 ** 2 + s31 ** 2), 2 * gamma * s31 * s21
 
 
@@ -96,7 +96,7 @@ def response(gamma, s21: complex, s31: complex) -> tuple[np.ndarray, np.ndarray]
 
 def unwrapped_phase_deg(values) -> np.ndarray:
     """Phase in code order, unwrapped across +-180 deg."""
-    values = _finite(values, "transmission")
+    values = finite(values, "transmission")
     if np.any(values == 0):
         raise RtpsError("transmission: a value is zero and has no phase")
     return np.degrees(np.unwrap(np.angle(values)))
@@ -108,7 +108,7 @@ def phase_range_deg(values) -> float:
 
 
 def loss_db(values) -> np.ndarray:
-    values = _finite(values, "transmission")
+    values = finite(values, "transmission")
     if np.any(values == 0):
         raise RtpsError("transmission: a value is zero, an infinite loss")
     return -20 * np.log10(np.abs(values))
