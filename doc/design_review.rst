@@ -59,7 +59,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - critical
      - The budget is rebuilt on the lossy load, and the load study comes before the RTPS bench and searches the design space. Rows go to pending with their best figures if no point exists.
      - load study report and sparam bench
-     - in part: the load study rebuilds the budget on the lossy load and records the first attempt (Load study: varactor, series line and code, sections 3 and 5); the sparam bench does not exist yet
+     - yes, without the OBT: the load study rebuilt the budget on the lossy load and recorded the first attempt (Load study: varactor, series line and code, sections 3 and 5). The sparam bench, with the coupler and line models and the extracted loads, meets both rows at tt, ss_hot and ff_cold (least range 93.6 deg and worst loss 6.70 dB at ss_hot, rtps60: the phase shifter at 60 GHz, section 3, from the sign-off run named there). The OBT loading is not in these figures and stays on the pending list (plan:case:obt_off_loading)
    * - R7
      - The pair's -G is 55 to 81 % of g_m/2, and an rppd-referenced mirror gives 0.7 of the tt tail at ss_hot, so the margin at ss_hot is 1.45 to 1.9. A -g_m/2 hand figure would be too loose to catch a factor of 2.
      - critical
@@ -76,7 +76,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - The loss rows pass or fail on netlist form. rfmode=0 gives Q 16 to 29 at 60 GHz, one 20-finger rfmode=1 instance Q 1.4 to 2.2, ten 2-finger instances Q 4.7 to 8.4.
      - major
      - rfmode=1 and instances of one or two fingers in schematic, layout and extraction. rtps_load C and Q are compared between schematic and extracted netlist.
-     - load bench at schematic and extracted level (rtps_load: reflective load of the RTPS, sections 4 and 5.1), the comparison of extracted and schematic C and Q in make check-load, the test test_schematic_has_every_varactor_in_rf_form, and the load study's choice among one-finger instances (Load study: varactor, series line and code, section 2.4)
+     - load bench at schematic and extracted level (rtps_load: reflective load of the RTPS, sections 4 and 5.1), the comparison of extracted and schematic C and Q in make check-load, the test test_schematic_has_every_varactor_in_rf_form, and the load study's choice among one-finger instances (Load study: varactor, series line and code, section 2.4) The sparam bench runs the same one-finger rfmode=1 instances, extracted, at three corners (rtps60: the phase shifter at 60 GHz, section 3).
      - yes
    * - R10
      - idd_ma read at one VDD source includes 46 mA of port current. Read at obt_core's pin it misses the tail current that enters through the stubs.
