@@ -148,3 +148,15 @@ def test_sparam_plots_are_written(sized_build, tmp_path):
                      "--plots", str(tmp_path / "plots")]) == 0
     assert (tmp_path / "plots" / "sparam_codes.png").stat().st_size > 0
     assert (tmp_path / "plots" / "sparam_smith.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("printed, flagged", [
+    ({"phase_range_deg": 100.0, "il_worst_db": 6.5}, []),
+    ({"phase_range_deg": 100.099, "il_worst_db": 6.5064}, []),
+    ({"phase_range_deg": 100.101, "il_worst_db": 6.5}, ["phase_range_deg"]),
+    ({"phase_range_deg": 100.0, "il_worst_db": 6.4934}, ["il_worst_db"]),
+    ({"phase_range_deg": 100.0}, ["il_worst_db"]),
+])
+def test_bench_figures_against_the_touchstone_files(printed, flagged):
+    again = {"phase_range_deg": 100.0, "il_worst_db": 6.5}
+    assert agreement.unlike(printed, again) == flagged

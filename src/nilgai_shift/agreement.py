@@ -12,6 +12,7 @@ from nilgai_shift import evenodd, models, ngspice, rtps, touchstone
 
 PHASE_TOLERANCE_DEG = 3.0
 LOSS_TOLERANCE_DB   = 0.5
+FIGURE_TOLERANCE    = 1e-3     # relative, or absolute below 1: the bench prints 6 digits
 FIGURE              = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -161,3 +162,10 @@ def figures_from_touchstone(paths: list[pathlib.Path], frequency_hz: float) -> d
     return {"phase_range_deg": rtps.phase_range_deg(s21), "il_worst_db": float(loss.max()),
             "rl_worst_db": float(min(rtps.loss_db(s11).min(), rtps.loss_db(s22).min())),
             "loss_var_db": float(loss.max() - loss.min())}
+
+
+def unlike(printed: dict[str, float], again: dict[str, float]) -> list[str]:
+    """Figures that the bench printed otherwise than the Touchstone files give, or not at all."""
+    return [name for name, value in again.items()
+            if name not in printed
+            or abs(printed[name] - value) > FIGURE_TOLERANCE * max(1.0, abs(value))]

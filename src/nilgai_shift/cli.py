@@ -294,8 +294,7 @@ def check_analytic(args) -> None:
         print(f"  {row['code']:4d} {row['analytic_step_deg']:14.2f} {row['simulated_step_deg']:13.2f} "
               f"{row['phase_change_deg']:+7.2f} {row['analytic_loss_db']:15.2f} "
               f"{row['simulated_loss_db']:13.2f} {plain['phase_change_deg']:+14.2f}")
-    mismatched = [name for name, value in again.items()
-                  if name not in printed or abs(printed[name] - value) > 1e-3 * max(1.0, abs(value))]
+    mismatched = agreement.unlike(printed, again)
     for name, value in again.items():
         print(f"  {name}: bench {printed.get(name, float('nan')):.4f}, from Touchstone {value:.4f}")
     write_files(build, {"analytic.json": json.dumps(
