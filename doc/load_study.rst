@@ -381,8 +381,15 @@ The specification's phase and loss rows are measured only on the whole phase shi
      - 84.8 deg
      - 7.94 dB (estimate)
      - phase row missed by 5.2 deg, loss row met on the estimate by 0.06 dB
+   * - 2, the sparam bench
+     - extracted loads, the coupler and line models, DC blocks and feed stubs, no OBT
+     - 93.6 deg
+     - 6.70 dB
+     - both rows met at all three corners, without the OBT loading (rtps60: the phase shifter at 60 GHz, section 3)
 
-The analysis is this. The load's Q at 60 GHz is about 1.4 at its worst code whatever its shape, from the kit's per-instance gate resistance and from the channel, which at 60 GHz charges only partly beyond half a micron. The phase range then grows only with the series line's inductance, which the rule of section 2.2 bounds, and each degree of it costs loss. On the schematic the front is about 93 deg at 7 to 8 dB (section 3.1). The extracted wiring takes a sixth of the ratio at C_min and 12 to 14 deg of the range (section 3.2).
+The second attempt is the phase shifter's own bench; its figures come from the sign-off run named in that datasheet. It keeps the load of this study and replaces the study's assumptions with the models: the coupler loses 0.25 dB, the buildable series line is a 92.4 ohm strip, and the DC blocks and feed stubs are drawn as devices. The OBT's off-state loading is still left out, and it must fit in the remaining 3.6 deg and 1.3 dB.
+
+The analysis of the first attempt is this. The load's Q at 60 GHz is about 1.4 at its worst code whatever its shape, from the kit's per-instance gate resistance and from the channel, which at 60 GHz charges only partly beyond half a micron. The phase range then grows only with the series line's inductance, which the rule of section 2.2 bounds, and each degree of it costs loss. On the schematic the front is about 93 deg at 7 to 8 dB (section 3.1). The extracted wiring takes a sixth of the ratio at C_min and 12 to 14 deg of the range (section 3.2).
 
 The levers for the next attempts, in the order they are expected to pay, are listed below.
 
