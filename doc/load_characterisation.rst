@@ -90,7 +90,7 @@ The tables below give the load at each code and corner at 60 GHz on Magic's extr
 
 .. include:: load_extracted.rst
 
-On this basis the phase range is 84.8 deg at ss_hot, 5.2 deg short of the specification's 90 deg, and the estimated insertion loss is at most 7.92 dB. The phase row is not met. The load study records this as the first of three attempts and gives the analysis (Load study: varactor, series line and code, section 5).
+On this basis the phase range is 84.8 deg at ss_hot, 5.2 deg short of the specification's 90 deg, and the estimated insertion loss is at most 7.92 dB. The phase row is not met. The load study records this as the first of three attempts and gives the analysis (Load study: varactor, series line and code, section 5). The phase shifter's own bench, with the coupler and line models in place of these assumptions, meets both rows at all three corners without the OBT loading (rtps60: the phase shifter at 60 GHz, section 3).
 
 The code table divides the phase range into equal steps at tt, where each step is 5.9 deg. The table holds the same voltages at every corner, while the gate-to-channel voltage follows VDD. At ss_hot the lower VDD moves the C-V step by 0.12 V towards code 0, so code 1 alone takes 16 deg and codes 10 to 14 less than 1.2 deg each. At ff_cold the step moves the other way, and code 15 alone takes 41 deg.
 
