@@ -236,11 +236,15 @@ def _capacitance(bounds, owners, count, reference, permittivity, ground_plane_y,
         raise FieldError(f"singular system of {len(lengths)} panels: charges are not finite")
 
     # collocation leaves a small asymmetry of the order of the discretisation error
+    return symmetrised(matrix, ASYMMETRY_LIMIT, "; give a smaller panel_um")
+
+
+def symmetrised(matrix: np.ndarray, limit: float, advice: str = "") -> np.ndarray:
+    """The mean of MATRIX and its transpose, refused if far from symmetric or not positive definite."""
     diagonal = np.sqrt(np.abs(np.outer(np.diag(matrix), np.diag(matrix))))
     asymmetry = np.max(np.abs(matrix - matrix.T) / diagonal)
-    if asymmetry > ASYMMETRY_LIMIT:
-        raise FieldError(f"capacitance matrix asymmetric by {asymmetry:.3g} of its diagonal; "
-                         "give a smaller panel_um")
+    if asymmetry > limit:
+        raise FieldError(f"capacitance matrix asymmetric by {asymmetry:.3g} of its diagonal{advice}")
     matrix = (matrix + matrix.T) / 2
     try:
         np.linalg.cholesky(matrix)

@@ -247,16 +247,7 @@ def capacitance_matrix(conductors, layers, reference=None, ground_plane_y=None,
                                           ground_plane_y is not None)
     if not np.all(np.isfinite(matrix)):
         raise FieldError(f"singular system of {cells} cells: charges are not finite")
-    diagonal = np.sqrt(np.abs(np.outer(np.diag(matrix), np.diag(matrix))))
-    asymmetry = np.max(np.abs(matrix - matrix.T) / diagonal)
-    if asymmetry > ASYMMETRY_LIMIT:
-        raise FieldError(f"capacitance matrix asymmetric by {asymmetry:.3g} of its diagonal")
-    matrix = (matrix + matrix.T) / 2
-    try:
-        np.linalg.cholesky(matrix)
-    except np.linalg.LinAlgError:
-        raise FieldError("singular system: the capacitance matrix is not positive definite") from None
-    return matrix
+    return field2d.symmetrised(matrix, ASYMMETRY_LIMIT)
 
 
 # ---------------------------------------------------------------------------
