@@ -48,7 +48,7 @@ def load_deck(sizing: dict, frequency_hz: float) -> str:
         lines += [f"alter vctl dc = {volts:g}",
                   f"ac lin 1 {frequency_hz:g} {frequency_hz:g}",
                   "let z = v(rf)",
-                  f"let zr = real(z)", f"let zi = imag(z)",
+                  "let zr = real(z)", "let zi = imag(z)",
                   f'echo "zr{code} = $&zr"', f'echo "zi{code} = $&zi"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 

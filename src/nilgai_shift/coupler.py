@@ -119,7 +119,9 @@ def synthesise(choice, stack: Stack, rules: dict[str, float], frequency_hz: floa
     faults = cscpw.rule_faults(geometry, rules)
     if faults:
         raise SynthesisError("synthesised coupler breaks a rule: " + "; ".join(faults))
-    line, figure = evaluate(geometry, stack, frequency_hz)
+    # Per-metre values do not depend on the length, so the line is only cut to it
+    line = dataclasses.replace(line, length_m=length * 1e-6)
+    figure = cscpw.figures(line, frequency_hz)
     misses = []
     if abs(figure["k"] - choice.coupling) > COUPLING_TOLERANCE:
         misses.append(f"k {figure['k']:.4f} against {choice.coupling}")
