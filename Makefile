@@ -13,15 +13,16 @@ export PDK      := ihp-sg13g2
 
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
-CELLS    := rtps_load
+CELLS    := rtps_load rtps60
 
-.PHONY: all size render layout gds signoff check-load check-lines check-analytic plots plots-sparam study-load report-load report-lines \
+.PHONY: all size render layout gds signoff check-load check-lines check-analytic check-strips plots plots-sparam \
+        pictures study-load report-load report-lines \
         report-sparam \
         test \
         check \
         pending clean
 
-all: signoff check-load check-lines check-analytic plots plots-sparam
+all: signoff check-load check-lines check-analytic check-strips plots plots-sparam pictures
 
 # ------------------------------------------------------------------ flow ---
 
@@ -64,6 +65,15 @@ check-lines: render
 # The analytic phase shifter against the sparam bench, schematic loads at tt.
 check-analytic: render
 	$(TOOL) check-analytic --build $(BUILD)
+
+# Magic's strip-to-finger coupling of the drawn coupler against the model's C_S.
+check-strips: gds
+	$(TOOL) check-strips --build $(BUILD) --gds $(GDS)/rtps60.gds
+
+# Pictures of the drawn cells, to look at rather than commit.
+pictures: gds
+	mkdir -p build/plots
+	for cell in $(CELLS); do $(TOOL) picture $(GDS)/$$cell.gds build/plots/$${cell}_layout.png; done
 
 plots: size
 	$(TOOL) plot --build $(BUILD) --plots build/plots

@@ -13,8 +13,8 @@ import tempfile
 
 from nilgai_shift import (agreement, compare, coupled, coupler, cscpw, description, drawn, evenodd,
                           field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
-                          report, spec, stack, touchstone)
-from nilgai_shift.layout import gds, rtps_load
+                          report, spec, stack, stripcap, touchstone)
+from nilgai_shift.layout import gds, picture, rtps60, rtps_load
 
 SIZING_VERSION = 4
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
@@ -167,7 +167,9 @@ def layout(args) -> None:
     target = build / "layout"
     stage = pathlib.Path(tempfile.mkdtemp(dir=build, prefix=".layout-"))
     try:
-        rtps_load.write_scripts(sizing, stage, pathlib.Path("..") / ".." / "gds" / "rtps_load.gds")
+        gds = pathlib.Path("..") / ".." / "gds"
+        _, load, cells = rtps_load.draw(sizing, stage, gds / "rtps_load.gds")
+        rtps60.write_scripts(sizing, stage, gds / "rtps60.gds", load, cells)
     except Exception:
         shutil.rmtree(stage, ignore_errors=True)
         raise
@@ -240,6 +242,37 @@ def check_lines(args) -> None:
     write_files(build, {"line_checks.json": json.dumps(sections, indent=1) + "\n"})
     if failed:
         raise StepError("line model outside its second computation: " + ", ".join(failed))
+
+
+def check_strips(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    try:
+        per_metre = sizing["coupler"]["per_unit_length"]["shunt"]["strip_shield"]
+        length_m = sizing["coupler"]["geometry"]["length"] * 1e-6
+        kit = sizing["design"]["kit"]
+    except (KeyError, TypeError) as error:
+        raise StepError(f"{build / 'sizing.json'}: no coupler record ({error})") from error
+    netlist = stripcap.extract(args.gds, rtps60.COUPLER_CELL, build / "runs" / "check-strips", kit)
+    found = stripcap.strip_shield(netlist, strips=("rf_a", "rf_b"), fixed=("gnd",))
+    print(f"{rtps60.COUPLER_CELL} in {args.gds}: Magic's strip-to-finger coupling against the "
+          f"model's C_S times {length_m * 1e6:g} um ({found['floating_nets']} floating nets)")
+    rows, failed = [], []
+    for strip, entry in found["strips"].items():
+        row = {"strip": strip, **stripcap.compare(entry["floating"], per_metre, length_m),
+               "finger_pieces": entry["floating_nets"], "to_fixed_f": entry["fixed"],
+               "to_other_strip_f": entry["other_strip"]}
+        low, high = row["tolerance"]
+        print(f"  {strip}: model {row['model'] * 1e15:8.2f} fF, Magic {row['extracted'] * 1e15:8.2f} fF,"
+              f" model over Magic {100 * row['change']:+6.1f} % (within {100 * low:+.0f} to "
+              f"{100 * high:+.0f} %: {'holds' if row['holds'] else 'FAILS'})")
+        rows.append(row)
+        if not row["holds"]:
+            failed.append(strip)
+    write_files(build, {"strip_shield.json": json.dumps(
+        {"gds": str(args.gds), "cell": rtps60.COUPLER_CELL, "rows": rows}, indent=1) + "\n"})
+    if failed:
+        raise StepError("strip-to-shield capacitance outside its band: " + ", ".join(failed))
 
 
 def plot(args) -> None:
@@ -392,6 +425,12 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--build", type=pathlib.Path)
     step.set_defaults(run=check_lines)
 
+    step = steps.add_parser("check-strips", help="Magic's strip-to-shield capacitance of the "
+                            "drawn coupler against the model")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/rtps60.gds"))
+    step.set_defaults(run=check_strips)
+
     step = steps.add_parser("plot", help="draw the load's curves and the study into PNG files")
     step.add_argument("--build", type=pathlib.Path)
     step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
@@ -428,6 +467,13 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     step.set_defaults(run=report_sparam)
 
+    step = steps.add_parser("picture", help="draw a GDS layout into a PNG file")
+    step.add_argument("gds", type=pathlib.Path)
+    step.add_argument("png", type=pathlib.Path)
+    step.add_argument("--cell")
+    step.set_defaults(run=lambda args: print(
+        f"picture: {args.png}: {picture.render(args.gds, args.png, args.cell)['cell']}"))
+
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")
     step.set_defaults(run=markers)
@@ -444,7 +490,7 @@ def main(argv: list[str] | None = None) -> int:
             drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
             coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,
             models.ModelsError, linecheck.CheckError, agreement.AgreementError,
-            touchstone.TouchstoneError) as error:
+            touchstone.TouchstoneError, stripcap.StripCapError, picture.PictureError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0

@@ -102,6 +102,8 @@ def render_all(sizing: dict, source: str) -> dict[str, str]:
     context = load_context(sizing, source)
     return {
         "cells/rtps_load.spice": env.get_template("cells/rtps_load.spice.j2").render(context),
+        "cells/rtps60.spice":    env.get_template("cells/rtps60.spice.j2").render(
+            sparam_context(sizing, source)),
         "benches/load.sp":       env.get_template("benches/load.sp.j2").render(context),
         "benches/sparam.sp":     env.get_template("benches/sparam.sp.j2").render(
             sparam_context(sizing, source)),

@@ -282,7 +282,7 @@ def load(kit: str = "ihp-sg13g2") -> Stack:
 
 RULE_KEYS = ("TM2_a", "TM2_b", "TM2_bR", "TM2_bR_w", "TM2_bR_cr", "TM1_a", "TM1_b",
              "TV2_a", "TV2_b", "TV2_c", "TV2_d", "Mn_a", "Mn_b", "Mn_e", "Mn_e_w",
-             "Mn_e_cr", "Mn_f", "Mn_f_w", "Mn_f_cr")
+             "Mn_e_cr", "Mn_f", "Mn_f_w", "Mn_f_cr", "Slt_c")
 
 
 def read_rules(path: pathlib.Path) -> dict[str, float]:

@@ -304,13 +304,21 @@ def stack(script: Script, area: magic.Rect, bottom: str, top: str) -> None:
 def write_scripts(sizing: dict, folder: pathlib.Path, gds: pathlib.Path,
                   name: str = "rtps_load") -> pathlib.Path:
     """Draw the devices with Magic in FOLDER and write the Tcl of cell NAME there."""
+    path, _, _ = draw(sizing, folder, gds, name)
+    return path
+
+
+def draw(sizing: dict, folder: pathlib.Path, gds: pathlib.Path,
+         name: str = "rtps_load") -> tuple[pathlib.Path, Script, dict[str, magic.MagCell]]:
+    """As write_scripts, and also the cell's script and device cells for a parent cell."""
     script = device_script(sizing)
     (folder / "devices.tcl").write_text(script.text())
     output = magic.run(folder / "devices.tcl", sizing["design"]["kit"], folder)
     cells = device_cells(output, folder)
     path = folder / f"{name}.tcl"
-    path.write_text(cell_script(sizing, cells, gds, name).text())
-    return path
+    cell = cell_script(sizing, cells, gds, name)
+    path.write_text(cell.text())
+    return path, cell, cells
 
 
 def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path,
@@ -435,6 +443,8 @@ def cell_script(sizing: dict, cells: dict[str, magic.MagCell], gds: pathlib.Path
     script.label("vctrl", "metal2", resistor_x + high.x1, resistor_y + high.y2,
                  resistor_x + high.x2, resistor_y + high.y2 + VCTRL_LEAD, 2)
 
+    # The .mag is kept for the phase shifter, which places the load as a subcell.
+    script.line(f"save {name}")
     script.line("select top cell")
     script.line(f"gds write {gds}")
     script.done()

@@ -1,0 +1,792 @@
+# ---------------------------------------------------------------------------
+# rtps60.py : Magic Tcl emitter of the whole phase shifter
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+import pathlib
+
+import klayout.db as db
+
+from nilgai_shift import cscpw, magic
+from nilgai_shift import stack as stacks
+from nilgai_shift.layout import rtps_load
+from nilgai_shift.layout.rtps_load import METALS, VIA_INSET, VIA_SMALLEST, LayoutError
+from nilgai_shift.layout.tcl import Script, snap
+
+Rect = magic.Rect
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+PITCH          = 30.0    # centre to centre of parallel line runs
+PAD_LENGTH     = 30.0    # loaded strip beyond the coupler, where its branches meet
+RISER_OFFSET   = 12.0    # centre of the riser that crosses the port path, from the coupler end
+BAND_CLEAR     = 25.0    # first run of a band, beyond the coupler's ground edge
+PORT_TURN      = 32.0    # port path turns away from the coupler here, beyond its end
+PORT_DROP      = 20.0    # port path's DC block sits this far inside the ground edge
+UNDERPASS      = 24.0    # TopMetal1 of the port path under the crossing riser
+UNDERPASS_TOP  = 4.0     # TopMetal2 kept on the strip before the underpass
+UNDERPASS_BACK = 19.0    # TopMetal2 resumes here after the underpass
+LANDING        = 8.0     # line end on a device or a reserved core
+BLOCK_GAP      = 2.0     # landing to capacitor plate
+RESISTOR_GAP   = 2.0     # landing to resistor body
+POST           = 6.0     # ground via stack beside a device
+TAB            = 20.0    # ground tab on the coupler's outer edge
+TAB_POST       = 10.0    # its via stack to the Metal1 plane
+COLD_ROOM      = 55.0    # beyond the last run of a stub, for its cold-end block
+CORE_WIDTH     = 200.0   # area kept for obt_core, between the OBT landings
+CORE_HEIGHT    = 100.0
+PLANE_REACH    = 13.0    # Metal1 plane beyond each line centre
+DEVICE_CLEAR   = 1.0     # Metal1 plane kept off the loads and resistors
+LEAD           = 2.0     # Metal2 lead of a DC port out of its device
+EDGE           = 2.0     # margin of the port paths at the cell edge
+
+# Perforation of the Metal1 plane: no 30 um square stays whole (Slt.c)
+SLOT           = (3.0, 3.0)
+SLOT_PITCH     = 12.0
+SLOT_MARGIN    = 2.0
+
+DBU            = 0.001
+COUPLER_CELL   = "rtps60_coupler"
+
+
+# ---------------------------------------------------------------------------
+# Geometry
+# ---------------------------------------------------------------------------
+
+def _rect(x1: float, y1: float, x2: float, y2: float) -> Rect:
+    return Rect(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def _grow(area: Rect, margin: float) -> Rect:
+    return _rect(area.x1 - margin, area.y1 - margin, area.x2 + margin, area.y2 + margin)
+
+
+def _moved(area: Rect, x: float, y: float) -> Rect:
+    return _rect(area.x1 + x, area.y1 + y, area.x2 + x, area.y2 + y)
+
+
+def _overlap(a: Rect, b: Rect) -> bool:
+    return a.x1 < b.x2 - 1e-9 and b.x1 < a.x2 - 1e-9 and a.y1 < b.y2 - 1e-9 and b.y1 < a.y2 - 1e-9
+
+
+def segment(p: tuple, q: tuple, width: float) -> Rect:
+    """An axis-parallel segment as a rectangle, ends grown by half the width."""
+    if abs(p[0] - q[0]) > 1e-9 and abs(p[1] - q[1]) > 1e-9:
+        raise LayoutError(f"rtps60: segment {p} to {q} is not axis-parallel")
+    half = width / 2
+    return _rect(min(p[0], q[0]) - half, min(p[1], q[1]) - half,
+                 max(p[0], q[0]) + half, max(p[1], q[1]) + half)
+
+
+def path_rects(points: list[tuple], width: float) -> list[Rect]:
+    """A path's segments, grown at the corners only, so that it ends where it is told."""
+    rects = []
+    last = len(points) - 2
+    for index, (p, q) in enumerate(zip(points, points[1:])):
+        area = segment(p, q, width)
+        horizontal = abs(p[1] - q[1]) < 1e-9
+        low, high = (p, q) if (p[0] + p[1]) <= (q[0] + q[1]) else (q, p)
+        cut_low = (index == 0 and low is p) or (index == last and low is q)
+        cut_high = (index == 0 and high is p) or (index == last and high is q)
+        if horizontal:
+            area = _rect(low[0] if cut_low else area.x1, area.y1,
+                         high[0] if cut_high else area.x2, area.y2)
+        else:
+            area = _rect(area.x1, low[1] if cut_low else area.y1,
+                         area.x2, high[1] if cut_high else area.y2)
+        rects.append(area)
+    return rects
+
+
+def path_length(points: list[tuple]) -> float:
+    return sum(abs(q[0] - p[0]) + abs(q[1] - p[1]) for p, q in zip(points, points[1:]))
+
+
+@dataclasses.dataclass(frozen=True)
+class Frame:
+    """The right end as drawn, or the left end as its turn by 180 deg about the centre."""
+    centre: float
+    turned: bool
+
+    def point(self, p: tuple) -> tuple:
+        return (snap(2 * self.centre - p[0]), snap(-p[1])) if self.turned else (snap(p[0]), snap(p[1]))
+
+    def rect(self, area: Rect) -> Rect:
+        if not self.turned:
+            return area
+        return _rect(2 * self.centre - area.x2, -area.y2, 2 * self.centre - area.x1, -area.y1)
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Line:
+    name:   str
+    net:    str
+    width:  float
+    points: list
+    target: float
+
+    @property
+    def length(self) -> float:
+        return path_length(self.points)
+
+
+@dataclasses.dataclass
+class Plan:
+    paint:  list = dataclasses.field(default_factory=list)    # (layer, Rect)
+    vias:   list = dataclasses.field(default_factory=list)    # (bottom, top, Rect)
+    labels: list = dataclasses.field(default_factory=list)    # (text, layer, Rect, port or None)
+    places: list = dataclasses.field(default_factory=list)    # (cell, x, y, orientation, name)
+    lines:  dict = dataclasses.field(default_factory=dict)    # name -> Line
+    parts:  dict = dataclasses.field(default_factory=dict)    # name -> Rect
+    keep:   list = dataclasses.field(default_factory=list)    # Rects kept free of the Metal1 plane
+    plane:  list = dataclasses.field(default_factory=list)    # Rects of the Metal1 plane, before cuts
+    posts:  list = dataclasses.field(default_factory=list)    # ground stacks that reach Metal1
+    grounds: dict = dataclasses.field(default_factory=dict)   # coupler ground side -> its stacks
+    coupler: list = dataclasses.field(default_factory=list)   # (layer, Rect) of the coupler cell
+    coupler_labels: list = dataclasses.field(default_factory=list)  # (text, layer, Rect)
+
+    def add(self, layer: str, area: Rect) -> None:
+        self.paint.append((layer, area))
+
+    def line(self, line: Line) -> None:
+        self.lines[line.name] = line
+        for area in path_rects(line.points, line.width):
+            self.add("metal7", area)
+        for p, q in zip(line.points, line.points[1:]):
+            self.plane.append(segment(p, q, 2 * PLANE_REACH))
+
+    def stack(self, area: Rect, bottom: str, top: str) -> None:
+        self.vias.append((bottom, top, area))
+        if bottom == "metal1":
+            self.posts.append(area)
+
+    def bounds(self) -> Rect:
+        shapes = ([area for _, area in self.paint + self.coupler]
+                  + [area for _, _, area in self.vias] + list(self.parts.values()))
+        return magic.bounds(shapes)
+
+
+@dataclasses.dataclass(frozen=True)
+class Devices:
+    """Drawn extents of the cells that the phase shifter places, in their own frames."""
+    load:          Rect                 # rtps_load outline
+    load_pins:     dict                 # pin -> (layer, Rect) of rtps_load
+    capacitor:     str                  # cell names
+    stub_capacitor: str
+    resistor:      str
+    plate:         Rect                 # capacitor bottom plate (metal5)
+    contact:       Rect                 # capacitor top-plate contact
+    stub_plate:    Rect
+    stub_contact:  Rect
+    resistor_body: Rect
+    resistor_low:  Rect                 # resistor landings (metal2)
+    resistor_high: Rect
+
+
+# ---------------------------------------------------------------------------
+# Kit rules before Magic
+# ---------------------------------------------------------------------------
+
+def rule_faults(sizing: dict, rules: dict[str, float]) -> list[str]:
+    """Kit width and spacing rules that the sized geometry breaks, one line each."""
+    geometry = coupler_geometry(sizing)
+    faults = cscpw.rule_faults(geometry, rules)
+    for name, line in sizing["lines"].items():
+        if not isinstance(line, dict) or "width_um" not in line:
+            continue
+        width = line["width_um"]
+        if width < rules["TM2_a"] - 1e-9:
+            faults.append(f"{name} width {width:g} um is below {rules['TM2_a']:g} um (TM2.a)")
+        if width > 2 * PLANE_REACH - 2 * rules["TM2_b"]:
+            faults.append(f"{name} width {width:g} um does not fit the {2 * PLANE_REACH:g} um "
+                          f"plane band")
+        if PITCH - width < rules["TM2_bR"] - 1e-9:
+            faults.append(f"{name} runs {PITCH - width:g} um apart, below {rules['TM2_bR']:g} um "
+                          f"(TM2.bR)")
+    return faults
+
+
+def slit_faults(areas: list[Rect], layer: str, widest: float) -> list[str]:
+    """Places where a whole square of WIDEST um fits in the layer, which the kit's
+    slit rule forbids. Square erosion, as the kit's deck sizes Manhattan shapes."""
+    region = db.Region()
+    for area in areas:
+        region.insert(db.Box(round(area.x1 / DBU), round(area.y1 / DBU),
+                             round(area.x2 / DBU), round(area.y2 / DBU)))
+    region.merge()
+    inner = region.sized(-round(widest / 2 / DBU) + 1)
+    faults = []
+    for polygon in inner.each():
+        box = polygon.bbox()
+        faults.append(f"{layer}: a {widest:g} um square fits at ({box.center().x * DBU:.2f}, "
+                      f"{box.center().y * DBU:.2f}) (Slt.c)")
+    return faults
+
+
+# ---------------------------------------------------------------------------
+# Parts
+# ---------------------------------------------------------------------------
+
+def coupler_geometry(sizing: dict) -> cscpw.Geometry:
+    return cscpw.Geometry(**sizing["coupler"]["geometry"])
+
+
+def edge(geometry: cscpw.Geometry) -> float:
+    return geometry.spacing / 2 + geometry.strip_width + geometry.gap + geometry.ground_width
+
+
+def draw_coupler(plan: Plan, geometry: cscpw.Geometry) -> None:
+    """Strips and grounds on TopMetal2 over TopMetal1, and the floating shield."""
+    length, outer = geometry.length, edge(geometry)
+    inner = geometry.spacing / 2
+    strips = {"rf_a": _rect(0, inner, length, inner + geometry.strip_width),
+              "rf_b": _rect(0, -inner - geometry.strip_width, length, -inner)}
+    grounds = [_rect(0, outer - geometry.ground_width, length, outer),
+               _rect(0, -outer, length, -outer + geometry.ground_width)]
+    for area in list(strips.values()) + grounds:
+        plan.coupler.append(("metal6", area))
+        plan.coupler.append(("metal7", area))
+        plan.coupler.append(("via6", _shrink(area, VIA_INSET["via6"])))
+    for net, area in list(strips.items()) + [("gnd", area) for area in grounds]:
+        middle = _rect(length / 2 - 2, area.y1, length / 2 + 2, area.y2)
+        plan.coupler_labels.append((net, "metal7", middle))
+    plan.parts["coupler"] = _rect(0, -outer, length, outer)
+    plan.keep.append(plan.parts["coupler"])
+
+    # ground tabs with their stacks to the Metal1 plane
+    for x in (0.0, length - TAB):
+        for sign in (1, -1):
+            tab = _rect(x, sign * outer, x + TAB, sign * (outer + TAB))
+            for layer in ("metal6", "metal7"):
+                plan.add(layer, tab)
+            plan.add("via6", _shrink(tab, VIA_INSET["via6"]))
+            middle = tab.centre
+            post = _rect(middle[0] - TAB_POST / 2, middle[1] - TAB_POST / 2,
+                         middle[0] + TAB_POST / 2, middle[1] + TAB_POST / 2)
+            plan.stack(post, "metal1", "metal6")
+            plan.grounds.setdefault(sign, []).append(post)
+            plan.plane.append(tab)
+
+    # shield fingers, cut in the middle of each gap
+    if geometry.cut != "side":
+        raise LayoutError(f"rtps60: the emitter draws the side cut only, not {geometry.cut!r}")
+    layer = geometry.shield.lower()
+    if layer not in METALS:
+        raise LayoutError(f"rtps60: shield layer {geometry.shield} is not a Magic metal")
+    middle = inner + geometry.strip_width + geometry.gap / 2
+    half = geometry.cut_width / 2
+    pieces = [(-middle + half, middle - half), (middle + half, outer), (-outer, -middle - half)]
+    count = int(math.floor((length - geometry.finger_width) / geometry.pitch + 1e-9)) + 1
+    start = (length - (count - 1) * geometry.pitch - geometry.finger_width) / 2
+    for index in range(count):
+        x = start + index * geometry.pitch
+        for y1, y2 in pieces:
+            plan.coupler.append((layer, _rect(x, y1, x + geometry.finger_width, y2)))
+    plan.parts["shield"] = _rect(start, -outer, start + (count - 1) * geometry.pitch
+                                 + geometry.finger_width, outer)
+
+
+def _shrink(area: Rect, margin: float) -> Rect:
+    return _rect(area.x1 + margin, area.y1 + margin, area.x2 - margin, area.y2 - margin)
+
+
+def three_runs(start: tuple, outward: int, band_y: float, inner_x: float, length: float,
+               outer_limit: float, name: str) -> list[tuple]:
+    """Riser from START to the band, then three runs: in to INNER_X, out, and in again.
+
+    The first and third runs end at INNER_X; the turn between the second and third
+    run is placed so that the path has LENGTH exactly.
+    """
+    x0, y0 = start
+    riser = abs(band_y - y0)
+    first = x0 - inner_x
+    rest = length - riser - first - 2 * PITCH
+    if first <= 0 or rest < 0:
+        raise LayoutError(f"rtps60: {name} of {length:g} um is too short for its path "
+                          f"({riser + first + 2 * PITCH:g} um without the runs back)")
+    back = inner_x + rest / 2
+    if back > outer_limit + 1e-9:
+        raise LayoutError(f"rtps60: {name} of {length:g} um needs a run to x = {back:.2f} um, "
+                          f"beyond the {outer_limit:.2f} um the floorplan allows")
+    second, third = band_y + outward * PITCH, band_y + 2 * outward * PITCH
+    return [(x0, y0), (x0, band_y), (inner_x, band_y), (inner_x, second), (back, second),
+            (back, third), (inner_x, third)]
+
+
+def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: dict) -> None:
+    """One loaded end of the coupler, drawn in the right end's frame.
+
+    NAMES gives the nets and lines of this end: the strip net, the port, the line
+    that rises freely from the pad and the one that crosses the port path.
+    """
+    geometry = coupler_geometry(sizing)
+    lines = sizing["lines"]
+    length, outer = geometry.length, edge(geometry)
+    inner, width = geometry.spacing / 2, geometry.strip_width
+    centre_y = inner + width / 2
+    end = length + PAD_LENGTH
+
+    def add(layer, area):
+        plan.add(layer, frame.rect(area))
+
+    def line(name, net, line_width, points, target):
+        plan.line(Line(name, net, line_width, [frame.point(p) for p in points], target))
+
+    # junction pad on the loaded strip
+    pad = _rect(length, inner, end, inner + width)
+    add("metal7", pad)
+    plan.plane.append(frame.rect(_grow(pad, PLANE_REACH - width / 2)))
+    plan.parts[f"pad_{names['side']}"] = frame.rect(pad)
+    plan.labels.append((names["net"], "metal7",
+                        frame.rect(_rect(length + 1, inner + 1, length + 3, inner + width - 1)), None))
+
+    # series line and load
+    series = lines["series_line"]
+    series_end = end + series["length_um"]
+    line(f"series_line_{names['side']}", names["net"], series["width_um"],
+         [(end, centre_y), (series_end, centre_y)], series["length_um"])
+    _, rf = devices.load_pins["rf"]
+    load_x, load_y = snap(series_end - rf.x1), snap(centre_y - rf.centre[1])
+    outline = _moved(devices.load, load_x, load_y)
+    anchor = frame.point((load_x, load_y))
+    plan.places.append(("rtps_load", anchor[0], anchor[1], "180" if frame.turned else "0",
+                        f"load_{names['side']}"))
+    plan.parts[f"load_{names['side']}"] = frame.rect(outline)
+    plan.keep.append(frame.rect(_grow(outline, DEVICE_CLEAR)))
+
+    # load ground: the bottom plate strap down to a stack on the plane
+    _, ground = devices.load_pins["gnd"]
+    ground = _moved(ground, load_x, load_y)
+    drop = _rect(ground.x1, outline.y1 - DEVICE_CLEAR - POST, ground.x1 + POST, ground.y2)
+    add("metal5", drop)
+    post = _rect(ground.x1, outline.y1 - DEVICE_CLEAR - POST, ground.x1 + POST,
+                 outline.y1 - DEVICE_CLEAR)
+    plan.stack(frame.rect(post), "metal1", "metal5")
+    plan.plane.append(frame.rect(_grow(post, PLANE_REACH - POST / 2)))
+    plan.plane.append(frame.rect(_rect(series_end - 2 * PLANE_REACH, post.y1, post.x2, centre_y)))
+    add("metal7", _moved(rf, load_x, load_y))
+
+    # control pin, brought out above the load
+    _, control = devices.load_pins["vctrl"]
+    control = _moved(control, load_x, load_y)
+    lead = _rect(control.x1, control.y1, control.x2, outline.y2 + LEAD)
+    add("metal2", lead)
+    plan.labels.append(("vctrl", "metal2", frame.rect(_rect(lead.x1, outline.y2, lead.x2,
+                                                            lead.y2)), 3))
+
+    # line that rises freely from the pad, away from the port path
+    free = lines[names["free"]]
+    free_x = end - free["width_um"] / 2
+    band = outer + BAND_CLEAR
+    free_points = three_runs((free_x, inner + width), 1, band, names["free_inner"],
+                             free["length_um"], end + series["length_um"], names["free_name"])
+    line(names["free_name"], names["net"], free["width_um"], free_points, free["length_um"])
+
+    # line that crosses the port path, over its TopMetal1 underpass
+    cross = lines[names["cross"]]
+    cross_points = three_runs((length + RISER_OFFSET, inner), -1, -band, names["cross_inner"],
+                              cross["length_um"], end + series["length_um"],
+                              names["cross_name"])
+    line(names["cross_name"], names["net"], cross["width_um"], cross_points, cross["length_um"])
+
+    for name, points in ((names["free_name"], free_points), (names["cross_name"], cross_points)):
+        kind = names["kinds"][name]
+        if kind == "stub":
+            cold_block(plan, devices, frame, name, points[-1], points[-2], names["side"])
+        else:
+            tip = points[-1]
+            landing = _rect(tip[0] - LANDING, tip[1] - LANDING / 2, tip[0], tip[1] + LANDING / 2)
+            add("metal7", landing)
+            plan.parts[f"{name}_landing"] = frame.rect(landing)
+
+    # port path: under the crossing riser, away from the pad, to the DC block
+    low = _rect(length, -inner - width, length + UNDERPASS, -inner)
+    add("metal6", low)
+    add("metal7", _rect(length, low.y1, length + UNDERPASS_TOP, low.y2))
+    back = _rect(length + UNDERPASS_BACK, low.y1, length + PORT_TURN + width, low.y2)
+    add("metal7", back)
+    add("via6", _shrink(_rect(length + UNDERPASS_BACK, low.y1, length + UNDERPASS, low.y2),
+                        VIA_INSET["via6"]))
+    block_y = -(outer - PORT_DROP)
+    turn_x = length + PORT_TURN + width / 2
+    port_points = [(length + UNDERPASS_BACK, -centre_y), (turn_x, -centre_y), (turn_x, block_y)]
+    for area in path_rects(port_points, width):
+        add("metal7", area)
+    for p, q in zip(port_points, port_points[1:]):
+        plan.plane.append(frame.rect(segment(p, q, 2 * PLANE_REACH)))
+    plan.plane.append(frame.rect(_grow(low, PLANE_REACH - width / 2)))
+    plan.parts[f"underpass_{names['side']}"] = frame.rect(low)
+
+    # DC block: top plate on the strip side, bottom plate to the port
+    landing = _rect(turn_x - width / 2, block_y - LANDING / 2 - width / 2,
+                    turn_x + width / 2 + LANDING, block_y + width / 2)
+    add("metal7", landing)
+    add("metal6", landing)
+    add("via6", _shrink(landing, VIA_INSET["via6"]))
+    cap_x = snap(landing.x2 + BLOCK_GAP - devices.plate.x1)
+    cap_y = snap(block_y)
+    anchor = frame.point((cap_x, cap_y))
+    plan.places.append((devices.capacitor, anchor[0], anchor[1], "0", f"dc_{names['side']}"))
+    plate = _moved(devices.plate, cap_x, cap_y)
+    contact = _moved(devices.contact, cap_x, cap_y)
+    add("metal6", _rect(landing.x2 - 1, contact.y1, contact.x2, contact.y2))
+    out = _rect(plate.x2 - 1, block_y - width / 2, plate.x2 + LANDING, block_y + width / 2)
+    add("metal5", out)
+    stack_area = _rect(plate.x2 + 1, out.y1, out.x2, out.y2)
+    plan.stack(frame.rect(stack_area), "metal5", "metal7")
+    port_end = names["port_x"]
+    add("metal7", _rect(stack_area.x1, out.y1, port_end, out.y2))
+    plan.plane.append(frame.rect(_rect(landing.x1 - 2, block_y - PLANE_REACH, port_end,
+                                       block_y + PLANE_REACH)))
+    plan.labels.append((names["port"], "metal7",
+                        frame.rect(_rect(port_end - EDGE, out.y1, port_end, out.y2)),
+                        names["port_index"]))
+    plan.parts[f"dc_block_{names['side']}"] = frame.rect(_rect(landing.x1, plate.y1, out.x2,
+                                                               plate.y2))
+
+
+def cold_block(plan: Plan, devices: Devices, frame: Frame, name: str, tip: tuple,
+               before: tuple, side: str) -> None:
+    """Stub end: landing, capacitor to ground beyond it, rppd to vdd outward of it."""
+    direction = -1 if tip[0] < before[0] else 1
+    outward = 1 if tip[1] > 0 else -1
+
+    def add(layer, area):
+        plan.add(layer, frame.rect(area))
+
+    landing = _rect(tip[0], tip[1] - LANDING / 2, tip[0] + direction * LANDING,
+                    tip[1] + LANDING / 2)
+    plan.stack(frame.rect(landing), "metal2", "metal7")
+
+    # capacitor beyond the landing, top plate strapped on TopMetal1
+    plate_edge = landing.x2 if direction > 0 else landing.x1
+    reach = devices.stub_plate.x1 if direction > 0 else devices.stub_plate.x2
+    cap_x = snap(plate_edge + direction * BLOCK_GAP - reach)
+    cap_y = snap(tip[1])
+    anchor = frame.point((cap_x, cap_y))
+    plan.places.append((devices.stub_capacitor, anchor[0], anchor[1], "0", f"{name}_cap"))
+    plate = _moved(devices.stub_plate, cap_x, cap_y)
+    contact = _moved(devices.stub_contact, cap_x, cap_y)
+    strap = _rect(landing.x1 if direction > 0 else landing.x2, contact.y1,
+                  contact.x2 if direction > 0 else contact.x1, contact.y2)
+    add("metal6", _rect(min(strap.x1, strap.x2), landing.y1, max(strap.x1, strap.x2),
+                        landing.y2))
+    add("metal6", contact)
+
+    # bottom plate to a ground stack outward of the capacitor
+    tab_y = plate.y2 if outward > 0 else plate.y1
+    tab = _rect(plate.centre[0] - POST / 2, tab_y - outward, plate.centre[0] + POST / 2,
+                tab_y + outward * (DEVICE_CLEAR + POST))
+    add("metal5", tab)
+    post = _rect(tab.x1, tab_y + outward * DEVICE_CLEAR, tab.x2,
+                 tab_y + outward * (DEVICE_CLEAR + POST))
+    plan.stack(frame.rect(post), "metal1", "metal5")
+
+    # resistor outward of the landing, its far end to vdd
+    body = devices.resistor_body
+    low, high = devices.resistor_low, devices.resistor_high
+    near, far = (low, high) if outward > 0 else (high, low)
+    res_x = snap(landing.centre[0] - (near.x1 + near.x2) / 2)
+    edge_y = landing.y2 if outward > 0 else landing.y1
+    res_y = snap(edge_y + outward * RESISTOR_GAP - (body.y1 if outward > 0 else body.y2))
+    anchor = frame.point((res_x, res_y))
+    plan.places.append((devices.resistor, anchor[0], anchor[1], "180" if frame.turned else "0",
+                        f"{name}_rppd"))
+    near = _moved(near, res_x, res_y)
+    far = _moved(far, res_x, res_y)
+    add("metal2", _rect(near.x1, min(near.y1, edge_y), near.x2, max(near.y2, edge_y)))
+    body_area = _moved(body, res_x, res_y)
+    lead = _rect(far.x1, far.y1, far.x2, (body_area.y2 + LEAD) if outward > 0
+                 else (body_area.y1 - LEAD))
+    add("metal2", lead)
+    tip_area = _rect(lead.x1, lead.y2 - LEAD if outward > 0 else lead.y1, lead.x2,
+                     lead.y2 if outward > 0 else lead.y1 + LEAD)
+    plan.labels.append(("vdd", "metal2", frame.rect(tip_area), 4))
+    plan.keep.append(frame.rect(_grow(body_area, DEVICE_CLEAR)))
+
+    block = magic.bounds([landing, plate, post, body_area, lead])
+    plan.parts[f"{name}_cold_end"] = frame.rect(block)
+    plan.plane.append(frame.rect(_grow(block, 2)))
+
+
+# ---------------------------------------------------------------------------
+# Whole cell
+# ---------------------------------------------------------------------------
+
+def floorplan(sizing: dict, devices: Devices, rules: dict[str, float]) -> Plan:
+    faults = rule_faults(sizing, rules)
+    if faults:
+        raise LayoutError("rtps60: " + "; ".join(faults))
+    geometry = coupler_geometry(sizing)
+    lines = sizing["lines"]
+    length = geometry.length
+    plan = Plan()
+    draw_coupler(plan, geometry)
+
+    outer_x = length + PAD_LENGTH + lines["series_line"]["length_um"] + devices.load.x2 \
+        - devices.load_pins["rf"][1].x1
+    stub_inner = length / 2 + COLD_ROOM
+    core_inner = length / 2 + CORE_WIDTH / 2 + LANDING
+    right = {"side": "a", "net": "rf_a", "port": "rf_out", "port_index": 2,
+             "free": "feed_stub", "free_name": "feed_stub_a", "free_inner": stub_inner,
+             "cross": "obt_line", "cross_name": "obt_line_a", "cross_inner": core_inner,
+             "kinds": {"feed_stub_a": "stub", "obt_line_a": "obt"}, "port_x": outer_x}
+    left = {"side": "b", "net": "rf_b", "port": "rf_in", "port_index": 1,
+            "free": "obt_line", "free_name": "obt_line_b", "free_inner": core_inner,
+            "cross": "feed_stub", "cross_name": "feed_stub_b", "cross_inner": stub_inner,
+            "kinds": {"obt_line_b": "obt", "feed_stub_b": "stub"}, "port_x": outer_x}
+    draw_end(plan, sizing, devices, Frame(length / 2, False), right)
+    draw_end(plan, sizing, devices, Frame(length / 2, True), left)
+
+    # area kept for obt_core between the OBT landings
+    band = edge(geometry) + BAND_CLEAR
+    core = _rect(length / 2 - CORE_WIDTH / 2, -band + LANDING / 2,
+                 length / 2 + CORE_WIDTH / 2, -band + LANDING / 2 - CORE_HEIGHT)
+    plan.parts["obt_core"] = core
+
+    # one ground label, on a tab stack
+    tab = plan.posts[0]
+    plan.labels.append(("gnd", "metal7", _rect(tab.x1, tab.y1, tab.x1 + 2, tab.y1 + 2), 5))
+    check_overlaps(plan)
+    return plan
+
+
+def check_overlaps(plan: Plan) -> None:
+    """Refuse parts that collide: devices, the core area and each other."""
+    solid = {name: area for name, area in plan.parts.items()
+             if name.startswith(("load_", "dc_block_", "obt_core")) or name.endswith("cold_end")}
+    names = sorted(solid)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            if _overlap(solid[first], solid[second]):
+                raise LayoutError(f"rtps60: {first} and {second} overlap")
+    for name, line in plan.lines.items():
+        for p, q in zip(line.points, line.points[1:]):
+            band = segment(p, q, line.width)
+            for other, area in solid.items():
+                if other.startswith(name) or _overlap(band, area) is False:
+                    continue
+                if other.startswith("load_") and other[-1] == name[-1] and name.startswith("series"):
+                    continue
+                raise LayoutError(f"rtps60: {name} runs over {other}")
+
+
+# ---------------------------------------------------------------------------
+# Metal1 plane
+# ---------------------------------------------------------------------------
+
+def plane_region(plan: Plan) -> db.Region:
+    """The Metal1 plane under the lines, off the coupler and devices, with slots cut."""
+    def region(areas):
+        result = db.Region()
+        for area in areas:
+            result.insert(db.Box(round(area.x1 / DBU), round(area.y1 / DBU),
+                                 round(area.x2 / DBU), round(area.y2 / DBU)))
+        return result.merged()
+
+    posts = region(plan.posts)
+    body = (region(plan.plane) - region(plan.keep)) + posts
+    body.merge()
+    inner = body.sized(-round(SLOT_MARGIN / DBU)) - posts.sized(round(SLOT_MARGIN / DBU))
+    box = body.bbox()
+    slots = db.Region()
+    step = round(SLOT_PITCH / DBU)
+    width, height = round(SLOT[0] / DBU), round(SLOT[1] / DBU)
+    for x in range(box.left - box.left % step, box.right, step):
+        for y in range(box.bottom - box.bottom % step, box.top, step):
+            slots.insert(db.Box(x, y, x + width, y + height))
+    slots = slots.inside(inner)
+    return (body - slots).merged()
+
+
+def plane_rects(region: db.Region) -> list[Rect]:
+    rects = []
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if piece.num_points() != 4 or db.Polygon(box).area() != piece.area():
+                raise LayoutError("rtps60: the Metal1 plane is not Manhattan")
+            rects.append(Rect(snap(box.left * DBU), snap(box.bottom * DBU),
+                              snap(box.right * DBU), snap(box.top * DBU)))
+    return rects
+
+
+def _box(area: Rect) -> db.Box:
+    return db.Box(round(area.x1 / DBU), round(area.y1 / DBU), round(area.x2 / DBU),
+                  round(area.y2 / DBU))
+
+
+def plane_faults(plan: Plan, region: db.Region, rules: dict[str, float]) -> list[str]:
+    """The slit rule on the plane, and one ground: every plane piece and every ground
+    stack joined, through the plane and the coupler's two ground strips."""
+    faults = slit_faults(plane_rects(region), "Metal1", rules["Slt_c"])
+    pieces = [db.Region(polygon) for polygon in region.each()]
+    for post in plan.posts:
+        if not any(piece.interacting(db.Region(_box(post))).count() for piece in pieces):
+            faults.append(f"ground stack at ({post.centre[0]:.1f}, {post.centre[1]:.1f}) "
+                          f"lands on no Metal1 plane")
+    groups = [{index} for index in range(len(pieces))]
+    for stacks_of_strip in plan.grounds.values():
+        joined = {index for index, piece in enumerate(pieces)
+                  if any(piece.interacting(db.Region(_box(post))).count()
+                         for post in stacks_of_strip)}
+        merged = set(joined)
+        for group in [group for group in groups if group & joined]:
+            merged |= group
+            groups.remove(group)
+        groups.append(merged)
+    if len(groups) > 1:
+        for group in sorted(groups, key=len)[:-1]:
+            box = pieces[min(group)].bbox()
+            faults.append(f"Metal1 plane piece at ({box.center().x * DBU:.1f}, "
+                          f"{box.center().y * DBU:.1f}) is apart from the ground")
+    return faults
+
+
+# ---------------------------------------------------------------------------
+# Magic
+# ---------------------------------------------------------------------------
+
+def same_capacitors(sizing: dict) -> bool:
+    blocks = sizing["blocks"]
+    return all(blocks["dc_block"][key] == blocks["stub_capacitor"][key]
+               for key in ("width_um", "length_um"))
+
+
+def device_script(sizing: dict) -> Script:
+    blocks = sizing["blocks"]
+    script = Script()
+    script.line("units microns")
+    script.line("load rtps60_devices -silent")
+    script.line("box 0 0 0 0")
+    script.gencell("dc_block", "cap_cmim", w=blocks["dc_block"]["width_um"],
+                   l=blocks["dc_block"]["length_um"])
+    # Magic refuses a second instance of the same generated cell, so equal
+    # capacitors share one.
+    if same_capacitors(sizing):
+        script.line(f'puts "DEVICE stub_capacitor [instance list celldef dc_block]"')
+    else:
+        script.line("box 100 0 100 0")
+        script.gencell("stub_capacitor", "cap_cmim", w=blocks["stub_capacitor"]["width_um"],
+                       l=blocks["stub_capacitor"]["length_um"])
+    script.line("box 200 0 200 0")
+    script.gencell("stub_resistor", "rppd", w=blocks["stub_resistor"]["width_um"],
+                   l=blocks["stub_resistor"]["length_um"], bar=0, guard=0)
+    script.line("writeall force")
+    script.done()
+    return script
+
+
+def devices_from(cells: dict[str, magic.MagCell], load: Script) -> Devices:
+    pins = {text: (layer, Rect(*area)) for text, layer, area in load.labels}
+    if set(pins) != {"rf", "vctrl", "gnd"}:
+        raise LayoutError(f"rtps60: rtps_load pins are {sorted(pins)}, not rf, vctrl and gnd")
+    shapes = [Rect(*area) for _, area in load.painted]
+    for cell, x, y, _ in load.placed:
+        box = next(item.bbox for item in cells.values() if item.name == cell)
+        shapes.append(_moved(box, x, y))
+    resistor = cells["stub_resistor"]
+    ends = rtps_load.resistor_pads(resistor)
+    return Devices(
+        load=magic.bounds(shapes), load_pins=pins,
+        capacitor=cells["dc_block"].name, stub_capacitor=cells["stub_capacitor"].name,
+        resistor=resistor.name,
+        plate=rtps_load.extent(cells["dc_block"], ("metal5",)),
+        contact=rtps_load.extent(cells["dc_block"], ("mimcapcontact",)),
+        stub_plate=rtps_load.extent(cells["stub_capacitor"], ("metal5",)),
+        stub_contact=rtps_load.extent(cells["stub_capacitor"], ("mimcapcontact",)),
+        resistor_body=rtps_load.extent(resistor, ("ppolyres", "poly", "polycont", "metal1",
+                                                  "metal2")),
+        resistor_low=ends["low"], resistor_high=ends["high"])
+
+
+def paint_stack(script: Script, area: Rect, bottom: str, top: str) -> None:
+    rtps_load.stack(script, area, bottom, top)
+
+
+def cell_script(plan: Plan, region: db.Region, gds: pathlib.Path) -> Script:
+    script = Script()
+    script.line("units microns")
+    script.line("drc off")
+
+    # coupler, a cell of its own so that it can be extracted alone
+    script.line(f"load {COUPLER_CELL} -silent")
+    for layer, area in plan.coupler:
+        script.paint(layer, area.x1, area.y1, area.x2, area.y2)
+    for text, layer, area in plan.coupler_labels:
+        script.label(text, layer, area.x1, area.y1, area.x2, area.y2, None)
+    script.line(f"save {COUPLER_CELL}")
+
+    script.line("load rtps60 -silent")
+    script.line("box 0 0 0 0")
+    script.place(COUPLER_CELL, 0, 0)
+    for cell, x, y, orientation, _ in plan.places:
+        script.place(cell, x, y, orientation)
+    for area in plane_rects(region):
+        script.paint("metal1", area.x1, area.y1, area.x2, area.y2)
+    for layer, area in plan.paint:
+        script.paint(layer, area.x1, area.y1, area.x2, area.y2)
+    for bottom, top, area in plan.vias:
+        paint_stack(script, area, bottom, top)
+    for text, layer, area, index in plan.labels:
+        script.label(text, layer, area.x1, area.y1, area.x2, area.y2, index)
+    script.line("save rtps60")
+    script.line("select top cell")
+    script.line(f"gds write {gds}")
+    script.done()
+    return script
+
+
+def summary(plan: Plan) -> dict:
+    bounds = plan.bounds()
+    return {
+        "bounds_um": [bounds.x1, bounds.y1, bounds.x2, bounds.y2],
+        "area_um2": round((bounds.x2 - bounds.x1) * (bounds.y2 - bounds.y1), 1),
+        "parts": {name: {"rect_um": [a.x1, a.y1, a.x2, a.y2],
+                         "area_um2": round((a.x2 - a.x1) * (a.y2 - a.y1), 1)}
+                  for name, a in sorted(plan.parts.items())},
+        "lines": {name: {"net": line.net, "width_um": line.width,
+                         "drawn_um": round(line.length, 3), "sized_um": line.target,
+                         "points_um": [list(p) for p in line.points]}
+                  for name, line in sorted(plan.lines.items())},
+        "places": [{"cell": cell, "x": x, "y": y, "orientation": turn, "name": name}
+                   for cell, x, y, turn, name in plan.places],
+    }
+
+
+def write_scripts(sizing: dict, folder: pathlib.Path, gds: pathlib.Path,
+                  load: Script, load_cells: dict[str, magic.MagCell]) -> pathlib.Path:
+    """Check the sized geometry, draw the devices with Magic and write rtps60.tcl."""
+    rules = stacks.rules(sizing["design"]["kit"])
+    faults = rule_faults(sizing, rules)
+    if faults:
+        raise LayoutError("rtps60: " + "; ".join(faults))
+    script = device_script(sizing)
+    (folder / "rtps60_devices.tcl").write_text(script.text())
+    output = magic.run(folder / "rtps60_devices.tcl", sizing["design"]["kit"], folder)
+    cells = dict(load_cells)
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "DEVICE":
+            cells[words[1]] = magic.read_mag(folder / f"{words[2]}.mag")
+    missing = {"dc_block", "stub_capacitor", "stub_resistor"} - set(cells)
+    if missing:
+        raise magic.MagicError(f"magic: no cell drawn for {', '.join(sorted(missing))}")
+    devices = devices_from(cells, load)
+    plan = floorplan(sizing, devices, rules)
+    region = plane_region(plan)
+    faults = plane_faults(plan, region, rules)
+    if faults:
+        raise LayoutError("rtps60: " + "; ".join(faults[:5]))
+    path = folder / "rtps60.tcl"
+    path.write_text(cell_script(plan, region, gds).text())
+    (folder / "rtps60_plan.json").write_text(json.dumps(summary(plan), indent=1) + "\n")
+    return path
