@@ -22,9 +22,9 @@ Rect = magic.Rect
 # ---------------------------------------------------------------------------
 
 PITCH          = 30.0    # centre to centre of parallel line runs
-PAD_LENGTH     = 30.0    # loaded strip beyond the coupler, where its branches meet
+PAD_LENGTH     = 24.0    # loaded strip beyond the coupler, where its branches meet
 RISER_OFFSET   = 12.0    # centre of the riser that crosses the port path, from the coupler end
-BAND_CLEAR     = 25.0    # first run of a band, beyond the coupler's ground edge
+BAND_CLEAR     = 20.0    # first run of a band, beyond the coupler's ground edge
 PORT_TURN      = 32.0    # port path turns away from the coupler here, beyond its end
 PORT_DROP      = 20.0    # port path's DC block sits this far inside the ground edge
 UNDERPASS      = 24.0    # TopMetal1 of the port path under the crossing riser
@@ -34,11 +34,10 @@ LANDING        = 8.0     # line end on a device or a reserved core
 BLOCK_GAP      = 2.0     # landing to capacitor plate
 RESISTOR_GAP   = 2.0     # landing to resistor body
 POST           = 6.0     # ground via stack beside a device
-TAB            = 20.0    # ground tab on the coupler's outer edge
+TAB            = 12.0    # ground tab on the coupler's outer edge
 TAB_POST       = 10.0    # its via stack to the Metal1 plane
-COLD_ROOM      = 55.0    # beyond the last run of a stub, for its cold-end block
-CORE_WIDTH     = 200.0   # area kept for obt_core, between the OBT landings
-CORE_HEIGHT    = 100.0
+CORE_WIDTH     = 300.0   # area kept for obt_core, between the OBT landings
+CORE_HEIGHT    = 67.0
 PLANE_REACH    = 13.0    # Metal1 plane beyond each line centre
 DEVICE_CLEAR   = 1.0     # Metal1 plane kept off the loads and resistors
 LEAD           = 2.0     # Metal2 lead of a DC port out of its device
@@ -152,14 +151,17 @@ class Plan:
     grounds: dict = dataclasses.field(default_factory=dict)   # coupler ground side -> its stacks
     coupler: list = dataclasses.field(default_factory=list)   # (layer, Rect) of the coupler cell
     coupler_labels: list = dataclasses.field(default_factory=list)  # (text, layer, Rect)
+    nets:   list = dataclasses.field(default_factory=list)    # (net, layer, Rect) of known nets
 
-    def add(self, layer: str, area: Rect) -> None:
+    def add(self, layer: str, area: Rect, net: str | None = None) -> None:
         self.paint.append((layer, area))
+        if net is not None:
+            self.nets.append((net, layer, area))
 
     def line(self, line: Line) -> None:
         self.lines[line.name] = line
         for area in path_rects(line.points, line.width):
-            self.add("metal7", area)
+            self.add("metal7", area, line.net)
         for p, q in zip(line.points, line.points[1:]):
             self.plane.append(segment(p, q, 2 * PLANE_REACH))
 
@@ -167,6 +169,13 @@ class Plan:
         self.vias.append((bottom, top, area))
         if bottom == "metal1":
             self.posts.append(area)
+
+    def drawn_bounds(self) -> Rect:
+        """Outline of the metal and devices, which the Metal1 plane stays inside."""
+        shapes = ([area for _, area in self.paint + self.coupler]
+                  + [area for _, _, area in self.vias]
+                  + [area for name, area in self.parts.items() if name != "obt_core"])
+        return magic.bounds(shapes)
 
     def bounds(self) -> Rect:
         shapes = ([area for _, area in self.paint + self.coupler]
@@ -251,9 +260,10 @@ def draw_coupler(plan: Plan, geometry: cscpw.Geometry) -> None:
               "rf_b": _rect(0, -inner - geometry.strip_width, length, -inner)}
     grounds = [_rect(0, outer - geometry.ground_width, length, outer),
                _rect(0, -outer, length, -outer + geometry.ground_width)]
-    for area in list(strips.values()) + grounds:
-        plan.coupler.append(("metal6", area))
-        plan.coupler.append(("metal7", area))
+    for net, area in list(strips.items()) + [("gnd", area) for area in grounds]:
+        for layer in ("metal6", "metal7"):
+            plan.coupler.append((layer, area))
+            plan.nets.append((net, layer, area))
         plan.coupler.append(("via6", _shrink(area, VIA_INSET["via6"])))
     for net, area in list(strips.items()) + [("gnd", area) for area in grounds]:
         middle = _rect(length / 2 - 2, area.y1, length / 2 + 2, area.y2)
@@ -266,7 +276,7 @@ def draw_coupler(plan: Plan, geometry: cscpw.Geometry) -> None:
         for sign in (1, -1):
             tab = _rect(x, sign * outer, x + TAB, sign * (outer + TAB))
             for layer in ("metal6", "metal7"):
-                plan.add(layer, tab)
+                plan.add(layer, tab, "gnd")
             plan.add("via6", _shrink(tab, VIA_INSET["via6"]))
             middle = tab.centre
             post = _rect(middle[0] - TAB_POST / 2, middle[1] - TAB_POST / 2,
@@ -321,6 +331,33 @@ def three_runs(start: tuple, outward: int, band_y: float, inner_x: float, length
             (back, third), (inner_x, third)]
 
 
+def two_runs(start: tuple, outward: int, band_y: float, end_x: float, length: float,
+             inner_limit: float, name: str) -> list[tuple]:
+    """Riser from START to the band, a run in and a run back out to END_X.
+
+    The turn between the runs is placed so that the path has LENGTH exactly.
+    """
+    x0, y0 = start
+    riser = abs(band_y - y0)
+    turn = (x0 + end_x + riser + PITCH - length) / 2
+    if turn > x0 - PITCH:
+        raise LayoutError(f"rtps60: {name} of {length:g} um is too short for its path "
+                          f"({riser + PITCH + end_x - x0 + 2 * PITCH:g} um with the least runs)")
+    if turn < inner_limit - 1e-9:
+        raise LayoutError(f"rtps60: {name} of {length:g} um needs a turn at x = {turn:.2f} um, "
+                          f"beyond the {inner_limit:.2f} um the floorplan allows")
+    second = band_y + outward * PITCH
+    return [(x0, y0), (x0, band_y), (turn, band_y), (turn, second), (end_x, second)]
+
+
+def route(kind: str, start: tuple, outward: int, band_y: float, length: float, name: str,
+          limits: dict) -> list[tuple]:
+    if kind == "stub":
+        return two_runs(start, outward, band_y, limits["stub_end"], length,
+                        limits["stub_inner"], name)
+    return three_runs(start, outward, band_y, limits["core_inner"], length, limits["outer"], name)
+
+
 def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: dict) -> None:
     """One loaded end of the coupler, drawn in the right end's frame.
 
@@ -334,15 +371,15 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     centre_y = inner + width / 2
     end = length + PAD_LENGTH
 
-    def add(layer, area):
-        plan.add(layer, frame.rect(area))
+    def add(layer, area, net=None):
+        plan.add(layer, frame.rect(area), net)
 
     def line(name, net, line_width, points, target):
         plan.line(Line(name, net, line_width, [frame.point(p) for p in points], target))
 
     # junction pad on the loaded strip
     pad = _rect(length, inner, end, inner + width)
-    add("metal7", pad)
+    add("metal7", pad, names["net"])
     plan.plane.append(frame.rect(_grow(pad, PLANE_REACH - width / 2)))
     plan.parts[f"pad_{names['side']}"] = frame.rect(pad)
     plan.labels.append((names["net"], "metal7",
@@ -372,7 +409,7 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     plan.stack(frame.rect(post), "metal1", "metal5")
     plan.plane.append(frame.rect(_grow(post, PLANE_REACH - POST / 2)))
     plan.plane.append(frame.rect(_rect(series_end - 2 * PLANE_REACH, post.y1, post.x2, centre_y)))
-    add("metal7", _moved(rf, load_x, load_y))
+    add("metal7", _moved(rf, load_x, load_y), names["net"])
 
     # control pin, brought out above the load
     _, control = devices.load_pins["vctrl"]
@@ -386,40 +423,40 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     free = lines[names["free"]]
     free_x = end - free["width_um"] / 2
     band = outer + BAND_CLEAR
-    free_points = three_runs((free_x, inner + width), 1, band, names["free_inner"],
-                             free["length_um"], end + series["length_um"], names["free_name"])
+    free_points = route(names["kinds"][names["free_name"]], (free_x, inner + width), 1, band,
+                        free["length_um"], names["free_name"], names["limits"])
     line(names["free_name"], names["net"], free["width_um"], free_points, free["length_um"])
 
     # line that crosses the port path, over its TopMetal1 underpass
     cross = lines[names["cross"]]
-    cross_points = three_runs((length + RISER_OFFSET, inner), -1, -band, names["cross_inner"],
-                              cross["length_um"], end + series["length_um"],
-                              names["cross_name"])
+    cross_points = route(names["kinds"][names["cross_name"]], (length + RISER_OFFSET, inner), -1,
+                         -band, cross["length_um"], names["cross_name"], names["limits"])
     line(names["cross_name"], names["net"], cross["width_um"], cross_points, cross["length_um"])
 
     for name, points in ((names["free_name"], free_points), (names["cross_name"], cross_points)):
         kind = names["kinds"][name]
         if kind == "stub":
-            cold_block(plan, devices, frame, name, points[-1], points[-2], names["side"])
+            cold_block(plan, devices, frame, name, points[-1], points[-2], names["side"],
+                       names["net"])
         else:
             tip = points[-1]
             landing = _rect(tip[0] - LANDING, tip[1] - LANDING / 2, tip[0], tip[1] + LANDING / 2)
-            add("metal7", landing)
+            add("metal7", landing, names["net"])
             plan.parts[f"{name}_landing"] = frame.rect(landing)
 
     # port path: under the crossing riser, away from the pad, to the DC block
     low = _rect(length, -inner - width, length + UNDERPASS, -inner)
-    add("metal6", low)
-    add("metal7", _rect(length, low.y1, length + UNDERPASS_TOP, low.y2))
+    add("metal6", low, names["other"])
+    add("metal7", _rect(length, low.y1, length + UNDERPASS_TOP, low.y2), names["other"])
     back = _rect(length + UNDERPASS_BACK, low.y1, length + PORT_TURN + width, low.y2)
-    add("metal7", back)
+    add("metal7", back, names["other"])
     add("via6", _shrink(_rect(length + UNDERPASS_BACK, low.y1, length + UNDERPASS, low.y2),
                         VIA_INSET["via6"]))
     block_y = -(outer - PORT_DROP)
     turn_x = length + PORT_TURN + width / 2
     port_points = [(length + UNDERPASS_BACK, -centre_y), (turn_x, -centre_y), (turn_x, block_y)]
     for area in path_rects(port_points, width):
-        add("metal7", area)
+        add("metal7", area, names["other"])
     for p, q in zip(port_points, port_points[1:]):
         plan.plane.append(frame.rect(segment(p, q, 2 * PLANE_REACH)))
     plan.plane.append(frame.rect(_grow(low, PLANE_REACH - width / 2)))
@@ -428,8 +465,8 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     # DC block: top plate on the strip side, bottom plate to the port
     landing = _rect(turn_x - width / 2, block_y - LANDING / 2 - width / 2,
                     turn_x + width / 2 + LANDING, block_y + width / 2)
-    add("metal7", landing)
-    add("metal6", landing)
+    add("metal7", landing, names["other"])
+    add("metal6", landing, names["other"])
     add("via6", _shrink(landing, VIA_INSET["via6"]))
     cap_x = snap(landing.x2 + BLOCK_GAP - devices.plate.x1)
     cap_y = snap(block_y)
@@ -437,13 +474,13 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     plan.places.append((devices.capacitor, anchor[0], anchor[1], "0", f"dc_{names['side']}"))
     plate = _moved(devices.plate, cap_x, cap_y)
     contact = _moved(devices.contact, cap_x, cap_y)
-    add("metal6", _rect(landing.x2 - 1, contact.y1, contact.x2, contact.y2))
+    add("metal6", _rect(landing.x2 - 1, contact.y1, contact.x2, contact.y2), names["other"])
     out = _rect(plate.x2 - 1, block_y - width / 2, plate.x2 + LANDING, block_y + width / 2)
     add("metal5", out)
     stack_area = _rect(plate.x2 + 1, out.y1, out.x2, out.y2)
     plan.stack(frame.rect(stack_area), "metal5", "metal7")
     port_end = names["port_x"]
-    add("metal7", _rect(stack_area.x1, out.y1, port_end, out.y2))
+    add("metal7", _rect(stack_area.x1, out.y1, port_end, out.y2), names["port"])
     plan.plane.append(frame.rect(_rect(landing.x1 - 2, block_y - PLANE_REACH, port_end,
                                        block_y + PLANE_REACH)))
     plan.labels.append((names["port"], "metal7",
@@ -454,13 +491,13 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
 
 
 def cold_block(plan: Plan, devices: Devices, frame: Frame, name: str, tip: tuple,
-               before: tuple, side: str) -> None:
+               before: tuple, side: str, net: str) -> None:
     """Stub end: landing, capacitor to ground beyond it, rppd to vdd outward of it."""
     direction = -1 if tip[0] < before[0] else 1
     outward = 1 if tip[1] > 0 else -1
 
-    def add(layer, area):
-        plan.add(layer, frame.rect(area))
+    def add(layer, area, net=None):
+        plan.add(layer, frame.rect(area), net)
 
     landing = _rect(tip[0], tip[1] - LANDING / 2, tip[0] + direction * LANDING,
                     tip[1] + LANDING / 2)
@@ -478,16 +515,17 @@ def cold_block(plan: Plan, devices: Devices, frame: Frame, name: str, tip: tuple
     strap = _rect(landing.x1 if direction > 0 else landing.x2, contact.y1,
                   contact.x2 if direction > 0 else contact.x1, contact.y2)
     add("metal6", _rect(min(strap.x1, strap.x2), landing.y1, max(strap.x1, strap.x2),
-                        landing.y2))
-    add("metal6", contact)
+                        landing.y2), net)
+    add("metal6", contact, net)
+    plan.nets.append((net, "metal7", frame.rect(landing)))
 
-    # bottom plate to a ground stack outward of the capacitor
-    tab_y = plate.y2 if outward > 0 else plate.y1
-    tab = _rect(plate.centre[0] - POST / 2, tab_y - outward, plate.centre[0] + POST / 2,
-                tab_y + outward * (DEVICE_CLEAR + POST))
+    # bottom plate to a ground stack on the coupler's side of the capacitor
+    tab_y = plate.y1 if outward > 0 else plate.y2
+    tab = _rect(plate.centre[0] - POST / 2, tab_y + outward, plate.centre[0] + POST / 2,
+                tab_y - outward * (DEVICE_CLEAR + POST))
     add("metal5", tab)
-    post = _rect(tab.x1, tab_y + outward * DEVICE_CLEAR, tab.x2,
-                 tab_y + outward * (DEVICE_CLEAR + POST))
+    post = _rect(tab.x1, tab_y - outward * DEVICE_CLEAR, tab.x2,
+                 tab_y - outward * (DEVICE_CLEAR + POST))
     plan.stack(frame.rect(post), "metal1", "metal5")
 
     # resistor outward of the landing, its far end to vdd
@@ -533,15 +571,20 @@ def floorplan(sizing: dict, devices: Devices, rules: dict[str, float]) -> Plan:
 
     outer_x = length + PAD_LENGTH + lines["series_line"]["length_um"] + devices.load.x2 \
         - devices.load_pins["rf"][1].x1
-    stub_inner = length / 2 + COLD_ROOM
-    core_inner = length / 2 + CORE_WIDTH / 2 + LANDING
-    right = {"side": "a", "net": "rf_a", "port": "rf_out", "port_index": 2,
-             "free": "feed_stub", "free_name": "feed_stub_a", "free_inner": stub_inner,
-             "cross": "obt_line", "cross_name": "obt_line_a", "cross_inner": core_inner,
+    # Each stub turns in its own half of the band and ends with its cold-end block
+    # over the column of its load; each OBT line ends at the core area.
+    plate = devices.stub_plate.x2 - devices.stub_plate.x1
+    limits = {"stub_inner": length / 2 + PITCH / 2,
+              "stub_end": outer_x - LANDING - BLOCK_GAP - plate,
+              "core_inner": length / 2 + CORE_WIDTH / 2 + LANDING,
+              "outer": outer_x - PITCH / 2}
+    right = {"side": "a", "net": "rf_a", "other": "rf_b", "port": "rf_out", "port_index": 2,
+             "free": "feed_stub", "free_name": "feed_stub_a",
+             "cross": "obt_line", "cross_name": "obt_line_a", "limits": limits,
              "kinds": {"feed_stub_a": "stub", "obt_line_a": "obt"}, "port_x": outer_x}
-    left = {"side": "b", "net": "rf_b", "port": "rf_in", "port_index": 1,
-            "free": "obt_line", "free_name": "obt_line_b", "free_inner": core_inner,
-            "cross": "feed_stub", "cross_name": "feed_stub_b", "cross_inner": stub_inner,
+    left = {"side": "b", "net": "rf_b", "other": "rf_a", "port": "rf_in", "port_index": 1,
+            "free": "obt_line", "free_name": "obt_line_b",
+            "cross": "feed_stub", "cross_name": "feed_stub_b", "limits": limits,
             "kinds": {"obt_line_b": "obt", "feed_stub_b": "stub"}, "port_x": outer_x}
     draw_end(plan, sizing, devices, Frame(length / 2, False), right)
     draw_end(plan, sizing, devices, Frame(length / 2, True), left)
@@ -556,7 +599,77 @@ def floorplan(sizing: dict, devices: Devices, rules: dict[str, float]) -> Plan:
     tab = plan.posts[0]
     plan.labels.append(("gnd", "metal7", _rect(tab.x1, tab.y1, tab.x1 + 2, tab.y1 + 2), 5))
     check_overlaps(plan)
+    faults = load_faults(plan, devices, geometry) + label_faults(plan) + short_faults(plan, rules)
+    if faults:
+        raise LayoutError("rtps60: " + "; ".join(faults))
     return plan
+
+
+def placed_rect(area: Rect, x: float, y: float, orientation: str) -> Rect:
+    """A rectangle of a subcell in the parent, as Magic's getcell places it."""
+    if orientation == "0":
+        return _moved(area, x, y)
+    if orientation == "180":
+        return _rect(x - area.x2, y - area.y2, x - area.x1, y - area.y1)
+    raise LayoutError(f"rtps60: orientation {orientation!r} is not drawn")
+
+
+def load_faults(plan: Plan, devices: Devices, geometry: cscpw.Geometry) -> list[str]:
+    """Each load where its series line ends, and each series line on the right strip's end:
+    load A on strip 1 (rf_a) at the coupler's far end, load B on strip 2 (rf_b) at its near
+    end. LVS cannot tell, because each strip with its branches is one net."""
+    faults = []
+    inner, width = geometry.spacing / 2, geometry.strip_width
+    ends = {"a": (geometry.length, inner, inner + width),
+            "b": (0.0, -inner - width, -inner)}
+    _, rf = devices.load_pins["rf"]
+    for side, (x_end, y1, y2) in ends.items():
+        line = plan.lines.get(f"series_line_{side}")
+        placed = [place for place in plan.places if place[4] == f"load_{side}"]
+        if line is None or len(placed) != 1:
+            faults.append(f"load {side}: no series line or no single placed load")
+            continue
+        (sx, sy), (ex, ey) = line.points[0], line.points[-1]
+        if not (y1 - 1e-6 <= sy <= y2 + 1e-6) or abs(sx - x_end) > PAD_LENGTH + 1e-6:
+            faults.append(f"series_line_{side} starts at ({sx:g}, {sy:g}), not at strip "
+                          f"{'1' if side == 'a' else '2'}'s end at x = {x_end:g}")
+        _, x, y, orientation, _ = placed[0]
+        pin = placed_rect(rf, x, y, orientation)
+        if not (pin.x1 - 1e-6 <= ex <= pin.x2 + 1e-6 and pin.y1 - 1e-6 <= ey <= pin.y2 + 1e-6):
+            faults.append(f"load_{side}'s rf pin ({pin.x1:g}, {pin.y1:g}, {pin.x2:g}, {pin.y2:g}) "
+                          f"is not where series_line_{side} ends ({ex:g}, {ey:g})")
+    return faults
+
+
+def label_faults(plan: Plan) -> list[str]:
+    """Labels of the top cell that do not lie wholly on a shape of their own layer there."""
+    shapes = {}
+    for layer, area in plan.paint:
+        shapes.setdefault(layer, []).append(area)
+    for bottom, top, area in plan.vias:
+        for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            shapes.setdefault(layer, []).append(area)
+    faults = []
+    for text, layer, area, _ in plan.labels:
+        if not any(s.x1 <= area.x1 + 1e-6 and area.x2 <= s.x2 + 1e-6 and s.y1 <= area.y1 + 1e-6
+                   and area.y2 <= s.y2 + 1e-6 for s in shapes.get(layer, [])):
+            faults.append(f"label {text} on {layer} at ({area.x1:g}, {area.y1:g}) lies on no "
+                          f"{layer} of the top cell")
+    return faults
+
+
+def short_faults(plan: Plan, rules: dict[str, float]) -> list[str]:
+    """Shapes of different nets on one top metal that touch or break its least spacing."""
+    least = {"metal6": rules["TM1_b"], "metal7": rules["TM2_b"]}
+    faults = []
+    shapes = [(net, layer, area) for net, layer, area in plan.nets if layer in least]
+    for i, (net, layer, area) in enumerate(shapes):
+        grown = _grow(area, least[layer] - 1e-6)
+        for other, other_layer, other_area in shapes[i + 1:]:
+            if other != net and other_layer == layer and _overlap(grown, other_area):
+                faults.append(f"{net} and {other} on {layer} closer than {least[layer]:g} um "
+                              f"near ({area.centre[0]:.1f}, {area.centre[1]:.1f})")
+    return faults
 
 
 def check_overlaps(plan: Plan) -> None:
@@ -593,7 +706,11 @@ def plane_region(plan: Plan) -> db.Region:
         return result.merged()
 
     posts = region(plan.posts)
-    body = (region(plan.plane) - region(plan.keep)) + posts
+    # The plane reaches its full width beyond the outermost runs, and no further
+    # sideways than the metal above it.
+    drawn = plan.drawn_bounds()
+    sides = Rect(drawn.x1, drawn.y1 - PLANE_REACH, drawn.x2, drawn.y2 + PLANE_REACH)
+    body = ((region(plan.plane) & region([sides])) - region(plan.keep)) + posts
     body.merge()
     inner = body.sized(-round(SLOT_MARGIN / DBU)) - posts.sized(round(SLOT_MARGIN / DBU))
     box = body.bbox()
