@@ -248,7 +248,7 @@ def test_a_line_over_a_ground_tab_is_found(plan):
     net, layer, area = next(entry for entry in shorted.nets if entry[0] == "gnd"
                             and entry[1] == "metal7" and entry[2].x2 - entry[2].x1 < 20)
     shorted.nets.append(("rf_a", "metal7", magic.Rect(area.x1, area.y2 + 1.0, area.x2,
-                                                      area.y2 + 5.0)))
+                                                      area.y2 + 2.0)))
     faults = rtps60.short_faults(shorted, RULES)
     assert faults and all("gnd and rf_a" in fault for fault in faults)
 
