@@ -16,7 +16,7 @@ TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load rtps60
 
 .PHONY: all size render layout gds signoff check-load check-lines check-analytic check-strips plots plots-sparam \
-        pictures study-load report-load report-lines \
+        pictures study-load report-load report-lines report-layout \
         report-sparam \
         test \
         check \
@@ -93,6 +93,10 @@ report-load:
 # The coupler and line tables from the last sizing and line checks, committed in doc/.
 report-lines: check-lines
 	$(TOOL) report-lines --build $(BUILD) --out doc/coupler_figures.rst
+
+# The drawn phase shifter's tables from the last layout, strip check and sign-off run.
+report-layout:
+	$(TOOL) report-layout --build $(BUILD) --gds $(GDS)/rtps60.gds --out doc/layout_figures.rst
 
 # The design-space search of the load; it takes minutes and runs outside CI.
 study-load:

@@ -14,7 +14,7 @@ import tempfile
 from nilgai_shift import (agreement, compare, coupled, coupler, cscpw, description, drawn, evenodd,
                           field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
                           report, spec, stack, stripcap, touchstone)
-from nilgai_shift.layout import gds, picture, rtps60, rtps_load
+from nilgai_shift.layout import gds, measure, picture, rtps60, rtps_load
 
 SIZING_VERSION = 4
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
@@ -357,6 +357,34 @@ def report_lines(args) -> None:
     print(f"wrote {args.out}")
 
 
+def _json(path: pathlib.Path, hint: str):
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise StepError(f"{path}: cannot read: {error.strerror}; {hint}") from error
+    except json.JSONDecodeError as error:
+        raise StepError(f"{path}: garbled: {error}") from error
+
+
+def report_layout(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    plan = _json(build / "layout" / "rtps60_plan.json", "run nilgai-shift layout")
+    strips = _json(build / "strip_shield.json", "run nilgai-shift check-strips")
+    signoff = _json(args.signoff / "report.json", "run signoff run signoff/rtps60.toml")
+    try:
+        area = float(signoff["figures"]["rtps60.area_um2"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise StepError(f"{args.signoff / 'report.json'}: no figure rtps60.area_um2") from error
+    measured = measure.coupler(args.gds, rtps60.COUPLER_CELL, sizing["coupler"]["geometry"]["shield"])
+    today = datetime.date.today().isoformat()
+    source = (f"nilgai-shift layout and check-strips in {build}, {args.gds} and the sign-off run "
+              f"in {args.signoff}, tabulated on {today}")
+    args.out.write_text(report.layout_tables(sizing, plan, measured, strips, area, rtps60.PITCH,
+                                             source))
+    print(f"wrote {args.out}")
+
+
 def report_sparam(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
@@ -460,6 +488,13 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--out", type=pathlib.Path, required=True)
     step.set_defaults(run=report_lines)
 
+    step = steps.add_parser("report-layout", help="tabulate the drawn phase shifter")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/rtps60.gds"))
+    step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
+    step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/layout_figures.rst"))
+    step.set_defaults(run=report_layout)
+
     step = steps.add_parser("report-sparam", help="tabulate the sparam bench and the analytic check")
     step.add_argument("--build", type=pathlib.Path)
     step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
@@ -490,7 +525,8 @@ def main(argv: list[str] | None = None) -> int:
             drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
             coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,
             models.ModelsError, linecheck.CheckError, agreement.AgreementError,
-            touchstone.TouchstoneError, stripcap.StripCapError, picture.PictureError) as error:
+            touchstone.TouchstoneError, stripcap.StripCapError, picture.PictureError,
+            measure.MeasureError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
     return 0
