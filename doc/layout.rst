@@ -1,0 +1,184 @@
+========================================
+rtps60: the phase shifter laid out whole
+========================================
+
+1 Design
+========
+
+rtps60 is drawn by `nilgai-shift layout` from sizing.json and nothing else: the
+emitter (layout/rtps60.py) writes Magic Tcl, and `make gds` runs it after the
+load's own Tcl, so that both rtps_load cells are placed as subcells. The coupler
+is a subcell of its own, rtps60_coupler, so that it can be extracted alone. The
+DC blocks and stub capacitors are cap_cmim, 30 um by 30 um, and the stub
+resistors rppd, 4 um by 2 um, all from Magic's generators.
+
+The coupler sits in the middle, strip 1 above strip 2, with its near end on the
+left. Each strip and each ground strip is TopMetal2 over TopMetal1, joined by
+TopVia2 over its whole area, and the Metal4 fingers run across the full width
+with a side cut in the middle of each gap, as synthesised. The ground strips
+have a tab at each corner, on their outer edge, with a via stack down to the
+Metal1 plane. Nothing but the fingers lies under the coupler.
+
+Each loaded end carries a junction pad: the strip runs on 24 um beyond the
+coupler end, and its branches start from that pad. The series line leaves the
+pad's outer edge and ends on the rf pad of its rtps_load. One long line rises
+freely from the pad, away from the other strip, and the other long line leaves
+towards the other strip's port path and crosses it. The right end (strip 1's far
+end, net rf_a) is drawn first; the left end (strip 2's near end, net rf_b) is the
+right end turned by 180 deg about the coupler's centre, with its long lines
+exchanged, so the two loads, series lines, DC blocks and port paths are alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - end
+     - net
+     - rises freely (to)
+     - crosses the port path (to)
+     - port path
+   * - right, strip 1 far end
+     - rf_a
+     - feed stub A (top band)
+     - OBT line A (bottom band)
+     - strip 2 to rf_out
+   * - left, strip 2 near end
+     - rf_b
+     - OBT line B (bottom band)
+     - feed stub B (top band)
+     - strip 1 to rf_in
+
+The four coupler ports alternate around it (rf_in, load A, rf_out, load B), so
+the two OBT lines cannot meet at one core while rf_in and rf_out both reach the
+cell edge without one crossing. One port path is therefore crossed by an OBT line
+and the other by a feed stub. Each port path leaves its strip on TopMetal2, runs
+on TopMetal1 alone for 15 um under the crossing line, which stays on TopMetal2,
+rises again, turns away from the coupler and reaches its DC block. The DC block's top
+plate is on the strip side; its bottom plate leads through a via stack to a
+TopMetal2 lead that ends at the cell edge with the port label.
+
+The feed stubs lie in the top band. Each turns in its own half of the band and
+runs back out, so that it ends over the column of its load, where the cold-end
+block sits: a via stack from TopMetal2 down to Metal2, the stub capacitor beyond
+it with its top plate strapped on TopMetal1 and its bottom plate tied to a
+ground stack, and the stub resistor outward of the stack, whose far end is the
+vdd pin. The feed node is tied to vdd in this way until step 6 chooses how it is
+fed; the space between the two cold-end blocks and the cell corner is kept for
+that choice.
+
+The OBT lines lie in the bottom band in three runs each, in, out and in again,
+and end on TopMetal2 landings on either side of the area kept for obt_core,
+300 um by 67 um (0.020 mm2) under the middle of the coupler. Each run's turns are
+placed so that every line has its sized length exactly along its centreline.
+
+The Metal1 plane lies under every line, pad, port path and block, 13 um either
+side of each line centre, and is one ground with the coupler's ground strips
+through the tabs. The kit's slit rule (Slt.c, no metal wider than 30 um without a
+slit) is kept by 3 um by 3 um slots at a 12 um pitch, at least 2 um inside the
+plane's edge and away from the via stacks. Both loads' grounds and the stub
+capacitors' bottom plates reach the plane through via stacks.
+
+2 Pins
+======
+
+The pins are labelled in the top cell, each on metal of its own layer there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - place
+   * - rf_in
+     - TopMetal2
+     - left edge, behind the rf_in DC block
+   * - rf_out
+     - TopMetal2
+     - right edge, behind the rf_out DC block
+   * - vctrl
+     - Metal2
+     - two pieces, one beside each load's control input
+   * - vdd
+     - Metal2
+     - two pieces, one at each stub resistor
+   * - gnd
+     - TopMetal2
+     - the ground tab at the coupler's upper left corner
+
+vctrl and vdd each come out in two pieces, which the level above joins
+(joined in the sign-off configuration); they carry DC, and a route inside the
+cell would run between a line and its plane. rf_a and rf_b are labelled on the
+junction pads and on the coupler strips. In LVS each strip is one net with its
+series line, load, feed stub, OBT line, capacitors and resistor, as in the
+schematic (templates/cells/rtps60.spice.j2), where the lines are wires.
+
+3 Checks before Magic
+=====================
+
+The emitter refuses a geometry before Magic runs, with one line per fault. It
+checks the coupler against the kit's width and spacing rules (TM2.a, TM2.b,
+TM2.bR, TV2.a, TV2.c, TV2.d, Mn.a, Mn.b and the wide-metal spacings), the line
+widths against TM2.a and their run pitch against TM2.bR, the Metal1 plane
+against Slt.c by square erosion as the kit's deck sizes it, the plane and all
+ground stacks as one ground, the spacing of every pair of shapes of different
+nets on TopMetal1 and TopMetal2, every label on its own metal in the top cell,
+each load at the end of its own series line on its own strip's end, and the
+blocks and the obt_core area free of each other and of the lines.
+
+4 Results
+=========
+
+`make gds` wrote the GDS and `signoff run signoff/rtps60.toml` judged it. On the
+sign-off run of this commit, rtps60 passes drc (the kit's main and extra rules;
+density and fill are left for a finished tile) and lvs with pins and device
+sizes, and its extraction (capacitance only, see section 5) passes. The tables
+below are generated by `make report-layout` from the runs named in their first
+line.
+
+.. include:: layout_figures.rst
+
+The bounding box is under the specification's 0.25 mm2 (the stretch row
+core_area). The spacing and clearances take about a fifth of it, mostly the
+corners of the bands beside the coupler and the band ends under the load
+columns.
+
+rtps60 is not simulated as a whole. Its extraction holds each strip and line as
+one lumped node, which cannot carry the coupler's behaviour, so the sparam bench
+keeps the lines of lines.spice and the loads' own extracted netlists
+(architecture, section 4.5).
+
+5 Limits of this drawing
+========================
+
+The drawing holds parts that the sparam bench and the line models leave out,
+and each is on the pending list until the readback step measures it:
+
+* the junction pads, 24 um of strip beyond each loaded coupler end, where the
+  branches meet;
+* the port paths from the strips to the DC blocks (about 95 um of 11.46 um wide
+  lead with the underpass and a turn), and the leads from the DC blocks to the
+  cell edge;
+* the two crossings, each a TopMetal1 underpass, 15 um without TopMetal2, under a
+  4 to 5 um line on TopMetal2;
+* the Metal1 plane, which reaches 13 um beyond each line centre and is slotted,
+  where the line models take a solid plane ten strip heights wide;
+* the ground ties of the coupler, at its four corners only.
+
+Magic's resistance extraction of rtps60 stops on an unknown node 0, so its
+wiring is extracted as capacitance only (parasitics = "c" for this cell). The
+benches do not use this netlist.
+
+6 Strip-to-shield capacitance
+=============================
+
+`make check-strips` extracts rtps60_coupler alone with Magic, coupling
+capacitances kept down to zero, and adds each strip's coupling to every
+floating finger piece. The model's strip-to-shield capacitance C_S times the
+length is set against that sum. The model's strip-to-ground capacitance passes
+through the floating fingers in series, so it is not compared with Magic's
+total. Magic counts plate capacitance only over the drawn finger area, half of
+the strip at this finger width and space, while the model takes the fingers as
+a plate, so Magic reads about a third below the model. A solid Metal4 plane in
+place of the fingers read 0.94 of the model (one run outside CI, on the 40 um
+section of tests/cases/stripcap with its fingers widened into a plane). The
+check holds when the model is between 20 % under and 80 % over Magic's figure,
+which a halved or a doubled C_S both leave (tests/test_stripcap.py).

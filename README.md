@@ -2,7 +2,7 @@
 
 nilgai-shift sizes a 60 GHz reflection-type phase shifter (RTPS) and its oscillation-based test (OBT) core on IHP SG13G2 from one description file, design/rtps60.toml. It renders the cells and testbenches as SPICE from Jinja2 templates, draws the layouts through Magic Tcl with Magic's SG13G2 device generators, and hands both to the installed sign-off command. The method follows the thesis Design of mm-wave Reflection-Type Phase Shifters with Oscillation-Based Test capabilities.
 
-The first drawn cell is the reflective load, rtps_load, sized by the load study. The phase shifter is simulated whole, without its OBT yet, and meets the phase and loss rows at three corners. The coupler is modelled and synthesised from the kit's back-end data (a CS-CPW field-path and partial-inductance model, no field solver), and the single lines are sized as microstrips; their netlists go into build/rtps60/models/lines.spice. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
+The first drawn cell is the reflective load, rtps_load, sized by the load study. The phase shifter is simulated whole, without its OBT yet, and meets the phase and loss rows at three corners. It is also laid out whole as rtps60 (coupler, junctions, series lines, both loads, meandered feed stubs and OBT lines, DC blocks, the Metal1 plane, the obt_core area kept free), drawn from the sizing and judged by sign-off for DRC, LVS and area; it is not simulated as a whole. The coupler is modelled and synthesised from the kit's back-end data (a CS-CPW field-path and partial-inductance model, no field solver), and the single lines are sized as microstrips; their netlists go into build/rtps60/models/lines.spice. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The main job runs the flow from the description to sign-off:
 
     make
 
-It runs `nilgai-shift size` (which characterises the load in ngspice, writes the equal-phase code table, synthesises the coupler and sizes the lines), `render` (cells, benches and lines.spice) and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. Sign-off runs the load bench and the sparam bench (the whole phase shifter between two 50 ohm ports, with the extracted loads, at three corners) and plants the varactor_width fault. The flow then compares the extracted load with its schematic (`make check-load`), compares the line models with their second computations (`make check-lines`: two field solvers, Wheeler's rule and the ladder in ngspice against the even/odd modes), compares the analytic phase shifter with the sparam bench (`make check-analytic`), and draws the load's curves, the coupler and the phase shifter's phase, loss and S11 into build/plots/ (`make plots`, `make plots-sparam`).
+It runs `nilgai-shift size` (which characterises the load in ngspice, writes the equal-phase code table, synthesises the coupler and sizes the lines), `render` (cells, benches and lines.spice) and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. Sign-off runs the load bench and the sparam bench (the whole phase shifter between two 50 ohm ports, with the extracted loads, at three corners) and plants the varactor_width fault. The flow then compares the extracted load with its schematic (`make check-load`), compares the line models with their second computations (`make check-lines`: two field solvers, Wheeler's rule and the ladder in ngspice against the even/odd modes), compares the analytic phase shifter with the sparam bench (`make check-analytic`), compares Magic's strip-to-shield capacitance of the drawn coupler with the model (`make check-strips`), and draws the load's curves, the coupler, the phase shifter's phase, loss and S11, and a picture of each drawn cell into build/plots/ (`make plots`, `make plots-sparam`, `make pictures`).
 
 The search of the load's design space takes a few minutes and runs on its own:
 
@@ -18,7 +18,7 @@ The search of the load's design space takes a few minutes and runs on its own:
 
 It writes build/rtps60/study/load_study.json and build/plots/load_study.png.
 
-The datasheet tables are regenerated from a run and committed: `make report-load` writes doc/load_extracted.rst from the last sign-off run, `make report-lines` writes doc/coupler_figures.rst from the last sizing and line checks, and `make report-sparam` writes doc/sparam_extracted.rst and doc/sparam_analytic.rst from the last sign-off run and analytic check.
+The datasheet tables are regenerated from a run and committed: `make report-load` writes doc/load_extracted.rst from the last sign-off run, `make report-lines` writes doc/coupler_figures.rst from the last sizing and line checks, `make report-sparam` writes doc/sparam_extracted.rst and doc/sparam_analytic.rst from the last sign-off run and analytic check, and `make report-layout` writes doc/layout_figures.rst from the last layout, strip check and sign-off run.
 
 The tests run with:
 
@@ -51,4 +51,4 @@ The Python packages come from PyPI, each under its own name: numpy, scipy, sciki
 | signoff/rtps60.limits.toml | copy of the locked specification |
 | signoff/pending | what is not yet met or built, with the reason |
 | tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere |
-| doc/ | load characterisation, load study, coupler and lines, the phase shifter, design review |
+| doc/ | load characterisation, load study, coupler and lines, the phase shifter, its layout, design review |
