@@ -215,7 +215,7 @@ Step 3 (the coupler model, its synthesis and the line netlists) changed the plan
      - The coupler is 63 um longer than the 420 um of the area budget, and the four long lines (2.3 mm) put the core-area row at risk.
      - minor
      - Noted for the rtps60 layout of step 5, where lines are folded and the core-area row is first judged.
-     - pending row plan:cell:rtps60
+     - met: the drawn rtps60 is 0.2492 mm2 (section 6)
    * - F8
      - The 10 GHz .tran check of the ladder uses the same R on both sides, so it tests only the discretisation, and at 20 GHz with a 2 ps step the ladder errs by 0.8 %.
      - minor
@@ -223,3 +223,68 @@ Step 3 (the coupler model, its synthesis and the line netlists) changed the plan
      - pending row plan:case:ladder_tran_check
 
 The reviewer found sound: dropping the CPL (its own CPL decks gave 1.12 V out for 0.5 V in at a 0.5 ps step and 1.5e80 V at 0.1 ps, and held only with R divided by 1000); k = 0.72 on its own (the imbalance costs 0.003 dB); the spacing and slit rules for the synthesised geometry; the line rule with the assumed line (0.846 at ff_cold); and a line Q near 16 by hand. The coupler figures quoted in F5 are those of the plan as reviewed; the mended model gives k_L 0.679 and abs(k_C) 0.758 (Coupler and lines, section 7).
+
+6 Review of the rtps60 floorplan (step 5)
+=========================================
+
+Drawing rtps60 added to the plan what the architecture leaves open: where the
+lines run, how the two OBT lines reach one core while rf_in and rf_out reach the
+cell edge (one crossing at each end, a TopMetal1 underpass under a TopMetal2
+line), the junction pads, the Metal1 plane with its slots and reach, how the
+coupler's grounds meet the plane, and where the pins come out (rtps60 laid out
+whole, sections 1 to 3 and 5). One reviewer with no part in the layout was given
+only the specification, the architecture and that plan. It built a stand-in
+phase shifter fitted to the sign-off figures at ss_hot (93.6 deg, 6.75 dB) in its
+own nodal solver, with line impedances and couplings from its own
+two-dimensional finite-difference solve of the kit's stack, and reported the
+findings below. The figures in the second column are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - response
+     - where it stands
+   * - L1
+     - Read as TopMetal2 over TopMetal1 like the strips, each 24 um junction pad is a line of about 33 ohm, 4.4 fF of shunt C at each loaded port, and takes 3.6 deg of phase range at ss_hot, the whole margin. A pad of 50 ohm costs +0.06 deg.
+     - major
+     - The plan did not say which metals the pads use. The emitter draws them on TopMetal2 alone, about 50 ohm over the plane, which the plan now states. The pads enter the bench with the readback.
+     - drawn on TopMetal2 alone; pending row plan:case:drawn_extras
+   * - L2
+     - With the coupler's grounds tied to the plane at its four corners only, the ports share a ground-return inductance of about 15 to 25 pH by hand; 10, 20 and 40 pH cost 0.8, 1.8 and 4.9 deg of range. The two ground strips, joined through about 175 um of plane at each end, may carry a differential ground mode near 64 GHz.
+     - major
+     - Accepted and mended: a fence of tabs, 12 um square at no more than 50 um pitch (eleven along each edge), ties each ground strip through via stacks to a Metal1 strip under its outer edge, which joins the bands' planes. The ground mode needs an EM solve, which this machine has not got.
+     - built (tests: test_the_ground_strips_are_tied_along_their_length); pending row plan:case:ground_mode
+   * - L3
+     - The crossings with the pads beside the port paths couple each load net to an RF port by about 4 to 5 fF, which moves the range by +0.7 to +2.3 deg and the isolation to 19.6 to 25 dB. The two ends differ, because an OBT line crosses at one and a feed stub at the other.
+     - minor
+     - Accepted in part. Which line crosses follows from the topology (one OBT line must cross, and the other end's crossing line must reach the other band). The TopMetal1 under each crossing now narrows so that both overlap by 16 um2. Magic's extraction of rtps60 (capacitance only, this commit) gives 35.28 fF from rf_a to rf_b against 31.53 fF for the coupler alone, so 1.9 fF at each end, down from 2.7 fF before the narrowing. The crossings enter the bench as lumped C with the readback.
+     - built (tests: test_both_crossings_overlap_alike); pending row plan:case:drawn_extras
+   * - L4
+     - A readback by label and layer would measure the loaded strips with their pads (521.56 um against 497.56 um) and fail the geometry check, and the extra parts would still be left out of the bench.
+     - major
+     - Accepted as a rule for the readback: the coupler is its own cell, rtps60_coupler, and is measured there (make report-layout already reads its geometry back from the GDS and finds it equal to the synthesis), while the pads, port paths, crossings and fence become lines and lumped elements of lines.spice.
+     - pending rows plan:step:readback and plan:case:drawn_extras
+   * - L5
+     - obt_core, en and obt_out are missing, and the core's pins have no route out of the bottom band.
+     - major
+     - obt_core is drawn in steps 6 and 7. The plan now keeps the space between the core area and the cell's bottom edge free, so that its pins leave downwards.
+     - pending row plan:cell:rtps60_obt
+   * - L6
+     - With the two stub resistors joined only by the level above, the feed node is not inside rtps60. At ff_cold about 1 mA per side flows in test mode only, and a 700 um Metal2 join fed from one side drops 12 mV, more than the 10 mV the architecture allows between modes, and unequally for the two sides.
+     - major
+     - Accepted and mended: the far ends of both stub resistors rise to TopMetal1 and are joined by one 3 um route along the top edge, the feed node, with the vdd pin in its middle. Each half is about 115 squares at 18 mohm per square (the kit's TopMetal1), 2.1 ohm, so 1 mA drops about 2 mV, the same on both sides. vdd is one pin.
+     - built (tests: test_the_feed_node_is_one_net_with_one_pin)
+
+The reviewer found sound: the plane's reach of 13 um either side of each line
+(impedance up by 0.3 to 1.6 %, +0.4 deg) and its slots; the port paths (+0.4 deg,
++0.1 dB, return loss 17.4 to 16.9 dB); a worst loss increase of 0.12 dB in every
+case; the DC blocks' orientation; the turned left end; the stubs' cold ends
+(5 to 8 deg of detuning adds about 4 fF); the checks before Magic; and the core
+area of 0.020 mm2. It could not check the real load network, the OBT's off
+state, the ground mode, the crossing C beyond about 30 %, the obt_core leads and
+the OBT frequency. Its estimate that the area would be marginal held: the drawn
+cell is 0.2492 mm2 against 0.25.

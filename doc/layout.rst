@@ -15,12 +15,15 @@ resistors rppd, 4 um by 2 um, all from Magic's generators.
 The coupler sits in the middle, strip 1 above strip 2, with its near end on the
 left. Each strip and each ground strip is TopMetal2 over TopMetal1, joined by
 TopVia2 over its whole area, and the Metal4 fingers run across the full width
-with a side cut in the middle of each gap, as synthesised. The ground strips
-have a tab at each corner, on their outer edge, with a via stack down to the
-Metal1 plane. Nothing but the fingers lies under the coupler.
+with a side cut in the middle of each gap, as synthesised. Along the outer edge
+of each ground strip a fence of tabs, 12 um square at no more than 50 um pitch,
+carries via stacks down to a strip of the Metal1 plane beneath the edge, so that
+the coupler's ground return is tied to the plane along its whole length and not
+at its corners alone. Nothing but the fingers lies under the coupler.
 
 Each loaded end carries a junction pad: the strip runs on 24 um beyond the
-coupler end, and its branches start from that pad. The series line leaves the
+coupler end on TopMetal2 alone (about 50 ohm over the plane), and its branches
+start from that pad. The series line leaves the
 pad's outer edge and ends on the rf pad of its rtps_load. One long line rises
 freely from the pad, away from the other strip, and the other long line leaves
 towards the other strip's port path and crosses it. The right end (strip 1's far
@@ -52,7 +55,10 @@ the two OBT lines cannot meet at one core while rf_in and rf_out both reach the
 cell edge without one crossing. One port path is therefore crossed by an OBT line
 and the other by a feed stub. Each port path leaves its strip on TopMetal2, runs
 on TopMetal1 alone for 15 um under the crossing line, which stays on TopMetal2,
-rises again, turns away from the coupler and reaches its DC block. The DC block's top
+rises again, turns away from the coupler and reaches its DC block. Under the crossing line the
+TopMetal1 narrows to a neck whose width is 16 um2 over the crossing line's width
+(3.0 um under the OBT line, 3.8 um under the feed stub), so that both crossings
+overlap by the same area and couple alike. The DC block's top
 plate is on the strip side; its bottom plate leads through a via stack to a
 TopMetal2 lead that ends at the cell edge with the port label.
 
@@ -60,15 +66,20 @@ The feed stubs lie in the top band. Each turns in its own half of the band and
 runs back out, so that it ends over the column of its load, where the cold-end
 block sits: a via stack from TopMetal2 down to Metal2, the stub capacitor beyond
 it with its top plate strapped on TopMetal1 and its bottom plate tied to a
-ground stack, and the stub resistor outward of the stack, whose far end is the
-vdd pin. The feed node is tied to vdd in this way until step 6 chooses how it is
-fed; the space between the two cold-end blocks and the cell corner is kept for
-that choice.
+ground stack, and the stub resistor outward of the stack. The far ends of both
+stub resistors rise to TopMetal1 and are joined by one 3 um route along the top
+edge of the cell, above the top band and outside it: that route is the feed
+node, one net, which carries the vdd pin in its middle. The feed node is tied to
+vdd in this way until step 6 chooses how it is fed; the middle of the top band,
+between the two stubs' turns and under the route, is kept for that choice.
 
 The OBT lines lie in the bottom band in three runs each, in, out and in again,
 and end on TopMetal2 landings on either side of the area kept for obt_core,
 300 um by 67 um (0.020 mm2) under the middle of the coupler. Each run's turns are
 placed so that every line has its sized length exactly along its centreline.
+Nothing lies between the area and the cell's bottom edge, so the core's en,
+obt_out, vdd and gnd can leave downwards without running between a line and its
+plane.
 
 The Metal1 plane lies under every line, pad, port path and block, 13 um either
 side of each line centre, and is one ground with the coupler's ground strips
@@ -98,15 +109,15 @@ The pins are labelled in the top cell, each on metal of its own layer there.
      - Metal2
      - two pieces, one beside each load's control input
    * - vdd
-     - Metal2
-     - two pieces, one at each stub resistor
+     - TopMetal1
+     - the middle of the feed node's route along the top edge
    * - gnd
      - TopMetal2
      - the ground tab at the coupler's upper left corner
 
-vctrl and vdd each come out in two pieces, which the level above joins
-(joined in the sign-off configuration); they carry DC, and a route inside the
-cell would run between a line and its plane. rf_a and rf_b are labelled on the
+vctrl comes out in two pieces, which the level above joins (joined in the
+sign-off configuration). It carries DC only, and a route between the loads
+inside the cell would cross a band between a line and its plane. rf_a and rf_b are labelled on the
 junction pads and on the coupler strips. In LVS each strip is one net with its
 series line, load, feed stub, OBT line, capacitors and resistor, as in the
 schematic (templates/cells/rtps60.spice.j2), where the lines are wires.
@@ -161,7 +172,8 @@ and each is on the pending list until the readback step measures it:
   4 to 5 um line on TopMetal2;
 * the Metal1 plane, which reaches 13 um beyond each line centre and is slotted,
   where the line models take a solid plane ten strip heights wide;
-* the ground ties of the coupler, at its four corners only.
+* the coupler's ground fence and the Metal1 strip under its edges, where the
+  model takes ideal grounds.
 
 Magic's resistance extraction of rtps60 stops on an unknown node 0, so its
 wiring is extracted as capacitance only (parasitics = "c" for this cell). The

@@ -277,3 +277,40 @@ def test_the_strips_are_the_synthesised_ones(plan):
     widths = sorted(round(area.y2 - area.y1, 3) for area in strips)
     assert widths == [geometry.strip_width] * 2 + [geometry.ground_width] * 2
     assert all(round(area.x2 - area.x1, 3) == geometry.length for area in strips)
+
+
+# ---------------------------------------------------------------------------
+# Review of the floorplan
+# ---------------------------------------------------------------------------
+
+def test_the_feed_node_is_one_net_with_one_pin(plan):
+    pins = [label for label in plan.labels if label[0] == "vdd"]
+    assert len(pins) == 1 and pins[0][1] == "metal6"
+    route = plan.parts["feed_node"]
+    assert len(plan.feed_taps) == 2
+    assert all(route.x1 <= tap.x1 and tap.x2 <= route.x2 for tap in plan.feed_taps)
+
+
+def test_the_ground_strips_are_tied_along_their_length(plan):
+    geometry = rtps60.coupler_geometry(sizing())
+    for side, posts in plan.grounds.items():
+        xs = sorted(post.centre[0] for post in posts)
+        assert xs[0] < rtps60.TAB and xs[-1] > geometry.length - rtps60.TAB, side
+        assert max(b - a for a, b in zip(xs, xs[1:])) <= rtps60.FENCE_PITCH + 1e-6, side
+
+
+def overlap(first: magic.Rect, second: magic.Rect) -> float:
+    width = min(first.x2, second.x2) - max(first.x1, second.x1)
+    height = min(first.y2, second.y2) - max(first.y1, second.y1)
+    return max(width, 0.0) * max(height, 0.0)
+
+
+def test_both_crossings_overlap_alike(plan):
+    areas = {}
+    for line, under in (("obt_line_a", "rf_b"), ("feed_stub_b", "rf_a")):
+        riser = rtps60.path_rects(plan.lines[line].points, plan.lines[line].width)[0]
+        tm1 = [area for net, layer, area in plan.nets if net == under and layer == "metal6"
+               and area.x2 - area.x1 < 50]
+        areas[line] = sum(overlap(riser, area) for area in tm1)
+    assert areas["obt_line_a"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)
+    assert areas["feed_stub_b"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)

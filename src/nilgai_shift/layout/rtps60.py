@@ -30,17 +30,22 @@ PORT_DROP      = 20.0    # port path's DC block sits this far inside the ground 
 UNDERPASS      = 24.0    # TopMetal1 of the port path under the crossing riser
 UNDERPASS_TOP  = 4.0     # TopMetal2 kept on the strip before the underpass
 UNDERPASS_BACK = 19.0    # TopMetal2 resumes here after the underpass
+NECK_CLEAR     = 1.0     # full-width TopMetal1 beyond each TopMetal2 end
+CROSSING_OVERLAP = 16.0  # um2 of TopMetal1 under each crossing line
 LANDING        = 8.0     # line end on a device or a reserved core
 BLOCK_GAP      = 2.0     # landing to capacitor plate
 RESISTOR_GAP   = 2.0     # landing to resistor body
 POST           = 6.0     # ground via stack beside a device
 TAB            = 12.0    # ground tab on the coupler's outer edge
 TAB_POST       = 10.0    # its via stack to the Metal1 plane
+FENCE_PITCH    = 50.0    # largest pitch of the ground tabs along the coupler
 CORE_WIDTH     = 300.0   # area kept for obt_core, between the OBT landings
 CORE_HEIGHT    = 67.0
 PLANE_REACH    = 13.0    # Metal1 plane beyond each line centre
 DEVICE_CLEAR   = 1.0     # Metal1 plane kept off the loads and resistors
 LEAD           = 2.0     # Metal2 lead of a DC port out of its device
+FEED_TAP       = 3.0     # via stack from a stub resistor's far end to the feed node
+FEED_WIDTH     = 3.0     # feed node on TopMetal1 along the cell's top edge
 EDGE           = 2.0     # margin of the port paths at the cell edge
 
 # Perforation of the Metal1 plane: no 30 um square stays whole (Slt.c)
@@ -152,6 +157,7 @@ class Plan:
     coupler: list = dataclasses.field(default_factory=list)   # (layer, Rect) of the coupler cell
     coupler_labels: list = dataclasses.field(default_factory=list)  # (text, layer, Rect)
     nets:   list = dataclasses.field(default_factory=list)    # (net, layer, Rect) of known nets
+    feed_taps: list = dataclasses.field(default_factory=list) # stub resistor ends on TopMetal1
 
     def add(self, layer: str, area: Rect, net: str | None = None) -> None:
         self.paint.append((layer, area))
@@ -217,6 +223,9 @@ def rule_faults(sizing: dict, rules: dict[str, float]) -> list[str]:
         if width > 2 * PLANE_REACH - 2 * rules["TM2_b"]:
             faults.append(f"{name} width {width:g} um does not fit the {2 * PLANE_REACH:g} um "
                           f"plane band")
+        if name != "series_line" and CROSSING_OVERLAP / width < rules["TM1_a"] - 1e-9:
+            faults.append(f"{name} width {width:g} um leaves a {CROSSING_OVERLAP / width:.2f} um "
+                          f"underpass, below {rules['TM1_a']:g} um (TM1.a)")
         if PITCH - width < rules["TM2_bR"] - 1e-9:
             faults.append(f"{name} runs {PITCH - width:g} um apart, below {rules['TM2_bR']:g} um "
                           f"(TM2.bR)")
@@ -271,8 +280,14 @@ def draw_coupler(plan: Plan, geometry: cscpw.Geometry) -> None:
     plan.parts["coupler"] = _rect(0, -outer, length, outer)
     plan.keep.append(plan.parts["coupler"])
 
-    # ground tabs with their stacks to the Metal1 plane
-    for x in (0.0, length - TAB):
+    # A fence of ground tabs along each outer edge ties the ground strips to a
+    # Metal1 strip beneath them, so that the coupler's return does not run to
+    # its corners alone.
+    count = math.ceil((length - TAB) / FENCE_PITCH) + 1
+    step = (length - TAB) / (count - 1)
+    for sign in (1, -1):
+        plan.plane.append(_rect(0, sign * outer, length, sign * (outer + TAB)))
+    for x in (snap(index * step) for index in range(count)):
         for sign in (1, -1):
             tab = _rect(x, sign * outer, x + TAB, sign * (outer + TAB))
             for layer in ("metal6", "metal7"):
@@ -444,9 +459,16 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
             add("metal7", landing, names["net"])
             plan.parts[f"{name}_landing"] = frame.rect(landing)
 
-    # port path: under the crossing riser, away from the pad, to the DC block
+    # port path: under the crossing riser, away from the pad, to the DC block. The
+    # TopMetal1 under the crossing narrows so that both ends' crossings overlap by
+    # the same area, whichever line crosses.
     low = _rect(length, -inner - width, length + UNDERPASS, -inner)
-    add("metal6", low, names["other"])
+    neck = CROSSING_OVERLAP / cross["width_um"]
+    neck_x1, neck_x2 = length + UNDERPASS_TOP + NECK_CLEAR, length + UNDERPASS_BACK - NECK_CLEAR
+    for x1, x2 in ((low.x1, neck_x1), (neck_x2, low.x2)):
+        add("metal6", _rect(x1, low.y1, x2, low.y2), names["other"])
+    add("metal6", _rect(neck_x1, -centre_y - neck / 2, neck_x2, -centre_y + neck / 2),
+        names["other"])
     add("metal7", _rect(length, low.y1, length + UNDERPASS_TOP, low.y2), names["other"])
     back = _rect(length + UNDERPASS_BACK, low.y1, length + PORT_TURN + width, low.y2)
     add("metal7", back, names["other"])
@@ -542,12 +564,17 @@ def cold_block(plan: Plan, devices: Devices, frame: Frame, name: str, tip: tuple
     far = _moved(far, res_x, res_y)
     add("metal2", _rect(near.x1, min(near.y1, edge_y), near.x2, max(near.y2, edge_y)))
     body_area = _moved(body, res_x, res_y)
-    lead = _rect(far.x1, far.y1, far.x2, (body_area.y2 + LEAD) if outward > 0
-                 else (body_area.y1 - LEAD))
+    body_edge = body_area.y2 if outward > 0 else body_area.y1
+    lead = _rect(far.x1, far.y1 if outward > 0 else far.y2, far.x2,
+                 body_edge + outward * (DEVICE_CLEAR + FEED_TAP))
     add("metal2", lead)
-    tip_area = _rect(lead.x1, lead.y2 - LEAD if outward > 0 else lead.y1, lead.x2,
-                     lead.y2 if outward > 0 else lead.y1 + LEAD)
-    plan.labels.append(("vdd", "metal2", frame.rect(tip_area), 4))
+
+    # tap of the feed node, up to TopMetal1
+    tap = _rect(lead.x1, body_edge + outward * DEVICE_CLEAR, lead.x2,
+                body_edge + outward * (DEVICE_CLEAR + FEED_TAP))
+    plan.stack(frame.rect(tap), "metal2", "metal6")
+    plan.feed_taps.append(frame.rect(tap))
+    plan.nets.append(("vdd", "metal6", frame.rect(tap)))
     plan.keep.append(frame.rect(_grow(body_area, DEVICE_CLEAR)))
 
     block = magic.bounds([landing, plate, post, body_area, lead])
@@ -594,6 +621,20 @@ def floorplan(sizing: dict, devices: Devices, rules: dict[str, float]) -> Plan:
     core = _rect(length / 2 - CORE_WIDTH / 2, -band + LANDING / 2,
                  length / 2 + CORE_WIDTH / 2, -band + LANDING / 2 - CORE_HEIGHT)
     plan.parts["obt_core"] = core
+
+    # feed node: both stub resistors' far ends joined on TopMetal1 above the top band
+    band_top = edge(geometry) + BAND_CLEAR + PITCH
+    route_y = band_top + devices.stub_contact.y2 + rules["TM1_b"] + 0.5
+    taps = sorted(plan.feed_taps, key=lambda area: area.x1)
+    if len(taps) != 2:
+        raise LayoutError(f"rtps60: {len(taps)} stub resistor taps, not two")
+    route = _rect(taps[0].x1, route_y, taps[-1].x2, route_y + FEED_WIDTH)
+    plan.add("metal6", route, "vdd")
+    for tap in taps:
+        plan.add("metal6", _rect(tap.x1, tap.y1, tap.x2, route.y2), "vdd")
+    middle = (route.x1 + route.x2) / 2
+    plan.labels.append(("vdd", "metal6", _rect(middle - 1, route.y1, middle + 1, route.y2), 4))
+    plan.parts["feed_node"] = route
 
     # one ground label, on a tab stack
     tab = plan.posts[0]
