@@ -314,3 +314,11 @@ def test_both_crossings_overlap_alike(plan):
         areas[line] = sum(overlap(riser, area) for area in tm1)
     assert areas["obt_line_a"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)
     assert areas["feed_stub_b"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)
+
+
+def test_a_line_over_a_block_is_refused(plan):
+    crowded = copy.deepcopy(plan)
+    x, y = crowded.lines["feed_stub_a"].points[2]
+    crowded.parts["dc_block_a"] = magic.Rect(x - 5, y - 5, x + 5, y + 5)
+    with pytest.raises(LayoutError, match="feed_stub_a runs over dc_block_a"):
+        rtps60.check_overlaps(crowded)

@@ -12,7 +12,7 @@ import klayout.db as db
 from nilgai_shift import cscpw, magic
 from nilgai_shift import stack as stacks
 from nilgai_shift.layout import rtps_load
-from nilgai_shift.layout.rtps_load import METALS, VIA_INSET, VIA_SMALLEST, LayoutError
+from nilgai_shift.layout.rtps_load import METALS, VIA_INSET, LayoutError
 from nilgai_shift.layout.tcl import Script, snap
 
 Rect = magic.Rect
@@ -451,8 +451,7 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     for name, points in ((names["free_name"], free_points), (names["cross_name"], cross_points)):
         kind = names["kinds"][name]
         if kind == "stub":
-            cold_block(plan, devices, frame, name, points[-1], points[-2], names["side"],
-                       names["net"])
+            cold_block(plan, devices, frame, name, points[-1], points[-2], names["net"])
         else:
             tip = points[-1]
             landing = _rect(tip[0] - LANDING, tip[1] - LANDING / 2, tip[0], tip[1] + LANDING / 2)
@@ -513,7 +512,7 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
 
 
 def cold_block(plan: Plan, devices: Devices, frame: Frame, name: str, tip: tuple,
-               before: tuple, side: str, net: str) -> None:
+               before: tuple, net: str) -> None:
     """Stub end: landing, capacitor to ground beyond it, rppd to vdd outward of it."""
     direction = -1 if tip[0] < before[0] else 1
     outward = 1 if tip[1] > 0 else -1
@@ -723,14 +722,10 @@ def check_overlaps(plan: Plan) -> None:
             if _overlap(solid[first], solid[second]):
                 raise LayoutError(f"rtps60: {first} and {second} overlap")
     for name, line in plan.lines.items():
-        for p, q in zip(line.points, line.points[1:]):
-            band = segment(p, q, line.width)
+        for band in path_rects(line.points, line.width):
             for other, area in solid.items():
-                if other.startswith(name) or _overlap(band, area) is False:
-                    continue
-                if other.startswith("load_") and other[-1] == name[-1] and name.startswith("series"):
-                    continue
-                raise LayoutError(f"rtps60: {name} runs over {other}")
+                if not other.startswith(name) and _overlap(band, area):
+                    raise LayoutError(f"rtps60: {name} runs over {other}")
 
 
 # ---------------------------------------------------------------------------
@@ -866,10 +861,6 @@ def devices_from(cells: dict[str, magic.MagCell], load: Script) -> Devices:
         resistor_low=ends["low"], resistor_high=ends["high"])
 
 
-def paint_stack(script: Script, area: Rect, bottom: str, top: str) -> None:
-    rtps_load.stack(script, area, bottom, top)
-
-
 def cell_script(plan: Plan, region: db.Region, gds: pathlib.Path) -> Script:
     script = Script()
     script.line("units microns")
@@ -893,7 +884,7 @@ def cell_script(plan: Plan, region: db.Region, gds: pathlib.Path) -> Script:
     for layer, area in plan.paint:
         script.paint(layer, area.x1, area.y1, area.x2, area.y2)
     for bottom, top, area in plan.vias:
-        paint_stack(script, area, bottom, top)
+        rtps_load.stack(script, area, bottom, top)
     for text, layer, area, index in plan.labels:
         script.label(text, layer, area.x1, area.y1, area.x2, area.y2, index)
     script.line("save rtps60")
