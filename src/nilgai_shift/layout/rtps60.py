@@ -54,6 +54,7 @@ SLOT_PITCH     = 12.0
 SLOT_MARGIN    = 2.0
 
 DBU            = 0.001
+DEVICE_NAMES   = ("dc_block", "stub_capacitor", "stub_resistor")
 COUPLER_CELL   = "rtps60_coupler"
 
 
@@ -921,14 +922,7 @@ def write_scripts(sizing: dict, folder: pathlib.Path, gds: pathlib.Path,
     script = device_script(sizing)
     (folder / "rtps60_devices.tcl").write_text(script.text())
     output = magic.run(folder / "rtps60_devices.tcl", sizing["design"]["kit"], folder)
-    cells = dict(load_cells)
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "DEVICE":
-            cells[words[1]] = magic.read_mag(folder / f"{words[2]}.mag")
-    missing = {"dc_block", "stub_capacitor", "stub_resistor"} - set(cells)
-    if missing:
-        raise magic.MagicError(f"magic: no cell drawn for {', '.join(sorted(missing))}")
+    cells = {**load_cells, **rtps_load.device_cells(output, folder, DEVICE_NAMES)}
     devices = devices_from(cells, load)
     plan = floorplan(sizing, devices, rules)
     region = plane_region(plan)

@@ -134,13 +134,16 @@ def device_script(sizing: dict) -> Script:
     return script
 
 
-def device_cells(output: str, folder: pathlib.Path) -> dict[str, magic.MagCell]:
+def device_cells(output: str, folder: pathlib.Path,
+                 names: tuple[str, ...] = ("varactor", "resistor", "capacitor")
+                 ) -> dict[str, magic.MagCell]:
+    """The cells that a device script reported drawing, read from FOLDER, by instance name."""
     cells = {}
     for line in output.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "DEVICE":
             cells[words[1]] = magic.read_mag(folder / f"{words[2]}.mag")
-    missing = {"varactor", "resistor", "capacitor"} - set(cells)
+    missing = set(names) - set(cells)
     if missing:
         raise magic.MagicError(f"magic: no cell drawn for {', '.join(sorted(missing))}")
     return cells
