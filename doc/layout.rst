@@ -22,11 +22,11 @@ the coupler's ground return is tied to the plane along its whole length and not
 at its corners alone. Nothing but the fingers lies under the coupler.
 
 Each loaded end carries a junction pad: the strip runs on 24 um beyond the
-coupler end on TopMetal2 alone (about 50 ohm over the plane), and its branches
-start from that pad. The series line leaves the
-pad's outer edge and ends on the rf pad of its rtps_load. One long line rises
-freely from the pad, away from the other strip, and the other long line leaves
-towards the other strip's port path and crosses it. The right end (strip 1's far
+coupler end on TopMetal2 alone, about 51 ohm over the plane by the reviewer's
+solve (Design review, section 6), and its branches start from that pad. The
+series line leaves the pad's outer edge and ends on the rf pad of its rtps_load.
+One long line rises freely from the pad, away from the other strip, and the
+other long line leaves towards the other strip's port path and crosses it. The right end (strip 1's far
 end, net rf_a) is drawn first; the left end (strip 2's near end, net rf_b) is the
 right end turned by 180 deg about the coupler's centre, with its long lines
 exchanged, so the two loads, series lines, DC blocks and port paths are alike.
@@ -55,12 +55,12 @@ the two OBT lines cannot meet at one core while rf_in and rf_out both reach the
 cell edge without one crossing. One port path is therefore crossed by an OBT line
 and the other by a feed stub. Each port path leaves its strip on TopMetal2, runs
 on TopMetal1 alone for 15 um under the crossing line, which stays on TopMetal2,
-rises again, turns away from the coupler and reaches its DC block. Under the crossing line the
-TopMetal1 narrows to a neck whose width is 16 um2 over the crossing line's width
-(3.0 um under the OBT line, 3.8 um under the feed stub), so that both crossings
-overlap by the same area and couple alike. The DC block's top
-plate is on the strip side; its bottom plate leads through a via stack to a
-TopMetal2 lead that ends at the cell edge with the port label.
+rises again, turns away from the coupler and reaches its DC block. Under the
+crossing line the TopMetal1 narrows to a neck whose width is 16 um2 over the
+crossing line's width (3.0 um under the OBT line, 3.8 um under the feed stub),
+so that both crossings overlap by the same area and couple alike. The DC
+block's top plate is on the strip side; its bottom plate leads through a via
+stack to a TopMetal2 lead that ends at the cell edge with the port label.
 
 The feed stubs lie in the top band. Each turns in its own half of the band and
 runs back out, so that it ends over the column of its load, where the cold-end
@@ -117,8 +117,8 @@ The pins are labelled in the top cell, each on metal of its own layer there.
 
 vctrl comes out in two pieces, which the level above joins (joined in the
 sign-off configuration). It carries DC only, and a route between the loads
-inside the cell would cross a band between a line and its plane. rf_a and rf_b are labelled on the
-junction pads and on the coupler strips. In LVS each strip is one net with its
+inside the cell would cross a band between a line and its plane. rf_a and rf_b
+are labelled on the junction pads and on the coupler strips. In LVS each strip is one net with its
 series line, load, feed stub, OBT line, capacitors and resistor, as in the
 schematic (templates/cells/rtps60.spice.j2), where the lines are wires.
 
@@ -128,7 +128,8 @@ schematic (templates/cells/rtps60.spice.j2), where the lines are wires.
 The emitter refuses a geometry before Magic runs, with one line per fault. It
 checks the coupler against the kit's width and spacing rules (TM2.a, TM2.b,
 TM2.bR, TV2.a, TV2.c, TV2.d, Mn.a, Mn.b and the wide-metal spacings), the line
-widths against TM2.a and their run pitch against TM2.bR, the Metal1 plane
+widths against TM2.a and their run pitch against TM2.bR, the TopMetal1 necks
+under the crossings against TM1.a, the Metal1 plane
 against Slt.c by square erosion as the kit's deck sizes it, the plane and all
 ground stacks as one ground, the spacing of every pair of shapes of different
 nets on TopMetal1 and TopMetal2, every label on its own metal in the top cell,
