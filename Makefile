@@ -73,7 +73,10 @@ check-strips: gds
 # Pictures of the drawn cells, to look at rather than commit.
 pictures: gds
 	mkdir -p build/plots
-	for cell in $(CELLS); do $(TOOL) picture $(GDS)/$$cell.gds build/plots/$${cell}_layout.png; done
+	for cell in $(CELLS); do \
+	  PYTHONPATH=src $(PYTHON) -m nilgai_shift.layout.picture $(GDS)/$$cell.gds build/plots/$${cell}_layout.png \
+	    || exit 1; \
+	done
 
 plots: size
 	$(TOOL) plot --build $(BUILD) --plots build/plots

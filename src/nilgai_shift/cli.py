@@ -14,7 +14,7 @@ import tempfile
 from nilgai_shift import (agreement, compare, coupled, coupler, cscpw, description, drawn, evenodd,
                           field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
                           report, spec, stack, stripcap, touchstone)
-from nilgai_shift.layout import gds, measure, picture, rtps60, rtps_load
+from nilgai_shift.layout import gds, measure, rtps60, rtps_load
 
 SIZING_VERSION = 4
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
@@ -502,13 +502,6 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     step.set_defaults(run=report_sparam)
 
-    step = steps.add_parser("picture", help="draw a GDS layout into a PNG file")
-    step.add_argument("gds", type=pathlib.Path)
-    step.add_argument("png", type=pathlib.Path)
-    step.add_argument("--cell")
-    step.set_defaults(run=lambda args: print(
-        f"picture: {args.png}: {picture.render(args.gds, args.png, args.cell)['cell']}"))
-
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")
     step.set_defaults(run=markers)
@@ -525,7 +518,7 @@ def main(argv: list[str] | None = None) -> int:
             drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
             coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,
             models.ModelsError, linecheck.CheckError, agreement.AgreementError,
-            touchstone.TouchstoneError, stripcap.StripCapError, picture.PictureError,
+            touchstone.TouchstoneError, stripcap.StripCapError,
             measure.MeasureError) as error:
         print(f"nilgai-shift: {error}", file=sys.stderr)
         return 2
