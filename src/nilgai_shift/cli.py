@@ -341,22 +341,6 @@ def check_analytic(args) -> None:
                         f"bench figures unlike the Touchstone files: {', '.join(mismatched) or 'none'}")
 
 
-def report_lines(args) -> None:
-    build = args.build or pathlib.Path("build/rtps60")
-    sizing = read_sizing(build)
-    path = build / "line_checks.json"
-    try:
-        checks = json.loads(path.read_text())
-    except OSError as error:
-        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift check-lines") from error
-    except json.JSONDecodeError as error:
-        raise StepError(f"{path}: garbled: {error}") from error
-    source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines in {build}, "
-              f"tabulated on {datetime.date.today().isoformat()}")
-    args.out.write_text(report.lines_tables(sizing, checks, source))
-    print(f"wrote {args.out}")
-
-
 def _json(path: pathlib.Path, hint: str):
     try:
         return json.loads(path.read_text())
@@ -364,6 +348,16 @@ def _json(path: pathlib.Path, hint: str):
         raise StepError(f"{path}: cannot read: {error.strerror}; {hint}") from error
     except json.JSONDecodeError as error:
         raise StepError(f"{path}: garbled: {error}") from error
+
+
+def report_lines(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    checks = _json(build / "line_checks.json", "run nilgai-shift check-lines")
+    source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines in {build}, "
+              f"tabulated on {datetime.date.today().isoformat()}")
+    args.out.write_text(report.lines_tables(sizing, checks, source))
+    print(f"wrote {args.out}")
 
 
 def report_layout(args) -> None:
@@ -394,13 +388,7 @@ def report_sparam(args) -> None:
     source = f"the sparam bench of {args.signoff}, extracted loads, tabulated on {today}"
     (args.out / "sparam_extracted.rst").write_text(
         report.sparam_tables(figures, sizing["load"]["code_table"], source))
-    path = build / "analytic.json"
-    try:
-        result = json.loads(path.read_text())
-    except OSError as error:
-        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift check-analytic") from error
-    except json.JSONDecodeError as error:
-        raise StepError(f"{path}: garbled: {error}") from error
+    result = _json(build / "analytic.json", "run nilgai-shift check-analytic")
     (args.out / "sparam_analytic.rst").write_text(report.analytic_table(
         result, f"nilgai-shift check-analytic in {build}, schematic loads at "
                 f"{result.get('corner')}, tabulated on {today}"))
