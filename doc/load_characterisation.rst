@@ -167,7 +167,7 @@ At code 0 the extracted C is within 1 % of the schematic's and Q is 4 to 14 % lo
 5.2 Hand estimate of C_max
 --------------------------
 
-The hand estimate is the oxide capacitance of the gate area plus the overlap and outer fringe capacitances, computed by src/nilgai_shift/hand.py from the parameters of the kit's PSP model card for sg13_lv_nmos with rfmode=1, read from the kit's files at run time. The oxide is 2.24 nm thick (15.4 fF/um2), and in rfmode the model widens each finger by 0.47 um. The test test_hand_estimate_against_simulation compares it with C_gg of the bare varactor array at V_GS = 1.2 V from an ngspice .ac run at 100 MHz. The figures below come from that test's run on 2026-12-20 on the design point of this commit.
+The hand estimate is the oxide capacitance of the gate area plus the overlap and outer fringe capacitances, computed by src/nilgai_shift/load/hand.py from the parameters of the kit's PSP model card for sg13_lv_nmos with rfmode=1, read from the kit's files at run time. The oxide is 2.24 nm thick (15.4 fF/um2), and in rfmode the model widens each finger by 0.47 um. The test test_hand_estimate_against_simulation compares it with C_gg of the bare varactor array at V_GS = 1.2 V from an ngspice .ac run at 100 MHz. The figures below come from that test's run on 2026-12-20 on the design point of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ In series with the 1.37 pF decoupling capacitor, 211.9 fF gives 183.5 fF. The sc
 5.3 Series line of the bench
 ----------------------------
 
-The phase and loss that the bench prints come from the LTRA in ngspice. The package computes the same line in closed form (src/nilgai_shift/rtps.py), and the test test_line_in_ngspice_matches_the_python_line applies it to the load impedance that the bench reads at each code. The two agree within 0.05 deg and 0.01 dB at every code.
+The phase and loss that the bench prints come from the LTRA in ngspice. The package computes the same line in closed form (src/nilgai_shift/rtps/analysis.py), and the test test_line_in_ngspice_matches_the_python_line applies it to the load impedance that the bench reads at each code. The two agree within 0.05 deg and 0.01 dB at every code.
 
 6 Open points
 =============

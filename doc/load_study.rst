@@ -361,7 +361,7 @@ The C-V step of the varactor is steep, so a linear table of control voltages put
 
 On the extracted netlist at tt the steps run from 5.5 to 6.8 deg about their mean of 5.9 deg (sign-off run of rtps_load: reflective load of the RTPS, section 4). The table is made at tt, and the DAC gives the same voltages at every corner, while V_GS = VDD - vctrl moves with VDD by -0.12 V at ss_hot and +0.12 V at ff_cold. At ss_hot most of the range therefore falls in codes 0 to 8, and at ff_cold code 15 alone takes 41 deg. The calibration map of the OBT is built on the steps that the test measures, and this shift is what it must carry.
 
-The sizing step refuses a load whose phase changes by less than 1 deg over the control range, a phase that is not monotonic in vctrl, a table in which two codes fall on one 0.1 mV step, and a series line that breaks the rule of section 2.2. The tests of tests/test_load.py and tests/test_flow.py hold a case of each.
+The sizing step refuses a load whose phase changes by less than 1 deg over the control range, a phase that is not monotonic in vctrl, a table in which two codes fall on one 0.1 mV step, and a series line that breaks the rule of section 2.2. The tests of tests/load/test_load.py and tests/test_flow.py hold a case of each.
 
 5 Attempts at the phase and loss rows
 =====================================
@@ -402,6 +402,6 @@ The levers for the next attempts, in the order they are expected to pay, are lis
 6 Tests and runs
 ================
 
-The analytic phase shifter and line are tested against hand cases in tests/test_rtps.py: the range 2 (atan(sqrt(r)) - atan(1/sqrt(r))) of a lossless load centred on 50 ohm, 90 deg at r = 5.83, the same range with the slope reversed when C_max and C_min swap, equation III-27 against a hand case, and the short and quarter-wave lines. The series line of the load bench (an ngspice LTRA) agrees with the package's line on the same load within 0.05 deg and 0.01 dB per code (test_line_in_ngspice_matches_the_python_line). The search's picks, the code table and the sweeps are tested in tests/test_load.py and tests/test_drawn.py, with unequal values in both orders wherever a best is picked.
+The analytic phase shifter and line are tested against hand cases in tests/rtps/test_analysis.py: the range 2 (atan(sqrt(r)) - atan(1/sqrt(r))) of a lossless load centred on 50 ohm, 90 deg at r = 5.83, the same range with the slope reversed when C_max and C_min swap, equation III-27 against a hand case, and the short and quarter-wave lines. The series line of the load bench (an ngspice LTRA) agrees with the package's line on the same load within 0.05 deg and 0.01 dB per code (test_line_in_ngspice_matches_the_python_line). The search's picks, the code table and the sweeps are tested in tests/load/test_load.py and tests/load/test_drawn.py, with unequal values in both orders wherever a best is picked.
 
 The sweep decks use ngspice's KLU solver, because SPARSE spends most of a run reordering a matrix of so many copies. On a deck of varactors the two solvers agree within 1e-6 (test_klu_agrees_with_sparse_on_varactors).

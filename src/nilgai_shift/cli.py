@@ -11,10 +11,12 @@ import shutil
 import sys
 import tempfile
 
-from nilgai_shift import (agreement, compare, coupled, coupler, cscpw, description, drawn, evenodd,
-                          field2d, linecheck, load, magic, microstrip, models, netlist, ngspice, plots, render,
-                          report, spec, stack, stripcap, touchstone)
-from nilgai_shift.layout import gds, measure, rtps60, rtps_load
+from nilgai_shift import buildfiles, description, magic, ngspice, plots, render, report, spec
+from nilgai_shift.layout import gds, measure, rtps60, rtps_load, stripcap
+from nilgai_shift.lines import (coupled, coupler, cscpw, evenodd, field2d, linecheck, microstrip,
+                                models, netlist, stack)
+from nilgai_shift.load import compare, drawn, study
+from nilgai_shift.rtps import agreement, touchstone
 
 SIZING_VERSION = 4
 LIMITS         = pathlib.Path("signoff") / "rtps60.limits.toml"
@@ -45,14 +47,10 @@ def write_files(folder: pathlib.Path, files: dict[str, str]) -> None:
 
 def read_sizing(build: pathlib.Path) -> dict:
     path = build / "sizing.json"
-    try:
-        sizing = json.loads(path.read_text())
-    except OSError as error:
-        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift size first") from error
-    except json.JSONDecodeError as error:
-        raise StepError(f"{path}: garbled: {error}") from error
-    if sizing.get("version") != SIZING_VERSION:
-        raise StepError(f"{path}: version {sizing.get('version')}, expected {SIZING_VERSION}")
+    sizing = buildfiles.read_json(path, "run nilgai-shift size first")
+    version = sizing.get("version") if isinstance(sizing, dict) else None
+    if version != SIZING_VERSION:
+        raise StepError(f"{path}: version {version}, expected {SIZING_VERSION}")
     return sizing
 
 
@@ -60,12 +58,12 @@ def read_sizing(build: pathlib.Path) -> dict:
 # Steps
 # ---------------------------------------------------------------------------
 
-def budget(design: description.Description, limits: pathlib.Path) -> load.Budget:
-    return load.Budget(line_quality=design.budget.line_quality,
-                       coupler_loss_db=design.budget.coupler_loss_db,
-                       blocks_and_obt_db=design.budget.blocks_and_obt_db,
-                       loss_limit_db=spec.limit(limits, "insertion_loss", "max"),
-                       phase_limit_deg=spec.limit(limits, "phase_range", "min"))
+def budget(design: description.Description, limits: pathlib.Path) -> study.Budget:
+    return study.Budget(line_quality=design.budget.line_quality,
+                        coupler_loss_db=design.budget.coupler_loss_db,
+                        blocks_and_obt_db=design.budget.blocks_and_obt_db,
+                        loss_limit_db=spec.limit(limits, "insertion_loss", "max"),
+                        phase_limit_deg=spec.limit(limits, "phase_range", "min"))
 
 
 def size(args) -> None:
@@ -74,15 +72,15 @@ def size(args) -> None:
     build = args.build or pathlib.Path("build") / design.name
     corners = spec.corners(args.limits)
     frequency_hz = design.frequency_ghz * 1e9
-    volts, impedances = load.characterise(record["load"], "imos", corners, build / "runs" / "size",
-                                          str(args.description), frequency_hz, design.vdd_v)
-    estimate = load.figures(volts, impedances, record["load"]["series_line"],
-                            budget(design, args.limits), frequency_hz)
+    volts, impedances = study.characterise(record["load"], "imos", corners, build / "runs" / "size",
+                                           str(args.description), frequency_hz, design.vdd_v)
+    estimate = study.figures(volts, impedances, record["load"]["series_line"],
+                             budget(design, args.limits), frequency_hz)
     if estimate["line"]["rule_product"] >= 1:
         raise StepError(f"{args.description}: load.series_line: w C_max Z0 tan(theta) = "
                         f"{estimate['line']['rule_product']:.3g} is not below 1")
     typical = estimate["corners"][corners[0].name]
-    table = load.code_table(volts, typical["phase_deg"])
+    table = study.code_table(volts, typical["phase_deg"])
     lines = models.size_lines(design, design.kit, frequency_hz)
     print(f"size: coupler and lines modelled in {lines['line_timing']['seconds']} s")
     sizing = {
@@ -112,41 +110,41 @@ def study_load(args) -> None:
     common = (corners, frequency_hz, design.vdd_v, limits)
 
     # schematic passes
-    first = load.first_pass(runs / "first", source, *common)
-    loads = load.finalists(first, record["load"]["bias_resistor"], record["load"]["decoupling"])
-    second = load.second_pass(runs / "second", source, loads, *common)
+    first = study.first_pass(runs / "first", source, *common)
+    loads = study.finalists(first, record["load"]["bias_resistor"], record["load"]["decoupling"])
+    second = study.second_pass(runs / "second", source, loads, *common)
 
     # drawn and extracted loads
-    candidates = load.drawn_candidates(first, record["load"], rtps_load.DRAWABLE)
+    candidates = study.drawn_candidates(first, record["load"], rtps_load.DRAWABLE)
     print(f"load study: third pass, {len(candidates)} loads drawn and extracted")
     drawings = build / "study" / "drawn"
     sizing = {"design": {"kit": design.kit}}
     drawn.draw_all([({**sizing, "load": entry}, drawings / name, name)
                     for name, entry in candidates.items()])
     netlists = drawn.extract(drawings, list(candidates), args.limits)
-    third = load.judge(runs / "third", "drawn loads, extracted", source, netlists,
-                       {name: ("imos", entry) for name, entry in candidates.items()}, *common)
+    third = study.judge(runs / "third", "drawn loads, extracted", source, netlists,
+                        {name: ("imos", entry) for name, entry in candidates.items()}, *common)
 
     # detail of the choice and of the best A-MOS load
-    best = load.chosen(third)
-    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "chosen", source,
-                                          frequency_hz, design.vdd_v,
-                                          netlist=(best["name"], netlists[best["name"]]))
-    detail = load.figures(volts, impedances, best["line"], limits, frequency_hz)
-    volts, impedances = load.characterise(best["load"], "imos", corners, runs / "schematic",
-                                          source, frequency_hz, design.vdd_v)
-    schematic = load.figures(volts, impedances, best["line"], limits, frequency_hz)
+    best = study.chosen(third)
+    volts, impedances = study.characterise(best["load"], "imos", corners, runs / "chosen", source,
+                                           frequency_hz, design.vdd_v,
+                                           netlist=(best["name"], netlists[best["name"]]))
+    detail = study.figures(volts, impedances, best["line"], limits, frequency_hz)
+    volts, impedances = study.characterise(best["load"], "imos", corners, runs / "schematic",
+                                           source, frequency_hz, design.vdd_v)
+    schematic = study.figures(volts, impedances, best["line"], limits, frequency_hz)
     amos = next(row for row in second if row["connection"] == "amos")
-    volts, impedances = load.characterise(amos["load"], "amos", corners, runs / "amos",
-                                          source, frequency_hz, design.vdd_v)
-    study = {
-        "source": source, "phase_margin_deg": load.PHASE_MARGIN_DEG,
+    volts, impedances = study.characterise(amos["load"], "amos", corners, runs / "amos",
+                                           source, frequency_hz, design.vdd_v)
+    findings = {
+        "source": source, "phase_margin_deg": study.PHASE_MARGIN_DEG,
         "budget": dataclasses.asdict(limits), "corners": [corner.name for corner in corners],
         "first_pass": first, "second_pass": second, "third_pass": third, "chosen": best,
         "chosen_detail": detail, "chosen_schematic": schematic,
-        "amos_detail": load.figures(volts, impedances, amos["line"], limits, frequency_hz),
+        "amos_detail": study.figures(volts, impedances, amos["line"], limits, frequency_hz),
     }
-    write_files(build / "study", {"load_study.json": json.dumps(study, indent=1) + "\n"})
+    write_files(build / "study", {"load_study.json": json.dumps(findings, indent=1) + "\n"})
     line = best["line"]
     print(f"load study: chosen {best['load']['varactor']} with a {line['impedance_ohm']:g} ohm, "
           f"{line['length_deg']:g} deg line: phase range {min(line['phase_range_deg'].values()):.1f}"
@@ -341,19 +339,10 @@ def check_analytic(args) -> None:
                         f"bench figures unlike the Touchstone files: {', '.join(mismatched) or 'none'}")
 
 
-def _json(path: pathlib.Path, hint: str):
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise StepError(f"{path}: cannot read: {error.strerror}; {hint}") from error
-    except json.JSONDecodeError as error:
-        raise StepError(f"{path}: garbled: {error}") from error
-
-
 def report_lines(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
-    checks = _json(build / "line_checks.json", "run nilgai-shift check-lines")
+    checks = buildfiles.read_json(build / "line_checks.json", "run nilgai-shift check-lines")
     source = (f"nilgai-shift size {sizing['source']} and nilgai-shift check-lines in {build}, "
               f"tabulated on {datetime.date.today().isoformat()}")
     args.out.write_text(report.lines_tables(sizing, checks, source))
@@ -363,9 +352,10 @@ def report_lines(args) -> None:
 def report_layout(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
-    plan = _json(build / "layout" / "rtps60_plan.json", "run nilgai-shift layout")
-    strips = _json(build / "strip_shield.json", "run nilgai-shift check-strips")
-    signoff = _json(args.signoff / "report.json", "run signoff run signoff/rtps60.toml")
+    plan = buildfiles.read_json(build / "layout" / "rtps60_plan.json", "run nilgai-shift layout")
+    strips = buildfiles.read_json(build / "strip_shield.json", "run nilgai-shift check-strips")
+    signoff = buildfiles.read_json(args.signoff / "report.json",
+                                   "run signoff run signoff/rtps60.toml")
     try:
         area = float(signoff["figures"]["rtps60.area_um2"])
     except (KeyError, TypeError, ValueError) as error:
@@ -388,7 +378,7 @@ def report_sparam(args) -> None:
     source = f"the sparam bench of {args.signoff}, extracted loads, tabulated on {today}"
     (args.out / "sparam_extracted.rst").write_text(
         report.sparam_tables(figures, sizing["load"]["code_table"], source))
-    result = _json(build / "analytic.json", "run nilgai-shift check-analytic")
+    result = buildfiles.read_json(build / "analytic.json", "run nilgai-shift check-analytic")
     (args.out / "sparam_analytic.rst").write_text(report.analytic_table(
         result, f"nilgai-shift check-analytic in {build}, schematic loads at "
                 f"{result.get('corner')}, tabulated on {today}"))
@@ -500,8 +490,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (description.DescriptionError, StepError, magic.MagicError, gds.GdsError,
-            load.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
+    except (buildfiles.BuildFileError, description.DescriptionError, StepError, magic.MagicError,
+            gds.GdsError, study.LoadError, ngspice.NgspiceError, spec.SpecError, compare.CompareError,
             plots.PlotError, report.ReportError, rtps_load.LayoutError,
             drawn.DrawnError, stack.StackError, cscpw.ModelError, coupler.SynthesisError,
             coupled.LineError, netlist.NetlistError, field2d.FieldError, evenodd.EvenOddError,

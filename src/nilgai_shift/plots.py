@@ -2,7 +2,6 @@
 # plots.py : pictures of the load for the designer
 # ---------------------------------------------------------------------------
 
-import json
 import pathlib
 
 import matplotlib
@@ -13,20 +12,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
+from nilgai_shift import buildfiles
+
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
 
 class PlotError(Exception):
     pass
-
-
-def _read(path: pathlib.Path) -> dict:
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise PlotError(f"{path}: cannot read: {error.strerror}") from error
-    except json.JSONDecodeError as error:
-        raise PlotError(f"{path}: garbled: {error}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -35,8 +27,8 @@ def _read(path: pathlib.Path) -> dict:
 
 def load_curves(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
     """C, Q, phase and loss along the control sweep, and a Smith chart."""
-    curves = _read(build / "load_curves.json")
-    sizing = _read(build / "sizing.json")
+    curves = buildfiles.read_json(build / "load_curves.json")
+    sizing = buildfiles.read_json(build / "sizing.json")
     table = np.array(sizing["load"]["code_table"])
     volts = np.array(curves["volts"])
     line = sizing["load"]["series_line"]
@@ -106,7 +98,7 @@ def load_curves(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]
 
 def load_study(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
     """Worst-corner phase range against worst-corner loss of every searched shape."""
-    study = _read(build / "study" / "load_study.json")
+    study = buildfiles.read_json(build / "study" / "load_study.json")
     folder.mkdir(parents=True, exist_ok=True)
     figure, axis = plt.subplots(figsize=(8, 6))
     groups = {
@@ -146,10 +138,10 @@ def load_study(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
 
 def coupler(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
     """Cross-section of the synthesised coupler and its S-parameters over frequency."""
-    from nilgai_shift import evenodd, linecheck, models, stack
-    from nilgai_shift.cscpw import Geometry, ModelError
+    from nilgai_shift.lines import evenodd, linecheck, models, stack
+    from nilgai_shift.lines.cscpw import Geometry, ModelError
 
-    sizing = _read(build / "sizing.json")
+    sizing = buildfiles.read_json(build / "sizing.json")
     try:
         record = sizing["coupler"]
         geometry = Geometry(**record["geometry"])
@@ -206,7 +198,7 @@ def coupler(build: pathlib.Path, folder: pathlib.Path) -> list[pathlib.Path]:
 def sparam(signoff: pathlib.Path, corners: list[str], folder: pathlib.Path,
            frequency_hz: float) -> list[pathlib.Path]:
     """S21 phase and loss against code at each corner, and S11 on a Smith chart."""
-    from nilgai_shift import rtps, touchstone
+    from nilgai_shift.rtps import analysis, touchstone
 
     runs = {}
     for corner in corners:
@@ -224,10 +216,10 @@ def sparam(signoff: pathlib.Path, corners: list[str], folder: pathlib.Path,
     for corner, networks in runs.items():
         index = int(np.argmin(np.abs(networks[0].f - frequency_hz)))
         s21 = np.array([network.s[index, 1, 0] for network in networks])
-        steps = rtps.unwrapped_phase_deg(s21)
+        steps = analysis.unwrapped_phase_deg(s21)
         codes = np.arange(len(networks))
         phase.plot(codes, steps - steps[0], "o-", color=COLOURS.get(corner), label=corner)
-        loss.plot(codes, rtps.loss_db(s21), "o-", color=COLOURS.get(corner), label=corner)
+        loss.plot(codes, analysis.loss_db(s21), "o-", color=COLOURS.get(corner), label=corner)
     phase.set_ylabel("S21 phase from code 0 (deg)")
     phase.legend()
     loss.set_ylabel("insertion loss (dB)")

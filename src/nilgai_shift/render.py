@@ -3,46 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import math
-import pathlib
-import types
 
-import jinja2
-
-from nilgai_shift import rtps
-
-TEMPLATES = pathlib.Path(__file__).resolve().parents[2] / "templates"
-
-
-def microns(value: float) -> str:
-    return f"{value:.4g}u"
-
-
-def general(value: float) -> str:
-    return f"{value:.6g}"
-
-
-def environment(folder: pathlib.Path = TEMPLATES) -> jinja2.Environment:
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    env.filters["um"] = microns
-    env.filters["g"] = general
-    return env
-
-
-def _record(mapping: dict) -> types.SimpleNamespace:
-    return types.SimpleNamespace(**mapping)
-
-
-def cell_context(load: dict, source: str) -> dict:
-    varactor = dict(load["varactor"])
-    varactor["instance_width_um"] = varactor["finger_width_um"] * varactor["fingers_per_instance"]
-    return {
-        "source":    source,
-        "cell_name": "rtps_load",
-        "varactor":  _record(varactor),
-        "resistor":  _record(load["bias_resistor"]),
-        "capacitor": _record(load["decoupling"]),
-    }
+from nilgai_shift import spice
+from nilgai_shift.load import study
+from nilgai_shift.rtps import analysis
 
 
 def load_context(sizing: dict, source: str) -> dict:
@@ -50,17 +14,17 @@ def load_context(sizing: dict, source: str) -> dict:
     budget = sizing["budget"]
     frequency_hz = sizing["design"]["frequency_ghz"] * 1e9
     line = load["series_line"]
-    elements = rtps.line_elements(line["impedance_ohm"], math.radians(line["length_deg"]),
-                                  budget["line_quality"], frequency_hz)
-    context = cell_context(load, source)
+    elements = analysis.line_elements(line["impedance_ohm"], math.radians(line["length_deg"]),
+                                      budget["line_quality"], frequency_hz)
+    context = study.cell_context(load, source)
     context.update({
         "frequency_ghz": sizing["design"]["frequency_ghz"],
         "frequency_hz":  frequency_hz,
-        "line":          _record({**line, **elements}),
-        "budget":        _record({**budget, "fixed_db": budget["coupler_loss_db"]
-                                  + budget["blocks_and_obt_db"]}),
-        "reference_ohm": rtps.REFERENCE_OHM,
-        "codes":         [_record({"index": index, "volts": volts})
+        "line":          spice.record({**line, **elements}),
+        "budget":        spice.record({**budget, "fixed_db": budget["coupler_loss_db"]
+                                       + budget["blocks_and_obt_db"]}),
+        "reference_ohm": analysis.REFERENCE_OHM,
+        "codes":         [spice.record({"index": index, "volts": volts})
                           for index, volts in enumerate(load["code_table"])],
     })
     return context
@@ -83,22 +47,22 @@ def sparam_context(sizing: dict, source: str) -> dict:
         "source":         source,
         "frequency_ghz":  frequency_ghz,
         "lines_ghz":      sizing["coupler"]["per_unit_length"]["frequency_hz"] / 1e9,
-        "reference_ohm":  rtps.REFERENCE_OHM,
+        "reference_ohm":  analysis.REFERENCE_OHM,
         "obt_open_ohm":   round(obt["impedance_ohm"] / math.tan(math.radians(obt["length_deg"])), 1),
-        "sweep":          _record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
-                                   "start_hz": start * 1e9, "stop_hz": stop * 1e9,
-                                   "centre_index": centre}),
-        "dc_block":       _record(blocks["dc_block"]),
-        "stub_capacitor": _record(blocks["stub_capacitor"]),
-        "stub_resistor":  _record(blocks["stub_resistor"]),
-        "codes":          [_record({"index": index, "volts": volts})
+        "sweep":          spice.record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
+                                        "start_hz": start * 1e9, "stop_hz": stop * 1e9,
+                                        "centre_index": centre}),
+        "dc_block":       spice.record(blocks["dc_block"]),
+        "stub_capacitor": spice.record(blocks["stub_capacitor"]),
+        "stub_resistor":  spice.record(blocks["stub_resistor"]),
+        "codes":          [spice.record({"index": index, "volts": volts})
                            for index, volts in enumerate(sizing["load"]["code_table"])],
     }
 
 
 def render_all(sizing: dict, source: str) -> dict[str, str]:
     """Text of every cell and bench, keyed by its path under the build folder."""
-    env = environment()
+    env = spice.environment()
     context = load_context(sizing, source)
     return {
         "cells/rtps_load.spice": env.get_template("cells/rtps_load.spice.j2").render(context),

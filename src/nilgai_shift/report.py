@@ -4,7 +4,7 @@
 
 import pathlib
 
-from nilgai_shift import compare
+from nilgai_shift.load import compare
 
 CODES = 16
 

@@ -9,8 +9,9 @@ import pathlib
 
 import klayout.db as db
 
-from nilgai_shift import cscpw, magic
-from nilgai_shift import stack as stacks
+from nilgai_shift import magic
+from nilgai_shift.lines import cscpw
+from nilgai_shift.lines import stack as stacks
 from nilgai_shift.layout import rtps_load
 from nilgai_shift.layout.rtps_load import METALS, VIA_INSET, LayoutError
 from nilgai_shift.layout.tcl import Script, snap

@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------------------
+# spice.py : Jinja2 environment of the SPICE templates
+# ---------------------------------------------------------------------------
+
+import pathlib
+import types
+
+import jinja2
+
+TEMPLATES = pathlib.Path(__file__).resolve().parents[2] / "templates"
+
+
+def microns(value: float) -> str:
+    return f"{value:.4g}u"
+
+
+def general(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def environment(folder: pathlib.Path = TEMPLATES) -> jinja2.Environment:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env.filters["um"] = microns
+    env.filters["g"] = general
+    return env
+
+
+def record(mapping: dict) -> types.SimpleNamespace:
+    return types.SimpleNamespace(**mapping)

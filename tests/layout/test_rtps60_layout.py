@@ -1,0 +1,325 @@
+# ---------------------------------------------------------------------------
+# test_rtps60_layout.py : the phase shifter's floorplan and its refusals
+# ---------------------------------------------------------------------------
+
+import copy
+import dataclasses
+import json
+import pathlib
+
+import pytest
+
+from nilgai_shift import magic
+from nilgai_shift.lines import stack
+from nilgai_shift.layout import rtps60
+from nilgai_shift.layout.rtps_load import LayoutError
+
+CASES = pathlib.Path(__file__).parents[1] / "cases" / "rtps60"
+RULES = stack.rules()
+
+
+def sizing() -> dict:
+    return json.loads((CASES / "sizing.json").read_text())
+
+
+def devices() -> rtps60.Devices:
+    """Device outlines as Magic drew them for this sizing (see cases/rtps60/README)."""
+    data = json.loads((CASES / "devices.json").read_text())
+    values = {}
+    for field in dataclasses.fields(rtps60.Devices):
+        value = data[field.name]
+        if field.name == "load_pins":
+            value = {pin: (layer, magic.Rect(*area)) for pin, (layer, area) in value.items()}
+        elif isinstance(value, list):
+            value = magic.Rect(*value)
+        values[field.name] = value
+    return rtps60.Devices(**values)
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return rtps60.floorplan(sizing(), devices(), RULES)
+
+
+# ---------------------------------------------------------------------------
+# Paths
+# ---------------------------------------------------------------------------
+
+def test_three_runs_have_the_sized_length():
+    points = rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 670.32, 600.0, "stub")
+    assert rtps60.path_length(points) == pytest.approx(670.32, abs=1e-9)
+    assert points[2][0] == points[-1][0] == 300.0
+
+
+def test_three_runs_refuse_a_line_too_short_for_its_path():
+    with pytest.raises(LayoutError, match="too short"):
+        rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 200.0, 600.0, "stub")
+
+
+def test_three_runs_refuse_a_run_beyond_the_floorplan():
+    with pytest.raises(LayoutError, match="beyond"):
+        rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 900.0, 500.0, "stub")
+
+
+def test_two_runs_have_the_sized_length_and_end_outward():
+    points = rtps60.two_runs((500.0, 10.0), 1, 100.0, 590.0, 670.32, 250.0, "stub")
+    assert rtps60.path_length(points) == pytest.approx(670.32, abs=1e-9)
+    assert points[-1] == (590.0, 130.0)
+    assert points[2][0] == points[3][0] < 500.0
+
+
+def test_two_runs_refuse_a_turn_past_the_middle():
+    with pytest.raises(LayoutError, match="beyond"):
+        rtps60.two_runs((500.0, 10.0), 1, 100.0, 590.0, 670.32, 300.0, "stub")
+
+
+def test_two_runs_refuse_a_line_too_short_for_its_path():
+    with pytest.raises(LayoutError, match="too short"):
+        rtps60.two_runs((500.0, 10.0), 1, 100.0, 590.0, 200.0, 250.0, "stub")
+
+
+def test_a_path_is_grown_at_its_corners_only():
+    first, second = rtps60.path_rects([(0.0, 0.0), (10.0, 0.0), (10.0, 20.0)], 2.0)
+    assert (first.x1, first.x2) == (0.0, 11.0)
+    assert (second.y1, second.y2) == (-1.0, 20.0)
+    reverse = rtps60.path_rects([(10.0, 20.0), (10.0, 0.0), (0.0, 0.0)], 2.0)
+    assert (reverse[0].y1, reverse[0].y2) == (-1.0, 20.0)
+    assert (reverse[1].x1, reverse[1].x2) == (0.0, 11.0)
+
+
+def test_a_slanted_segment_is_refused():
+    with pytest.raises(LayoutError, match="axis-parallel"):
+        rtps60.segment((0.0, 0.0), (1.0, 1.0), 2.0)
+
+
+def test_the_left_end_is_the_right_end_turned_about_the_centre():
+    frame = rtps60.Frame(100.0, True)
+    assert frame.point((210.0, 5.0)) == (-10.0, -5.0)
+    area = frame.rect(magic.Rect(200.0, 1.0, 210.0, 4.0))
+    assert (area.x1, area.y1, area.x2, area.y2) == (-10.0, -4.0, 0.0, -1.0)
+
+
+# ---------------------------------------------------------------------------
+# Kit rules before Magic
+# ---------------------------------------------------------------------------
+
+def refused_before_magic(monkeypatch, tmp_path, changed: dict) -> str:
+    def no_magic(*args, **kwargs):
+        raise AssertionError("Magic ran on a geometry that breaks a rule")
+    monkeypatch.setattr(magic, "run", no_magic)
+    with pytest.raises(LayoutError) as error:
+        rtps60.write_scripts(changed, tmp_path, tmp_path / "x.gds", None, {})
+    assert not list(tmp_path.iterdir())
+    return str(error.value)
+
+
+def test_a_strip_spacing_under_the_kit_rule_is_refused_before_magic(monkeypatch, tmp_path):
+    changed = sizing()
+    changed["coupler"]["geometry"]["spacing"] = 1.5
+    assert "TM2.b" in refused_before_magic(monkeypatch, tmp_path, changed)
+
+
+def test_a_line_under_the_kit_width_is_refused_before_magic(monkeypatch, tmp_path):
+    changed = sizing()
+    changed["lines"]["series_line"]["width_um"] = 1.9
+    assert "TM2.a" in refused_before_magic(monkeypatch, tmp_path, changed)
+
+
+def test_a_finger_under_the_kit_width_is_refused_before_magic(monkeypatch, tmp_path):
+    changed = sizing()
+    changed["coupler"]["geometry"]["finger_width"] = 0.15
+    assert "Mn.a" in refused_before_magic(monkeypatch, tmp_path, changed)
+
+
+def test_the_sized_geometry_breaks_no_rule():
+    assert rtps60.rule_faults(sizing(), RULES) == []
+
+
+def square(x: float, y: float, side: float) -> magic.Rect:
+    return magic.Rect(x, y, x + side, y + side)
+
+
+def test_the_slit_rule_takes_a_plate_just_under_its_width():
+    assert rtps60.slit_faults([square(0, 0, 29.9)], "Metal1", 30.0) == []
+
+
+def test_the_slit_rule_refuses_a_plate_just_over_its_width():
+    assert len(rtps60.slit_faults([square(0, 0, 30.1)], "Metal1", 30.0)) == 1
+
+
+def test_the_slit_rule_sees_a_plate_made_of_two_strips():
+    strips = [magic.Rect(0, 0, 20, 40), magic.Rect(20, 0, 40, 40)]
+    assert rtps60.slit_faults(strips, "Metal1", 30.0)
+    assert rtps60.slit_faults(strips[::-1], "Metal1", 30.0)
+
+
+def test_the_drawn_plane_keeps_the_slit_rule_and_one_ground(plan):
+    region = rtps60.plane_region(plan)
+    assert rtps60.plane_faults(plan, region, RULES) == []
+
+
+def test_a_plane_without_slots_breaks_the_slit_rule(plan, monkeypatch):
+    monkeypatch.setattr(rtps60, "SLOT_PITCH", 60.0)
+    region = rtps60.plane_region(plan)
+    assert any("Slt.c" in fault for fault in rtps60.plane_faults(plan, region, RULES))
+
+
+def test_a_plane_piece_apart_from_the_ground_is_refused(plan):
+    lonely = copy.deepcopy(plan)
+    lonely.plane.append(magic.Rect(1000.0, 1000.0, 1020.0, 1020.0))
+    lonely.posts.append(magic.Rect(1005.0, 1005.0, 1011.0, 1011.0))
+    region = rtps60.plane_region(lonely)
+    assert any("apart from the ground" in fault
+               for fault in rtps60.plane_faults(lonely, region, RULES))
+
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+def test_every_line_has_its_sized_length(plan):
+    for name, line in plan.lines.items():
+        assert line.length == pytest.approx(line.target, abs=0.011), name
+
+
+def test_every_port_label_lands_on_metal_in_the_top_cell(plan):
+    assert rtps60.label_faults(plan) == []
+    ports = {text for text, _, _, index in plan.labels if index is not None}
+    assert ports == {"rf_in", "rf_out", "vctrl", "vdd", "gnd"}
+
+
+def test_a_label_off_its_metal_is_found(plan):
+    moved = copy.deepcopy(plan)
+    text, layer, area, index = moved.labels[0]
+    moved.labels[0] = (text, layer, magic.Rect(area.x1 + 2000, area.y1, area.x2 + 2000, area.y2),
+                       index)
+    assert len(rtps60.label_faults(moved)) == 1
+
+
+def test_a_label_on_another_metal_is_found(plan):
+    moved = copy.deepcopy(plan)
+    index = next(i for i, label in enumerate(moved.labels) if label[0] == "rf_in")
+    text, _, area, port = moved.labels[index]
+    moved.labels[index] = (text, "metal3", area, port)
+    assert len(rtps60.label_faults(moved)) == 1
+
+
+def test_each_load_sits_at_the_end_of_its_own_series_line(plan):
+    geometry = rtps60.coupler_geometry(sizing())
+    assert rtps60.load_faults(plan, devices(), geometry) == []
+    a, b = plan.lines["series_line_a"], plan.lines["series_line_b"]
+    assert a.points[0][0] >= geometry.length and a.points[0][1] > 0
+    assert b.points[0][0] <= 0 and b.points[0][1] < 0
+
+
+def test_swapped_loads_are_found(plan):
+    swapped = copy.deepcopy(plan)
+    places = {place[4]: index for index, place in enumerate(swapped.places)}
+    a, b = swapped.places[places["load_a"]], swapped.places[places["load_b"]]
+    swapped.places[places["load_a"]] = (a[0], b[1], b[2], b[3], "load_a")
+    swapped.places[places["load_b"]] = (b[0], a[1], a[2], a[3], "load_b")
+    geometry = rtps60.coupler_geometry(sizing())
+    assert len(rtps60.load_faults(swapped, devices(), geometry)) == 2
+
+
+def test_series_lines_on_swapped_strips_are_found(plan):
+    swapped = copy.deepcopy(plan)
+    a, b = swapped.lines["series_line_a"], swapped.lines["series_line_b"]
+    swapped.lines["series_line_a"], swapped.lines["series_line_b"] = (
+        dataclasses.replace(b, name="series_line_a"), dataclasses.replace(a, name="series_line_b"))
+    geometry = rtps60.coupler_geometry(sizing())
+    faults = rtps60.load_faults(swapped, devices(), geometry)
+    assert any("starts at" in fault for fault in faults)
+
+
+def test_the_parts_do_not_overlap_and_keep_the_core_area_free(plan):
+    core = plan.parts["obt_core"]
+    assert (core.x2 - core.x1) * (core.y2 - core.y1) == pytest.approx(
+        rtps60.CORE_WIDTH * rtps60.CORE_HEIGHT)
+    for layer, area in plan.paint:
+        assert not rtps60._overlap(area, core), layer
+
+
+def test_the_drawn_nets_keep_the_kit_spacing(plan):
+    assert rtps60.short_faults(plan, RULES) == []
+
+
+def test_a_line_over_a_ground_tab_is_found(plan):
+    shorted = copy.deepcopy(plan)
+    net, layer, area = next(entry for entry in shorted.nets if entry[0] == "gnd"
+                            and entry[1] == "metal7" and entry[2].x2 - entry[2].x1 < 20)
+    shorted.nets.append(("rf_a", "metal7", magic.Rect(area.x1, area.y2 + 1.0, area.x2,
+                                                      area.y2 + 2.0)))
+    faults = rtps60.short_faults(shorted, RULES)
+    assert faults and all("gnd and rf_a" in fault for fault in faults)
+
+
+def test_parts_that_collide_are_refused(plan):
+    crowded = copy.deepcopy(plan)
+    crowded.parts["dc_block_a"] = crowded.parts["load_a"]
+    with pytest.raises(LayoutError, match="overlap"):
+        rtps60.check_overlaps(crowded)
+
+
+def test_the_shield_is_cut_at_the_middle_of_each_gap(plan):
+    geometry = rtps60.coupler_geometry(sizing())
+    fingers = [area for layer, area in plan.coupler if layer == "metal4"]
+    count = int((geometry.length - geometry.finger_width) / geometry.pitch + 1e-9) + 1
+    assert len(fingers) == 3 * count
+    middle = geometry.spacing / 2 + geometry.strip_width + geometry.gap / 2
+    cuts = sorted({round(area.y2, 3) for area in fingers} | {round(area.y1, 3) for area in fingers})
+    assert round(middle - geometry.cut_width / 2, 3) in cuts
+    assert round(middle + geometry.cut_width / 2, 3) in cuts
+
+
+def test_the_strips_are_the_synthesised_ones(plan):
+    geometry = rtps60.coupler_geometry(sizing())
+    strips = [area for layer, area in plan.coupler if layer == "metal7"]
+    widths = sorted(round(area.y2 - area.y1, 3) for area in strips)
+    assert widths == [geometry.strip_width] * 2 + [geometry.ground_width] * 2
+    assert all(round(area.x2 - area.x1, 3) == geometry.length for area in strips)
+
+
+# ---------------------------------------------------------------------------
+# Review of the floorplan
+# ---------------------------------------------------------------------------
+
+def test_the_feed_node_is_one_net_with_one_pin(plan):
+    pins = [label for label in plan.labels if label[0] == "vdd"]
+    assert len(pins) == 1 and pins[0][1] == "metal6"
+    route = plan.parts["feed_node"]
+    assert len(plan.feed_taps) == 2
+    assert all(route.x1 <= tap.x1 and tap.x2 <= route.x2 for tap in plan.feed_taps)
+
+
+def test_the_ground_strips_are_tied_along_their_length(plan):
+    geometry = rtps60.coupler_geometry(sizing())
+    for side, posts in plan.grounds.items():
+        xs = sorted(post.centre[0] for post in posts)
+        assert xs[0] < rtps60.TAB and xs[-1] > geometry.length - rtps60.TAB, side
+        assert max(b - a for a, b in zip(xs, xs[1:])) <= rtps60.FENCE_PITCH + 1e-6, side
+
+
+def overlap(first: magic.Rect, second: magic.Rect) -> float:
+    width = min(first.x2, second.x2) - max(first.x1, second.x1)
+    height = min(first.y2, second.y2) - max(first.y1, second.y1)
+    return max(width, 0.0) * max(height, 0.0)
+
+
+def test_both_crossings_overlap_alike(plan):
+    areas = {}
+    for line, under in (("obt_line_a", "rf_b"), ("feed_stub_b", "rf_a")):
+        riser = rtps60.path_rects(plan.lines[line].points, plan.lines[line].width)[0]
+        tm1 = [area for net, layer, area in plan.nets if net == under and layer == "metal6"
+               and area.x2 - area.x1 < 50]
+        areas[line] = sum(overlap(riser, area) for area in tm1)
+    assert areas["obt_line_a"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)
+    assert areas["feed_stub_b"] == pytest.approx(rtps60.CROSSING_OVERLAP, rel=1e-3)
+
+
+def test_a_line_over_a_block_is_refused(plan):
+    crowded = copy.deepcopy(plan)
+    x, y = crowded.lines["feed_stub_a"].points[2]
+    crowded.parts["dc_block_a"] = magic.Rect(x - 5, y - 5, x + 5, y + 5)
+    with pytest.raises(LayoutError, match="feed_stub_a runs over dc_block_a"):
+        rtps60.check_overlaps(crowded)

@@ -1,0 +1,175 @@
+# ---------------------------------------------------------------------------
+# test_sparam.py : sparam bench, Touchstone files and the analytic agreement
+# ---------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+import skrf
+
+from nilgai_shift import cli, render
+from nilgai_shift.rtps import agreement, touchstone
+
+HZ = 60e9
+
+
+def two_port(tmp_path, name, s21, s11=0.01, s22=0.02):
+    """A Touchstone file of a two-port with S21 and reflections at two frequencies."""
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = s21
+    s[:, 0, 0], s[:, 1, 1] = s11, s22
+    network = skrf.Network(frequency=skrf.Frequency.from_f([HZ, HZ + 1e9], unit="hz"), s=s,
+                           z0=50, name=name)
+    network.write_touchstone(str(tmp_path / name))
+    return tmp_path / f"{name}.s2p"
+
+
+# ---------------------------------------------------------------------------
+# Touchstone files
+# ---------------------------------------------------------------------------
+
+def test_touchstone_reads_back(tmp_path):
+    network = touchstone.read(two_port(tmp_path, "good", 0.5j))
+    assert network.s[0, 1, 0] == pytest.approx(0.5j)
+
+
+def test_missing_touchstone_is_refused(tmp_path):
+    with pytest.raises(touchstone.TouchstoneError, match="no Touchstone"):
+        touchstone.read(tmp_path / "absent.s2p")
+
+
+@pytest.mark.parametrize("text", [
+    "# Hz S RI R 50\n60e9 0.1 0.0 0.5 garbled 0.5 0.0 0.1 0.0\n",
+    "# Hz S RI R 50\n60e9 0.1 0.0 0.5 0.0 0.5 0.0 0.1 0.0\n",
+    "# Hz S RI R 50\n60e9 0.1 0.0 0.5 0.0\n61e9 0.1 0.0 0.5 0.0 0.5\n",
+    "# Hz S RI R 50\n60e9 nan 0.0 0.5 0.0 0.5 0.0 0.1 0.0\n61e9 0.1 0.0 0.5 0.0 0.5 0.0 0.1 0.0\n",
+])
+def test_garbled_or_truncated_touchstone_is_refused(tmp_path, text):
+    path = tmp_path / "bad.s2p"
+    path.write_text(text)
+    with pytest.raises(touchstone.TouchstoneError):
+        touchstone.read(path)
+
+
+def test_missing_raw_file_is_refused(tmp_path):
+    with pytest.raises(touchstone.TouchstoneError):
+        touchstone.write_all(tmp_path, codes=1)
+    assert touchstone.main([str(tmp_path)]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Figures from the Touchstone files
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_phase_unwraps_across_180_in_either_order(tmp_path, order):
+    phases = [170.0, -175.0, -160.0]
+    paths = [two_port(tmp_path, f"code{k}", 0.5 * np.exp(1j * np.radians(phases[k])))
+             for k in order]
+    assert agreement.figures_from_touchstone(paths, HZ)["phase_range_deg"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_loss_and_least_return_loss_in_either_order(tmp_path, order):
+    cases = [dict(s21=0.5, s11=0.05, s22=0.02), dict(s21=0.4, s11=0.01, s22=0.2)]
+    paths = [two_port(tmp_path, f"code{k}", **cases[k]) for k in order]
+    figures = agreement.figures_from_touchstone(paths, HZ)
+    assert figures["il_worst_db"] == pytest.approx(-20 * np.log10(0.4))
+    assert figures["rl_worst_db"] == pytest.approx(-20 * np.log10(0.2))
+    assert figures["loss_var_db"] == pytest.approx(20 * np.log10(0.5 / 0.4))
+
+
+def test_compare_refuses_unequal_code_counts():
+    with pytest.raises(agreement.AgreementError):
+        agreement.compare(np.ones(3, dtype=complex), np.ones(4, dtype=complex))
+
+
+@pytest.mark.parametrize("phase, loss, holds", [(2.99, 0.49, True), (3.01, 0.0, False),
+                                                (0.0, 0.51, False)])
+def test_compare_just_inside_and_past_its_tolerances(phase, loss, holds):
+    simulated = np.array([0.5, 0.5], dtype=complex)
+    analytic = np.array([0.5, 0.5 * 10 ** (-loss / 20) * np.exp(1j * np.radians(phase))])
+    assert agreement.compare(analytic, simulated)[1]["holds"] is holds
+
+
+# ---------------------------------------------------------------------------
+# Bench and agreement on the sized design
+# ---------------------------------------------------------------------------
+
+def test_bench_leaves_the_obt_out_and_says_so(sized_build):
+    text = (sized_build / "benches" / "sparam.sp").read_text()
+    assert text.startswith("* sparam :")
+    assert "OBT lines and obt_core are left out" in text
+    assert text.count("\nsp lin ") == 16 and "obt_line" not in text.split(".control")[0]
+
+
+def test_strip_load_deck_holds_strip_a_as_the_bench_does(sized_build):
+    sizing = json.loads((sized_build / "sizing.json").read_text())
+    names = ("Xsla ", "Xla ", "Vctl ", "Vfeed ", "Xfa ", "XCfa ", "XRfa ")
+
+    def strip_a(text):
+        return [line for line in text.split(".control")[0].splitlines() if line.startswith(names)]
+
+    deck = strip_a(agreement.load_deck(sizing))
+    assert len(deck) == len(names)
+    assert deck == strip_a((sized_build / "benches" / "sparam.sp").read_text())
+
+
+def test_sweep_must_hold_the_design_frequency(sized_build):
+    sizing = json.loads((sized_build / "sizing.json").read_text())
+    sizing["design"]["frequency_ghz"] = 60.5
+    with pytest.raises(ValueError, match="not a point"):
+        render.sparam_context(sizing, "x")
+
+
+def test_analytic_meets_the_bench(sized_build, capsys):
+    assert cli.main(["check-analytic", "--build", str(sized_build)]) == 0
+    result = json.loads((sized_build / "analytic.json").read_text())
+    assert all(row["holds"] for row in result["rows"])
+    assert result["bench"]["phase_range_deg"] == pytest.approx(
+        result["touchstone"]["phase_range_deg"], abs=1e-3)
+
+
+# The coupler's isolation (about 23 dB) and match leave III-11, which assumes an
+# ideal coupler, about 11 deg from the bench at the last code. Kept as a listed miss.
+@pytest.mark.xfail(strict=True, reason="III-11 with an ideal-coupler form misses by up to 11.5 deg")
+def test_iii_11_meets_the_bench(sized_build):
+    cli.main(["check-analytic", "--build", str(sized_build)])
+    result = json.loads((sized_build / "analytic.json").read_text())
+    assert all(abs(row["phase_change_deg"]) <= agreement.PHASE_TOLERANCE_DEG
+               for row in result["ideal_coupler_rows"])
+
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+
+def test_sparam_plots_need_the_signoff_runs(sized_build, tmp_path, capsys):
+    assert cli.main(["plot-sparam", "--build", str(sized_build), "--signoff", str(tmp_path),
+                     "--plots", str(tmp_path / "plots")]) == 2
+    assert "no Touchstone files" in capsys.readouterr().err
+
+
+def test_sparam_plots_are_written(sized_build, tmp_path):
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        folder = tmp_path / "spec" / "sparam" / corner
+        folder.mkdir(parents=True)
+        for code in range(3):
+            two_port(folder, f"{touchstone.PREFIX}{code:02d}", 0.5 * np.exp(0.3j * code))
+    assert cli.main(["plot-sparam", "--build", str(sized_build), "--signoff", str(tmp_path),
+                     "--plots", str(tmp_path / "plots")]) == 0
+    assert (tmp_path / "plots" / "sparam_codes.png").stat().st_size > 0
+    assert (tmp_path / "plots" / "sparam_smith.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("printed, flagged", [
+    ({"phase_range_deg": 100.0, "il_worst_db": 6.5}, []),
+    ({"phase_range_deg": 100.099, "il_worst_db": 6.5064}, []),
+    ({"phase_range_deg": 100.101, "il_worst_db": 6.5}, ["phase_range_deg"]),
+    ({"phase_range_deg": 100.0, "il_worst_db": 6.4934}, ["il_worst_db"]),
+    ({"phase_range_deg": 100.0}, ["il_worst_db"]),
+])
+def test_bench_figures_against_the_touchstone_files(printed, flagged):
+    again = {"phase_range_deg": 100.0, "il_worst_db": 6.5}
+    assert agreement.unlike(printed, again) == flagged

@@ -42,13 +42,19 @@ The Python packages come from PyPI, each under its own name: numpy, scipy, sciki
 
 ## Layout of the repository
 
+The package is grouped by the structure each part models. Imports run from the flow into the groups and from the groups into the base, never back up. Among the groups, layout and rtps use lines, and load uses layout and rtps, an order that tests/test_imports.py holds. The table shows where each part lives.
+
 | path | contents |
 | --- | --- |
 | design/rtps60.toml | the one description |
-| src/nilgai_shift/ | description reader, renderer, layout emitters, command line |
-| templates/cells/, templates/benches/ | Jinja2 SPICE of the cells and the ngspice testbenches |
+| src/nilgai_shift/ | the flow (cli, render, report, plots) and the base that every group uses (description, kit, ngspice, magic, spec, spice, buildfiles) |
+| src/nilgai_shift/lines/ | back-end stack, CS-CPW and microstrip models, coupler synthesis, line netlists, and the line checks with their two-dimensional second computations |
+| src/nilgai_shift/layout/ | Magic Tcl emitters of rtps_load and rtps60, kit markers, GDS measurement and pictures, strip-to-shield capacitance |
+| src/nilgai_shift/rtps/ | analytic phase shifter, its agreement with the sparam bench, Touchstone files |
+| src/nilgai_shift/load/ | varactor load study, hand estimates, drawn and extracted loads, extracted against schematic |
+| templates/cells/, templates/benches/ | Jinja2 SPICE of the cells and the ngspice testbenches, with the network on each strip (benches/strip_load.j2) shared by the sparam bench and the analytic check |
 | signoff/rtps60.toml | sign-off configuration |
 | signoff/rtps60.limits.toml | copy of the locked specification |
 | signoff/pending | what is not yet met or built, with the reason |
-| tests/ | pytest; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere |
+| tests/ | pytest, in folders named as the package's groups; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere |
 | doc/ | load characterisation, load study, coupler and lines, the phase shifter, its layout, design review |
