@@ -53,7 +53,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - minor
      - BEOL data come from the kit's interconnect technology file, with heights cross-checked against the cross-section file.
      - stack reader tests with a missing and a garbled file
-     - yes: the stack reader takes every height, thickness, permittivity and sheet resistance from the interconnect file and cross-checks the heights with the cross-section file (Coupler and lines, section 2). Tests in tests/test_stack.py, among them test_missing_itf, test_garbled_itf_line, test_xs_garbled_number and the cross-check cases that change a thickness or a gap of the cross-section file
+     - yes: the stack reader takes every height, thickness, permittivity and sheet resistance from the interconnect file and cross-checks the heights with the cross-section file (Coupler and lines, section 2). Tests in tests/lines/test_stack.py, among them test_missing_itf, test_garbled_itf_line, test_xs_garbled_number and the cross-check cases that change a thickness or a gap of the cross-section file
    * - R6
      - 90 deg and 8 dB cannot both be met on the ideal-ratio budget. With the RF model's Q a ratio of 6 gives 84 to 92 deg and 7.8 to 8.8 dB.
      - critical
@@ -190,7 +190,7 @@ Step 3 (the coupler model, its synthesis and the line netlists) changed the plan
      - The microstrip figures implied an effective permittivity of 4.53, above the oxide's 4.1. The reviewer's layered Laplace solve gave 2.9 to 3.5 and put C about 20 % high, so the stubs and OBT lines came out near 81 and 77 deg instead of 90 and 85 deg.
      - major
      - Accepted and mended: the microstrip C now comes from a finite-difference solve of the kit's layers (Coupler and lines, section 5). The effective permittivity is 3.5 and the lines were sized again. The coupler's capacitances are also compared with the layered solve (-8.4 % even, +1.1 % odd).
-     - built; tests in tests/test_layered.py and tests/test_linecheck.py
+     - built; tests in tests/lines/test_layered.py and tests/lines/test_linecheck.py
    * - F3
      - The plan's own R figures mean the ladder's R is 2.4 times too high at 10 GHz and 1.7 times at 20 GHz. In the reviewer's toy pair a tank Q of 2.3 instead of 5.5 gave an amplitude of 0.53 V instead of 0.91 V, so vce_peak and mos_stress read low, which is not conservative. The 60 GHz L also misses about 20 nH/m of internal inductance at 10 GHz.
      - major
