@@ -261,7 +261,7 @@ findings below. The figures in the second column are the reviewer's.
    * - L3
      - The crossings with the pads beside the port paths couple each load net to an RF port by about 4 to 5 fF, which moves the range by +0.7 to +2.3 deg and the isolation to 19.6 to 25 dB. The two ends differ, because an OBT line crosses at one and a feed stub at the other.
      - minor
-     - Accepted in part. Which line crosses follows from the topology (one OBT line must cross, and the other end's crossing line must reach the other band). The TopMetal1 under each crossing now narrows so that both overlap by 16 um2. Magic's extraction of rtps60 (capacitance only, this commit) gives 35.28 fF from rf_a to rf_b against 31.53 fF for the coupler alone, so 1.9 fF at each end, down from 2.7 fF before the narrowing. The crossings enter the bench as lumped C with the readback.
+     - Accepted in part. Which line crosses follows from the topology (one OBT line must cross, and the other end's crossing line must reach the other band). The TopMetal1 under each crossing now narrows so that both overlap by 16 um2. Magic's extraction of rtps60 (capacitance only, on commit 5ce897b) gives 35.28 fF from rf_a to rf_b against 31.53 fF for the coupler alone, so 1.9 fF at each end, down from 2.7 fF before the narrowing. The crossings enter the bench as lumped C with the readback.
      - built (tests: test_both_crossings_overlap_alike); pending row plan:case:drawn_extras
    * - L4
      - A readback by label and layer would measure the loaded strips with their pads (521.56 um against 497.56 um) and fail the geometry check, and the extra parts would still be left out of the bench.
