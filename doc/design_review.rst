@@ -288,3 +288,58 @@ area of 0.020 mm2. It could not check the real load network, the OBT's off
 state, the ground mode, the crossing C beyond about 30 %, the obt_core leads and
 the OBT frequency. Its estimate that the area would be marginal held: the drawn
 cell is 0.2492 mm2 against 0.25.
+
+7 Review of the margin step, the OBT's off state, the phase steps and the grouped package
+=========================================================================================
+
+After the first whole phase shifter was measured (93.6 deg and 6.70 dB at ss_hot
+without the OBT, 93.3 deg at the worst crossing), the plan gained a margin step
+(step 4b), a rule for the OBT lines in normal mode, phase-step figures and a
+package grouped by structure. One reviewer with no part in the change worked
+cases through it by hand. Its findings M1 to M6 are listed below in the
+project's words, with where each stands in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - where it stands
+   * - M1
+     - The drawn stub resistor (rppd 4 um by 2 um, about 147 ohm at tt) gives g_m R of about 6.7 at ff_cold with 1 mA a side, so the DC latch of R14 returns, and V_RF moves 80 to 134 mV between the modes against 10 mV. The 60 GHz benches cannot see it, because the stub capacitor shorts the cold end.
+     - critical
+     - Each stub's resistor at most about 8 ohm (a wide, short rppd or an rsil), and the sizing step refuses a resistor with g_m R of 1 or more at ff_cold or more than 10 mV of drop a side.
+     - pending rows plan:check:stub_resistor and plan:case:sparam_schematic_parts
+   * - M2
+     - With the fixed tt code table, code 15 alone takes 47 deg at ff_cold, so flatness_db at ff_cold comes to about 1.5 dB against 1.0 dB.
+     - major
+     - flatness_db is taken over phase states set by each corner's per-die code table and trimmed with the tt trim table, with the fixed-table figure printed beside it.
+     - pending rows plan:bench:calibration and plan:bench:trim
+   * - M3
+     - A finite-difference solve of the section along a strip takes the strip as infinitely wide and leaves out the fringe of the 9.8 um tall stacked strip, so a correct model would read 0.57 to 0.75 of it and fail.
+     - major
+     - The deciding strip-to-shield figure is Magic's extraction of a copy with the fingers merged into a plane, times a closed-form grating factor, within 15 %. No model that feeds ngspice uses a field solver.
+     - make check-strips compares the fingered coupler; pending row plan:check:strip_plane
+   * - M4
+     - An 85 deg OBT line shows a high impedance at its strip only with about 0.5 pF at its far end, which would stay in the test-mode tank at 17 to 50 times the pair's capacitance.
+     - minor
+     - The far end is an RF short in normal mode that en opens, or the line is about 180 deg less the core's off-state angle. A fixed 0.5 pF is not used.
+     - pending rows plan:study:obt_tank and plan:case:obt_off_loading
+   * - M5
+     - With a regulated feed, a control voltage referred to VDD shifts V_GS by VDD less V_RF, and code 0 would need -0.12 V at 1.08 V.
+     - minor
+     - The control voltage is referred to the feed node, and the clipped end of the range at low supply is stated.
+     - pending row plan:case:phase_steps
+   * - M6
+     - If the ngspice and Magic runners and the kit reader sit with the flow at the top of the package, the groups that run them import back up.
+     - minor
+     - The runners and readers form a base that the groups import, and the base imports neither a group nor the flow.
+     - built: the package is grouped into lines, layout, rtps and load over a base (description, kit, ngspice, magic, spec, spice, buildfiles), and tests/test_imports.py fails on an import up or across the groups and on a cycle
+
+The reviewer found sound the -j6.6 ohm of the open OBT line, Magic's 66 % and
+94 % ratios for the strip-to-shield capacitance, the 2.9 um strip height, the
+102 deg and 7.0 dB targets of the margin step, the 15 dB of return loss to
+spare and the tt step of 6.7 deg.
