@@ -24,8 +24,7 @@ def load_context(sizing: dict, source: str) -> dict:
         "budget":        spice.record({**budget, "fixed_db": budget["coupler_loss_db"]
                                        + budget["blocks_and_obt_db"]}),
         "reference_ohm": analysis.REFERENCE_OHM,
-        "codes":         [spice.record({"index": index, "volts": volts})
-                          for index, volts in enumerate(load["code_table"])],
+        "codes":         spice.codes(load["code_table"]),
     })
     return context
 
@@ -55,8 +54,7 @@ def sparam_context(sizing: dict, source: str) -> dict:
         "dc_block":       spice.record(blocks["dc_block"]),
         "stub_capacitor": spice.record(blocks["stub_capacitor"]),
         "stub_resistor":  spice.record(blocks["stub_resistor"]),
-        "codes":          [spice.record({"index": index, "volts": volts})
-                           for index, volts in enumerate(sizing["load"]["code_table"])],
+        "codes":          spice.codes(sizing["load"]["code_table"]),
     }
 
 

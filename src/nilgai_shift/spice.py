@@ -28,3 +28,8 @@ def environment(folder: pathlib.Path = TEMPLATES) -> jinja2.Environment:
 
 def record(mapping: dict) -> types.SimpleNamespace:
     return types.SimpleNamespace(**mapping)
+
+
+def codes(table: list[float]) -> list[types.SimpleNamespace]:
+    """The code table as the benches step through it: index and control voltage."""
+    return [record({"index": index, "volts": volts}) for index, volts in enumerate(table)]

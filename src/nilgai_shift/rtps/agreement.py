@@ -37,8 +37,7 @@ def load_deck(sizing: dict) -> str:
         "frequency_hz":   frequency_ghz * 1e9,
         "stub_capacitor": spice.record(blocks["stub_capacitor"]),
         "stub_resistor":  spice.record(blocks["stub_resistor"]),
-        "codes":          [spice.record({"index": index, "volts": volts})
-                           for index, volts in enumerate(sizing["load"]["code_table"])],
+        "codes":          spice.codes(sizing["load"]["code_table"]),
     }
     return spice.environment().get_template("benches/strip_load.sp.j2").render(context)
 
