@@ -44,12 +44,12 @@ def replaced(tmp_path, section, key, value):
 
 
 def dropped(tmp_path, section):
-    """Base file without the table SECTION."""
+    """Base file without the table SECTION and the tables under it."""
     lines, current, found = [], None, False
     for line in BASE.read_text().splitlines():
         if line.startswith("["):
             current = line.strip("[] ")
-        if current == section:
+        if current is not None and (current == section or current.startswith(section + ".")):
             found = True
             continue
         lines.append(line)
@@ -182,7 +182,40 @@ def test_either_poly_resistor_accepted_at_the_stub(tmp_path, device):
 
 def test_the_obt_plan_is_read(tmp_path):
     obt = load(BASE).obt
-    assert (obt.tail_current_ma, obt.band_low_ghz, obt.band_high_ghz) == (5.0, 14.1, 15.7)
+    assert (obt.emitters, obt.tail_current_ma, obt.band_low_ghz, obt.band_high_ghz) == \
+        (4, 2.0, 8.3, 9.5)
+    assert (obt.far_end.switch_width_um, obt.far_end.switch_fingers) == (240.0, 60)
+    assert obt.vga_test_state.emitters == 4
+
+
+@pytest.mark.parametrize("section, key, value, reason", [
+    ("obt",                "emitters",        "0",     "outside the allowed range 1 to 10"),
+    ("obt",                "emitters",        "11",    "outside the allowed range"),
+    ("obt",                "emitters",        "4.0",   "expected an integer, found float"),
+    ("obt.far_end",        "switch_fingers",  "0",     "outside the allowed range 1 to 100"),
+    ("obt.far_end",        "switch_fingers",  "23",
+     "10.4348 um is outside the kit's model range of a finger's width 0.15 to 10 um"),
+    ("obt.far_end",        "switch_length_um", "0.125", "outside the allowed range"),
+    ("obt.far_end",        "switch_width_um", "240.002", "off the 5 nm manufacturing grid"),
+    ("obt.far_end",        "capacitor_width_um", "30.01", "outside the allowed range"),
+    ("obt.vga_test_state", "emitters",        "11",    "outside the allowed range"),
+])
+def test_obt_part_past_its_limit(tmp_path, section, key, value, reason):
+    rejected(replaced(tmp_path, section, key, value), f"{section}.{key}", reason)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("obt.far_end",        "switch_fingers",  "24"),
+    ("obt.far_end",        "switch_fingers",  "100"),
+    ("obt",                "emitters",        "10"),
+])
+def test_obt_part_at_its_limit(tmp_path, section, key, value):
+    load(replaced(tmp_path, section, key, value))
+
+
+@pytest.mark.parametrize("section", ["obt.far_end", "obt.vga_test_state"])
+def test_missing_obt_part(tmp_path, section):
+    rejected(dropped(tmp_path, section), section, "missing")
 
 
 def test_integer_accepted_for_number(tmp_path):
@@ -362,8 +395,8 @@ def test_installed_kit_not_supported(tmp_path, monkeypatch):
     ("obt",                "band_low_ghz",         "0.99",    "outside the allowed range"),
     ("obt",                "band_high_ghz",        "60.01",
      "60.01 GHz is outside the allowed range 1 to 60 GHz"),
-    ("obt",                "band_high_ghz",        "14.1",
-     "14.1 GHz is not above obt.band_low_ghz 14.1 GHz"),
+    ("obt",                "band_high_ghz",        "8.3",
+     "8.3 GHz is not above obt.band_low_ghz 8.3 GHz"),
     ("design",             "frequency_ghz",        "0",       "must be greater than 0"),
     ("design",             "vdd_v",                "-1.2",    "must be greater than 0"),
     ("design",             "name",                 '""',      "must not be empty"),
@@ -373,8 +406,8 @@ def test_value_past_limit(tmp_path, section, key, value, reason):
 
 
 def test_a_band_low_edge_above_its_high_edge_is_refused(tmp_path):
-    path = replaced(tmp_path, "obt", "band_low_ghz", "15.8")
-    rejected(path, "obt.band_high_ghz", "15.7 GHz is not above obt.band_low_ghz 15.8 GHz")
+    path = replaced(tmp_path, "obt", "band_low_ghz", "9.6")
+    rejected(path, "obt.band_high_ghz", "9.5 GHz is not above obt.band_low_ghz 9.6 GHz")
 
 
 @pytest.mark.parametrize("section, key, value", [

@@ -84,8 +84,8 @@ def cold_end_check(design: description.Description, record: dict, lines: dict,
     faults = cold_end.faults(pieces, kit, side_current)
     if faults:
         raise StepError("\n".join(f"{source}: blocks.stub_resistor: {fault}" for fault in faults))
-    return {"note": "tail current and OBT band assumed from the plan until the OBT tank study "
-                    "sets them; metal of the stub alone, the drawn path is judged by the layout",
+    return {"note": "tail current and OBT band of the description, set by the OBT tank study; "
+                    "metal of the stub alone, the drawn path is judged by the layout",
             "tail_current_ma": design.obt.tail_current_ma,
             "band_ghz": [design.obt.band_low_ghz, design.obt.band_high_ghz],
             **cold_end.record(kit, pieces, side_current)}

@@ -76,9 +76,26 @@ DESIGN_LIMITS = {
         "length_deg":           (0.0,  180.0, "deg"),
     },
     "obt": {
+        "emitters":             (1,    10,    ""),
         "tail_current_ma":      (0.1,  12.0,  "mA"),
         "band_low_ghz":         (1.0,  60.0,  "GHz"),
         "band_high_ghz":        (1.0,  60.0,  "GHz"),
+    },
+    "far_end": {
+        "capacitor_width_um":   (2.0,  30.0,  "um"),
+        "capacitor_length_um":  (2.0,  30.0,  "um"),
+        "switch_width_um":      (0.15, 400.0, "um"),
+        "switch_length_um":     (0.13, 10.0,  "um"),
+        "switch_fingers":       (1,    100,   ""),
+        "bias_width_um":        (0.5,  100.0, "um"),
+        "bias_length_um":       (0.5,  200.0, "um"),
+    },
+    "vga_test_state": {
+        "capacitor_width_um":   (2.0,  30.0,  "um"),
+        "capacitor_length_um":  (2.0,  30.0,  "um"),
+        "emitters":             (1,    10,    ""),
+        "bias_width_um":        (0.5,  100.0, "um"),
+        "bias_length_um":       (0.5,  200.0, "um"),
     },
     "budget": {
         "line_quality":         (1.0,  100.0, ""),
@@ -108,7 +125,13 @@ SECTIONS = {
     "blocks.dc_block":       ("device", "width_um", "length_um"),
     "blocks.stub_capacitor": ("device", "width_um", "length_um"),
     "blocks.stub_resistor":  ("device", "width_um", "length_um"),
-    "obt":                ("tail_current_ma", "band_low_ghz", "band_high_ghz"),
+    "obt":                ("emitters", "tail_current_ma", "band_low_ghz", "band_high_ghz",
+                           "far_end", "vga_test_state"),
+    "obt.far_end":        ("capacitor_width_um", "capacitor_length_um", "switch_width_um",
+                           "switch_length_um", "switch_fingers", "bias_width_um",
+                           "bias_length_um"),
+    "obt.vga_test_state": ("capacitor_width_um", "capacitor_length_um", "emitters",
+                           "bias_width_um", "bias_length_um"),
     "budget":             ("line_quality", "coupler_loss_db", "blocks_and_obt_db"),
 }
 
@@ -197,10 +220,35 @@ class Blocks:
 
 
 @dataclasses.dataclass(frozen=True)
+class FarEnd:
+    """Switched RF short at each col pin: cap_cmim, then sg13_lv_nmos to gnd, rppd bias."""
+    capacitor_width_um:  float
+    capacitor_length_um: float
+    switch_width_um:     float
+    switch_length_um:    float
+    switch_fingers:      int
+    bias_width_um:       float
+    bias_length_um:      float
+
+
+@dataclasses.dataclass(frozen=True)
+class VgaTestState:
+    """vga_trim's input in its test state: cap_cmim, off npn13G2, rppd base bias."""
+    capacitor_width_um:  float
+    capacitor_length_um: float
+    emitters:            int
+    bias_width_um:       float
+    bias_length_um:      float
+
+
+@dataclasses.dataclass(frozen=True)
 class Obt:
+    emitters:        int
     tail_current_ma: float
     band_low_ghz:    float
     band_high_ghz:   float
+    far_end:         FarEnd
+    vga_test_state:  VgaTestState
 
 
 @dataclasses.dataclass(frozen=True)
@@ -441,9 +489,38 @@ def _read_blocks(reader: _Reader, top: dict) -> Blocks:
     return Blocks(**result)
 
 
+def _read_obt_part(reader: _Reader, obt: dict, name: str, kind):
+    section = f"obt.{name}"
+    table   = reader.table(obt, section)
+    values  = {}
+    for key in SECTIONS[section]:
+        if key.endswith("_um"):
+            values[key] = reader.measure(table, section, name, key)
+        else:
+            values[key] = reader.integer(table, section, key)
+            low, high, unit = DESIGN_LIMITS[name][key]
+            reader.within(values[key], low, high, unit, f"{section}.{key}", "the allowed range")
+    return kind(**values)
+
+
 def _read_obt(reader: _Reader, top: dict) -> Obt:
     table = reader.table(top, "obt")
-    obt = Obt(**{key: reader.measure(table, "obt", "obt", key) for key in SECTIONS["obt"]})
+    emitters = reader.integer(table, "obt", "emitters")
+    low, high, unit = DESIGN_LIMITS["obt"]["emitters"]
+    reader.within(emitters, low, high, unit, "obt.emitters", "the allowed range")
+    obt = Obt(emitters=emitters,
+              **{key: reader.measure(table, "obt", "obt", key)
+                 for key in ("tail_current_ma", "band_low_ghz", "band_high_ghz")},
+              far_end=_read_obt_part(reader, table, "far_end", FarEnd),
+              vga_test_state=_read_obt_part(reader, table, "vga_test_state", VgaTestState))
+    switch = obt.far_end
+    finger = switch.switch_width_um / switch.switch_fingers
+    low, high, unit = kits.MODEL_LIMITS["sg13_lv_nmos"]["finger_width_um"]
+    reader.within(round(finger, 4), low, high, unit, "obt.far_end.switch_fingers",
+                  "the kit's model range of a finger's width")
+    low, high, unit = kits.MODEL_LIMITS["sg13_lv_nmos"]["gate_length_um"]
+    reader.within(switch.switch_length_um, low, high, unit, "obt.far_end.switch_length_um",
+                  "the kit's model range")
     if not obt.band_high_ghz > obt.band_low_ghz:
         reader.fail("obt.band_high_ghz", f"{_show(obt.band_high_ghz)} GHz is not above "
                                          f"obt.band_low_ghz {_show(obt.band_low_ghz)} GHz")

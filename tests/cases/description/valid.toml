@@ -73,12 +73,32 @@ length_um = 0.5
 
 # ------------------------------------------------------------------ obt ----
 
-# Assumed from the plan until the OBT tank study sets them: the upper end of the
-# tail current budget, and the test-mode band of the first drawn phase shifter.
+# The pair's emitter count, the tail current of the test-mode tank and its band,
+# from the OBT tank study. The far end of each OBT line is an RF short in normal
+# mode that en releases: a cap_cmim from col to the switch, an sg13_lv_nmos
+# switch to gnd, and an rppd that holds the switch's drain at 0 V. vga_trim's
+# test state is modelled at rf_out until it is drawn.
 [obt]
-tail_current_ma = 5.0
-band_low_ghz    = 14.1
-band_high_ghz   = 15.7
+emitters        = 4
+tail_current_ma = 2.0
+band_low_ghz    = 8.3
+band_high_ghz   = 9.5
+
+[obt.far_end]
+capacitor_width_um  = 20.0
+capacitor_length_um = 20.0
+switch_width_um     = 240.0
+switch_length_um    = 0.13
+switch_fingers      = 60
+bias_width_um       = 0.5
+bias_length_um      = 10.0
+
+[obt.vga_test_state]
+capacitor_width_um  = 20.0
+capacitor_length_um = 20.0
+emitters            = 4
+bias_width_um       = 0.5
+bias_length_um      = 20.0
 
 [budget]
 line_quality      = 15.0
