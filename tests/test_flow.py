@@ -271,7 +271,7 @@ def test_series_line_past_resonance_is_refused(tmp_path, capsys):
 def test_the_sizing_records_the_cold_end_and_its_assumptions(build):
     record = json.loads((build / "sizing.json").read_text())["cold_end"]
     assert "set by the OBT tank study" in record["note"]
-    assert record["tail_current_ma"] == 5.0 and record["side_current_a"] == 0.0025
+    assert record["tail_current_ma"] == 2.0 and record["side_current_a"] == 0.001
     assert [row["corner"] for row in record["figures"]] == ["tt", "ss_hot", "ff_cold"]
     assert all(row["drop_v"] <= 0.010 and row["loop_gain"] < 1 and row["clearance"] >= 1
                for row in record["figures"])
