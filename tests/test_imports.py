@@ -9,7 +9,7 @@ import pytest
 
 PACKAGE = pathlib.Path(__file__).resolve().parents[1] / "src" / "nilgai_shift"
 FLOW    = {"cli", "render", "report", "plots"}
-GROUPS  = {"lines": 1, "layout": 2, "rtps": 2, "load": 3}
+GROUPS  = {"lines": 1, "layout": 2, "rtps": 2, "load": 3, "obt": 4}
 TOP     = 9
 
 
@@ -84,7 +84,8 @@ def cycle(graph: dict[str, list[str]]) -> list[str]:
 
 def test_every_module_has_a_place():
     names = modules()
-    assert {"lines.cscpw", "layout.rtps60", "rtps.analysis", "load.study", "cli"} <= set(names)
+    assert {"lines.cscpw", "layout.rtps60", "rtps.analysis", "load.study", "obt.band",
+            "cli"} <= set(names)
     heads = {name.split(".")[0] for name in names if "." in name}
     assert heads <= set(GROUPS), heads
 
@@ -112,6 +113,8 @@ def test_no_import_cycle():
     ("layout.rtps60", "from nilgai_shift.rtps import analysis\n"),
     ("rtps.agreement", "import nilgai_shift.layout.gds\n"),
     ("load.study", "from nilgai_shift import cli\n"),
+    ("load.margin", "from nilgai_shift.obt import band\n"),
+    ("obt.band", "from nilgai_shift import plots\n"),
 ])
 def test_an_import_up_or_across_is_a_fault(name, source):
     assert len(faults(name, source)) == 1
@@ -122,6 +125,7 @@ def test_an_import_up_or_across_is_a_fault(name, source):
     ("load.drawn", "from nilgai_shift.load import study\nfrom nilgai_shift.layout import gds\n"),
     ("rtps.agreement", "from nilgai_shift.lines import models\nfrom nilgai_shift import spice\n"),
     ("spec", "from nilgai_shift.ngspice import Corner\n"),
+    ("obt.window", "from nilgai_shift.load import margin\nfrom nilgai_shift.obt import band\n"),
 ])
 def test_an_import_down_or_beside_is_allowed(name, source):
     assert faults(name, source) == []
