@@ -192,7 +192,7 @@ def test_the_obt_plan_is_read(tmp_path):
     ("obt",                "emitters",        "0",     "outside the allowed range 1 to 10"),
     ("obt",                "emitters",        "11",    "outside the allowed range"),
     ("obt",                "emitters",        "4.0",   "expected an integer, found float"),
-    ("obt.far_end",        "switch_fingers",  "0",     "outside the allowed range 1 to 100"),
+    ("obt.far_end",        "switch_fingers",  "0",     "outside the allowed range 1 to 250"),
     ("obt.far_end",        "switch_fingers",  "23",
      "10.4348 um is outside the kit's model range of a finger's width 0.15 to 10 um"),
     ("obt.far_end",        "switch_length_um", "0.125", "outside the allowed range"),
@@ -206,7 +206,7 @@ def test_obt_part_past_its_limit(tmp_path, section, key, value, reason):
 
 @pytest.mark.parametrize("section, key, value", [
     ("obt.far_end",        "switch_fingers",  "24"),
-    ("obt.far_end",        "switch_fingers",  "100"),
+    ("obt.far_end",        "switch_fingers",  "250"),
     ("obt",                "emitters",        "10"),
 ])
 def test_obt_part_at_its_limit(tmp_path, section, key, value):

@@ -84,9 +84,9 @@ DESIGN_LIMITS = {
     "far_end": {
         "capacitor_width_um":   (2.0,  30.0,  "um"),
         "capacitor_length_um":  (2.0,  30.0,  "um"),
-        "switch_width_um":      (0.15, 400.0, "um"),
+        "switch_width_um":      (0.15, 1000.0, "um"),
         "switch_length_um":     (0.13, 10.0,  "um"),
-        "switch_fingers":       (1,    100,   ""),
+        "switch_fingers":       (1,    250,   ""),
         "bias_width_um":        (0.5,  100.0, "um"),
         "bias_length_um":       (0.5,  200.0, "um"),
     },

@@ -2,7 +2,6 @@
 # render.py : Jinja2 rendering of cells and benches
 # ---------------------------------------------------------------------------
 
-import math
 
 from nilgai_shift import spice
 from nilgai_shift.load import study
@@ -42,14 +41,16 @@ def sparam_context(sizing: dict, source: str) -> dict:
     centre = round((frequency_ghz - start) / step)
     if not 0 <= centre < SWEEP_POINTS or abs(start + centre * step - frequency_ghz) > 1e-9:
         raise ValueError(f"{frequency_ghz} GHz is not a point of the {start}-{stop} GHz sweep")
-    obt = sizing["lines"]["obt_line"]
     blocks = sizing["blocks"]
+    obt = sizing["obt"]
     return {
         "source":         source,
         "frequency_ghz":  frequency_ghz,
+        "frequency_hz":   frequency_ghz * 1e9,
         "lines_ghz":      sizing["coupler"]["per_unit_length"]["frequency_hz"] / 1e9,
         "reference_ohm":  analysis.REFERENCE_OHM,
-        "obt_open_ohm":   round(obt["impedance_ohm"] / math.tan(math.radians(obt["length_deg"])), 1),
+        "obt":            spice.record({**obt, "far_end": spice.record(obt["far_end"]),
+                                        "vga_test_state": spice.record(obt["vga_test_state"])}),
         "sweep":          spice.record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
                                         "start_hz": start * 1e9, "stop_hz": stop * 1e9,
                                         "centre_index": centre}),

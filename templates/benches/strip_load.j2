@@ -1,18 +1,22 @@
 {#- strip_load.j2 : what hangs on each strip, for every bench that holds a strip -#}
-{%- macro strip_load(strips, capacitor, resistor) -%}
+{%- macro strip_load(strips, capacitor, resistor, control=True) -%}
 {%- for s in strips %}
 Xsl{{ s }}   rf_{{ s }}   l{{ s }}     0      series_line
 {%- endfor %}
 {%- for s in strips %}
 Xl{{ s }}    l{{ s }}     vctl   0      rtps_load
 {%- endfor %}
+{%- if control %}
 
 * Control DAC, V(feed) - V_GS clipped at 0 V and at the supply
 Vgs    vgs    0      dc 0
 Bctl   vctl   0      v = max(0, min({vdd}, v(feed) - v(vgs)))
+{%- endif %}
 
 * Feed stubs
+{%- if control %}
 Vfeed  feed   0      dc {vdd}
+{%- endif %}
 {%- for s in strips %}
 Xf{{ s }}    rf_{{ s }}   f{{ s }}     0      feed_stub
 {%- endfor %}
@@ -25,4 +29,20 @@ Xf{{ s }}    rf_{{ s }}   f{{ s }}     0      feed_stub
 {%- macro cold_end(s, capacitor, resistor) %}
 XCf{{ s }}   f{{ s }}     0      cap_cmim w={{ capacitor.width_um | um }} l={{ capacitor.length_um | um }} m=1
 XRf{{ s }}   f{{ s }}     feed   0      {{ resistor.device }} w={{ resistor.width_um | um }} l={{ resistor.length_um | um }} b=0 m=1
+{%- endmacro %}
+
+{#- the OBT lines from STRIPS to COLS, their far ends with the switches' gate at node enb, and the pair -#}
+{%- macro obt_off(strips, cols, obt) -%}
+{%- for s in strips %}
+Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line
+{%- endfor %}
+{%- for s in strips %}
+XCe{{ s }}   {{ cols[loop.index0] }}  e{{ s }}     cap_cmim w={{ obt.far_end.capacitor_width_um | um }} l={{ obt.far_end.capacitor_length_um | um }} m=1
+XMe{{ s }}   e{{ s }}     enb    0      0      sg13_lv_nmos w={{ obt.far_end.switch_width_um | um }} l={{ obt.far_end.switch_length_um | um }} ng={{ obt.far_end.switch_fingers }}
+XRe{{ s }}   e{{ s }}     0      0      rppd w={{ obt.far_end.bias_width_um | um }} l={{ obt.far_end.bias_length_um | um }} b=0 m=1
+{%- endfor %}
+{%- set p = strips[0] %}
+XQ1{{ p }}   {{ cols[0] }}  {{ cols[1] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
+XQ2{{ p }}   {{ cols[1] }}  {{ cols[0] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
+XMt{{ p }}   pe{{ p }}    0      0      0      sg13_lv_nmos w=10u l=0.5u ng=2
 {%- endmacro %}
