@@ -45,20 +45,53 @@ def plan():
 # Paths
 # ---------------------------------------------------------------------------
 
-def test_three_runs_have_the_sized_length():
-    points = rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 670.32, 600.0, "stub")
-    assert rtps60.path_length(points) == pytest.approx(670.32, abs=1e-9)
-    assert points[2][0] == points[-1][0] == 300.0
+# riser of 100 um from x = 480 um, runs in to the core at x = 390 um; the least
+# line, with a first run of one pitch, is 100 + 7 x 20 + 3 x 90 = 510 um
+OBT_START = (480.0, 0.0)
 
 
-def test_three_runs_refuse_a_line_too_short_for_its_path():
+def four_runs(length: float, outer: float = 600.0, outward: int = 1) -> list[tuple]:
+    return rtps60.four_runs(OBT_START, outward, outward * 100.0, 390.0, length, outer, "obt")
+
+
+def test_four_runs_have_the_sized_length_and_end_at_the_core():
+    points = four_runs(676.5)
+    assert rtps60.path_length(points) == pytest.approx(676.5, abs=1e-9)
+    assert len(points) == 9
+    assert points[2][0] == points[3][0] == points[6][0] == points[7][0] > OBT_START[0]
+    assert points[4][0] == points[5][0] == points[-1][0] == 390.0
+    assert [point[1] for point in points[1::2]] == [100.0, 120.0, 140.0, 160.0]
+
+
+def test_four_runs_turned_outward_go_down_by_the_obt_pitch():
+    points = four_runs(676.5, outward=-1)
+    assert rtps60.path_length(points) == pytest.approx(676.5, abs=1e-9)
+    assert [point[1] for point in points[1::2]] == [-100.0, -120.0, -140.0, -160.0]
+
+
+def test_four_runs_take_a_first_run_of_one_pitch():
+    points = four_runs(510.01)
+    assert points[2][0] - OBT_START[0] == pytest.approx(rtps60.OBT_PITCH + 0.0025)
+
+
+def test_four_runs_refuse_a_first_run_under_one_pitch():
     with pytest.raises(LayoutError, match="too short"):
-        rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 200.0, 600.0, "stub")
+        four_runs(509.99)
 
 
-def test_three_runs_refuse_a_run_beyond_the_floorplan():
-    with pytest.raises(LayoutError, match="beyond"):
-        rtps60.three_runs((500.0, 10.0), 1, 100.0, 300.0, 900.0, 500.0, "stub")
+def test_four_runs_refuse_a_riser_inside_the_core_side():
+    with pytest.raises(LayoutError, match="too short"):
+        rtps60.four_runs((380.0, 0.0), 1, 100.0, 390.0, 676.5, 600.0, "obt")
+
+
+def test_four_runs_take_a_turn_at_the_floorplan_limit():
+    # the turn of a 676.5 um line sits at 541.625 um
+    assert four_runs(676.5, outer=541.63)[2][0] == 541.625
+
+
+def test_four_runs_refuse_a_turn_just_beyond_the_floorplan():
+    with pytest.raises(LayoutError, match="beyond the 541.62 um"):
+        four_runs(676.5, outer=541.62)
 
 
 def test_two_runs_have_the_sized_length_and_end_outward():
@@ -143,6 +176,25 @@ def test_a_finger_under_the_kit_width_is_refused_before_magic(monkeypatch, tmp_p
     changed = sizing()
     changed["coupler"]["geometry"]["finger_width"] = 0.15
     assert "Mn.a" in refused_before_magic(monkeypatch, tmp_path, changed)
+
+
+def test_an_obt_line_too_wide_for_its_pitch_is_refused_before_magic(monkeypatch, tmp_path):
+    changed = sizing()
+    changed["lines"]["obt_line"]["width_um"] = 15.01
+    assert "obt_line runs 4.99 um apart at its 20 um pitch" in refused_before_magic(
+        monkeypatch, tmp_path, changed)
+
+
+def test_an_obt_line_at_the_width_its_pitch_allows_keeps_tm2_br():
+    changed = sizing()
+    changed["lines"]["obt_line"]["width_um"] = 15.0
+    assert not any("TM2.bR" in fault for fault in rtps60.rule_faults(changed, RULES))
+
+
+def test_a_feed_stub_keeps_the_wider_pitch():
+    changed = sizing()
+    changed["lines"]["feed_stub"]["width_um"] = 15.01
+    assert not any("TM2.bR" in fault for fault in rtps60.rule_faults(changed, RULES))
 
 
 def test_the_sized_geometry_breaks_no_rule():
@@ -252,6 +304,43 @@ def test_the_parts_do_not_overlap_and_keep_the_core_area_free(plan):
         rtps60.CORE_WIDTH * rtps60.CORE_HEIGHT)
     for layer, area in plan.paint:
         assert not rtps60._overlap(area, core), layer
+
+
+def tank_sizing(length: float) -> dict:
+    changed = sizing()
+    changed["lines"]["obt_line"].update(width_um=2.15, length_um=length)
+    return changed
+
+
+def test_the_tank_study_obt_lines_end_beside_the_core_with_its_path_down_free():
+    changed = tank_sizing(676.5)
+    tank = rtps60.floorplan(changed, devices(), RULES)
+    core = tank.parts["obt_core"]
+    a, b = tank.parts["obt_line_a_landing"], tank.parts["obt_line_b_landing"]
+    assert (a.x1, b.x2) == (core.x2, core.x1)
+    assert (a.x1 + b.x2) / 2 == pytest.approx(changed["coupler"]["geometry"]["length"] / 2)
+    assert (a.y1, a.y2) == (b.y1, b.y2) and core.y1 <= (a.y1 + a.y2) / 2 <= core.y2
+    for name in ("obt_line_a", "obt_line_b"):
+        line = tank.lines[name]
+        assert line.length == pytest.approx(676.5, abs=0.011), name
+        assert (line.pitch, len(line.points)) == (rtps60.OBT_PITCH, 9), name
+    column = magic.Rect(core.x1, core.y1 - 1000.0, core.x2, core.y2)
+    shapes = [area for _, area in tank.paint] + [area for _, _, area in tank.vias]
+    shapes += rtps60.plane_rects(rtps60.plane_region(tank))
+    assert not any(rtps60._overlap(area, column) for area in shapes)
+
+
+def test_the_longest_obt_line_of_the_floorplan_is_drawn_and_one_just_longer_is_refused():
+    # obt_line_b, whose riser is the shorter, turns furthest out; each um of its
+    # outer turn takes 4 um of length
+    tank = rtps60.floorplan(tank_sizing(676.5), devices(), RULES)
+    length = sizing()["coupler"]["geometry"]["length"]
+    turn = length - tank.lines["obt_line_b"].points[2][0]
+    outer = tank.parts["load_a"].x2 - rtps60.PITCH / 2
+    longest = 676.5 + 4 * (outer - turn)
+    rtps60.floorplan(tank_sizing(round(longest - 0.05, 2)), devices(), RULES)
+    with pytest.raises(LayoutError, match="obt_line_b of .* beyond"):
+        rtps60.floorplan(tank_sizing(round(longest + 0.05, 2)), devices(), RULES)
 
 
 def test_the_drawn_nets_keep_the_kit_spacing(plan):

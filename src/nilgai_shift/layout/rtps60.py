@@ -23,6 +23,7 @@ Rect = magic.Rect
 # ---------------------------------------------------------------------------
 
 PITCH          = 30.0    # centre to centre of parallel line runs
+OBT_PITCH      = 20.0    # OBT runs: four in the depth of three at PITCH
 PAD_LENGTH     = 24.0    # loaded strip beyond the coupler, where its branches meet
 RISER_OFFSET   = 12.0    # centre of the riser that crosses the port path, from the coupler end
 BAND_CLEAR     = 20.0    # first run of a band, beyond the coupler's ground edge
@@ -139,6 +140,7 @@ class Line:
     width:  float
     points: list
     target: float
+    pitch:  float = PITCH
 
     @property
     def length(self) -> float:
@@ -230,9 +232,10 @@ def rule_faults(sizing: dict, rules: dict[str, float]) -> list[str]:
         if name != "series_line" and CROSSING_OVERLAP / width < rules["TM1_a"] - 1e-9:
             faults.append(f"{name} width {width:g} um leaves a {CROSSING_OVERLAP / width:.2f} um "
                           f"underpass, below {rules['TM1_a']:g} um (TM1.a)")
-        if PITCH - width < rules["TM2_bR"] - 1e-9:
-            faults.append(f"{name} runs {PITCH - width:g} um apart, below {rules['TM2_bR']:g} um "
-                          f"(TM2.bR)")
+        pitch = OBT_PITCH if name == "obt_line" else PITCH
+        if pitch - width < rules["TM2_bR"] - 1e-9:
+            faults.append(f"{name} runs {pitch - width:g} um apart at its {pitch:g} um pitch, "
+                          f"below {rules['TM2_bR']:g} um (TM2.bR)")
     return faults
 
 
@@ -327,27 +330,29 @@ def _shrink(area: Rect, margin: float) -> Rect:
     return _rect(area.x1 + margin, area.y1 + margin, area.x2 - margin, area.y2 - margin)
 
 
-def three_runs(start: tuple, outward: int, band_y: float, inner_x: float, length: float,
-               outer_limit: float, name: str) -> list[tuple]:
-    """Riser from START to the band, then three runs: in to INNER_X, out, and in again.
+def four_runs(start: tuple, outward: int, band_y: float, inner_x: float, length: float,
+              outer_limit: float, name: str) -> list[tuple]:
+    """Riser from START to the band, then four runs at OBT_PITCH: out, in to INNER_X,
+    out again and in to INNER_X.
 
-    The first and third runs end at INNER_X; the turn between the second and third
-    run is placed so that the path has LENGTH exactly.
+    Both outer turns sit at one x, placed so that the path has LENGTH exactly. The
+    first run is at least one pitch long, so that its turn clears the riser as the
+    runs clear each other.
     """
     x0, y0 = start
     riser = abs(band_y - y0)
-    first = x0 - inner_x
-    rest = length - riser - first - 2 * PITCH
-    if first <= 0 or rest < 0:
+    turn = (length - riser - 3 * OBT_PITCH + x0 + 3 * inner_x) / 4
+    if x0 <= inner_x or turn < x0 + OBT_PITCH - 1e-9:
+        least = riser + 7 * OBT_PITCH + 3 * (x0 - inner_x)
         raise LayoutError(f"rtps60: {name} of {length:g} um is too short for its path "
-                          f"({riser + first + 2 * PITCH:g} um without the runs back)")
-    back = inner_x + rest / 2
-    if back > outer_limit + 1e-9:
-        raise LayoutError(f"rtps60: {name} of {length:g} um needs a run to x = {back:.2f} um, "
+                          f"({least:g} um with a first run of one pitch)")
+    if turn > outer_limit + 1e-9:
+        raise LayoutError(f"rtps60: {name} of {length:g} um needs a run to x = {turn:.2f} um, "
                           f"beyond the {outer_limit:.2f} um the floorplan allows")
-    second, third = band_y + outward * PITCH, band_y + 2 * outward * PITCH
-    return [(x0, y0), (x0, band_y), (inner_x, band_y), (inner_x, second), (back, second),
-            (back, third), (inner_x, third)]
+    levels = [band_y + outward * index * OBT_PITCH for index in range(4)]
+    return [(x0, y0), (x0, levels[0]), (turn, levels[0]), (turn, levels[1]),
+            (inner_x, levels[1]), (inner_x, levels[2]), (turn, levels[2]), (turn, levels[3]),
+            (inner_x, levels[3])]
 
 
 def two_runs(start: tuple, outward: int, band_y: float, end_x: float, length: float,
@@ -379,7 +384,7 @@ def route(kind: str, start: tuple, outward: int, band_y: float, length: float, n
     if kind == "stub":
         return two_runs(start, outward, band_y, limits["stub_end"], length,
                         limits["stub_inner"], name)
-    return three_runs(start, outward, band_y, limits["core_inner"], length, limits["outer"], name)
+    return four_runs(start, outward, band_y, limits["core_inner"], length, limits["outer"], name)
 
 
 def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: dict) -> None:
@@ -399,7 +404,8 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
         plan.add(layer, frame.rect(area), net)
 
     def line(name, net, line_width, points, target):
-        plan.line(Line(name, net, line_width, [frame.point(p) for p in points], target))
+        pitch = OBT_PITCH if names["kinds"].get(name) == "obt" else PITCH
+        plan.line(Line(name, net, line_width, [frame.point(p) for p in points], target, pitch))
 
     # junction pad on the loaded strip
     pad = _rect(length, inner, end, inner + width)
@@ -649,6 +655,11 @@ def floorplan(sizing: dict, devices: Devices, rules: dict[str, float]) -> Plan:
     core = _rect(length / 2 - CORE_WIDTH / 2, -band + LANDING / 2,
                  length / 2 + CORE_WIDTH / 2, -band + LANDING / 2 - CORE_HEIGHT)
     plan.parts["obt_core"] = core
+
+    # The core area and its way down to the cell's bottom edge are kept off the
+    # plane, which would otherwise reach 5 um into them past the OBT landings.
+    lowest = min(area.y1 for area in plan.plane)
+    plan.keep.append(_rect(core.x1, min(lowest, core.y1), core.x2, core.y2))
 
     # feed node: both stub resistors' far ends joined on TopMetal1 above the top band
     band_top = edge(geometry) + BAND_CLEAR + PITCH
@@ -1001,7 +1012,7 @@ def summary(plan: Plan) -> dict:
         "parts": {name: {"rect_um": [a.x1, a.y1, a.x2, a.y2],
                          "area_um2": round((a.x2 - a.x1) * (a.y2 - a.y1), 1)}
                   for name, a in sorted(plan.parts.items())},
-        "lines": {name: {"net": line.net, "width_um": line.width,
+        "lines": {name: {"net": line.net, "width_um": line.width, "pitch_um": line.pitch,
                          "drawn_um": round(line.length, 3), "sized_um": line.target,
                          "points_um": [list(p) for p in line.points]}
                   for name, line in sorted(plan.lines.items())},
