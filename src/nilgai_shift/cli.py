@@ -631,8 +631,7 @@ def report_layout(args) -> None:
     today = datetime.date.today().isoformat()
     source = (f"nilgai-shift layout and check-strips in {build}, {args.gds} and the sign-off run "
               f"in {args.signoff}, tabulated on {today}")
-    args.out.write_text(report.layout_tables(sizing, plan, measured, strips, area, rtps60.PITCH,
-                                             source))
+    args.out.write_text(report.layout_tables(sizing, plan, measured, strips, area, source))
     print(f"wrote {args.out}")
 
 
