@@ -675,7 +675,8 @@ def run_crossings(args) -> None:
     for result in results:
         result["holds"] = crossings.judge(result["figures"], bounds)
         print(f"{result['name']} ({result['process']}, {result['vdd_v']:g} V, "
-              f"{result['temp_c']:g} C, res {result['res']}, cap {result['cap']})")
+              f"{result['temp_c']:g} C, res {result['res']}, cap {result['cap']}, "
+              f"hbt {result['hbt']})")
         for name, value in result["figures"].items():
             if name not in crossings.ROWS:
                 print(f"  {name:16} {value:9.3f}")

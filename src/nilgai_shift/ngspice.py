@@ -35,12 +35,14 @@ class Corner:
     temp:    float
     res:     str = "typ"
     cap:     str = "typ"
+    hbt:     str = "typ"
 
     def header(self) -> str:
         return "\n".join([
             f".lib cornerMOSlv.lib mos_{self.process}",
             f".lib cornerRES.lib res_{self.res}",
             f".lib cornerCAP.lib cap_{self.cap}",
+            f".lib cornerHBT.lib hbt_{self.hbt}",
             f".temp {self.temp:g}",
             f".option seed={SEED}",
         ])

@@ -28,7 +28,8 @@ def corners(path: pathlib.Path) -> list[Corner]:
         try:
             found.append(Corner(name=entry["name"], process=entry["process"],
                                 vdd=float(entry["vdd"]), temp=float(entry["temp"]),
-                                res=entry.get("res", "typ"), cap=entry.get("cap", "typ")))
+                                res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+                                hbt=entry.get("hbt", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise SpecError(f"{path}: corner {index}: cannot read: {error!r}") from error
     if not found or found[0].name != "tt":

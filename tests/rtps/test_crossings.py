@@ -33,11 +33,11 @@ def printed(drop=None, codes=2, **changed):
 def test_the_table_holds_the_five_crossings():
     found = {entry.corner.name: entry.corner for entry in crossings.CROSSINGS}
     assert found == {
-        "ss_hot_bcs":  ngspice.Corner("ss_hot_bcs",  "ss", 1.08,  85, "bcs", "bcs"),
-        "tt_hot":      ngspice.Corner("tt_hot",      "tt", 1.08,  85, "typ", "typ"),
-        "ff_hot":      ngspice.Corner("ff_hot",      "ff", 1.08,  85, "bcs", "bcs"),
-        "ss_cold":     ngspice.Corner("ss_cold",     "ss", 1.08, -40, "wcs", "wcs"),
-        "ff_cold_wcs": ngspice.Corner("ff_cold_wcs", "ff", 1.32, -40, "wcs", "wcs"),
+        "ss_hot_bcs":  ngspice.Corner("ss_hot_bcs",  "ss", 1.08,  85, "bcs", "bcs", "wcs"),
+        "tt_hot":      ngspice.Corner("tt_hot",      "tt", 1.08,  85, "typ", "typ", "typ"),
+        "ff_hot":      ngspice.Corner("ff_hot",      "ff", 1.08,  85, "bcs", "bcs", "bcs"),
+        "ss_cold":     ngspice.Corner("ss_cold",     "ss", 1.08, -40, "wcs", "wcs", "wcs"),
+        "ff_cold_wcs": ngspice.Corner("ff_cold_wcs", "ff", 1.32, -40, "wcs", "wcs", "bcs"),
     }
     assert all(len(entry.reason) > 20 for entry in crossings.CROSSINGS)
 
@@ -55,6 +55,7 @@ def test_every_crossing_renders_sections_the_kit_holds(entry):
     assert f".lib cornerMOSlv.lib mos_{entry.corner.process}\n" in header
     assert f".lib cornerRES.lib res_{entry.corner.res}\n" in header
     assert f".lib cornerCAP.lib cap_{entry.corner.cap}\n" in header
+    assert f".lib cornerHBT.lib hbt_{entry.corner.hbt}\n" in header
     assert f".temp {entry.corner.temp:g}\n" in header
     assert crossings.missing_sections(entry.corner) == []
 
@@ -62,6 +63,11 @@ def test_every_crossing_renders_sections_the_kit_holds(entry):
 def test_a_section_the_kit_lacks_is_named():
     corner = ngspice.Corner("made", "ss", 1.08, 85, res="nokit", cap="bcs")
     assert crossings.missing_sections(corner) == ["cornerRES.lib res_nokit"]
+
+
+def test_an_hbt_section_the_kit_lacks_is_named():
+    corner = ngspice.Corner("made", "ss", 1.08, 85, res="wcs", cap="wcs", hbt="nokit")
+    assert crossings.missing_sections(corner) == ["cornerHBT.lib hbt_nokit"]
 
 
 def test_a_kit_without_model_files_fails():

@@ -45,20 +45,21 @@ class Crossing:
 # ---------------------------------------------------------------------------
 
 # Where a crossing's name sets no passives, they follow the specification's corner
-# of the same process: wcs with ss, bcs with ff.
+# of the same process: wcs with ss, bcs with ff. The HBT corner goes with the
+# transistors: wcs with ss, bcs with ff, typ with tt.
 CROSSINGS = (
-    Crossing(ngspice.Corner("ss_hot_bcs",  "ss", 1.08,  85, res="bcs", cap="bcs"),
+    Crossing(ngspice.Corner("ss_hot_bcs",  "ss", 1.08,  85, res="bcs", cap="bcs", hbt="wcs"),
              "passives set against transistors, slow devices with best-case resistors and "
              "capacitors"),
-    Crossing(ngspice.Corner("tt_hot",      "tt", 1.08,  85),
+    Crossing(ngspice.Corner("tt_hot",      "tt", 1.08,  85, hbt="typ"),
              "typical devices at the low supply and high temperature of ss_hot, which no "
              "corner of the specification pairs with tt"),
-    Crossing(ngspice.Corner("ff_hot",      "ff", 1.08,  85, res="bcs", cap="bcs"),
+    Crossing(ngspice.Corner("ff_hot",      "ff", 1.08,  85, res="bcs", cap="bcs", hbt="bcs"),
              "fast and hot at low supply, fast devices at the supply and temperature of ss_hot"),
-    Crossing(ngspice.Corner("ss_cold",     "ss", 1.08, -40, res="wcs", cap="wcs"),
+    Crossing(ngspice.Corner("ss_cold",     "ss", 1.08, -40, res="wcs", cap="wcs", hbt="wcs"),
              "slow and cold at low supply, slow devices at -40 C, where their threshold is "
              "highest"),
-    Crossing(ngspice.Corner("ff_cold_wcs", "ff", 1.32, -40, res="wcs", cap="wcs"),
+    Crossing(ngspice.Corner("ff_cold_wcs", "ff", 1.32, -40, res="wcs", cap="wcs", hbt="bcs"),
              "passives set against transistors, fast devices with worst-case resistors and "
              "capacitors"),
 )
@@ -156,6 +157,7 @@ def outcome(crossing: Crossing, folder: pathlib.Path, output: str, codes: int,
                             f"Touchstone files give")
     return {"name": corner.name, "process": corner.process, "vdd_v": corner.vdd,
             "temp_c": corner.temp, "res": corner.res, "cap": corner.cap,
+            "hbt": corner.hbt,
             "reason": crossing.reason,
             "figures": {name: printed[name] for name in FIGURES},
             "vfeed_v": feed, "vctrl_v": [printed[f"vctrl{code}_v"] for code in range(codes)]}
