@@ -115,7 +115,8 @@ def read_raw(path: pathlib.Path, names: list[str]) -> dict[str, np.ndarray]:
     try:
         waves = {name: np.asarray(raw.get_trace(name).get_wave(0), dtype=complex)
                  for name in names}
-    except (ValueError, KeyError, IndexError) as error:
+    except Exception as error:
+        # spicelib reads the binary section only here, so a cut file fails here
         raise NgspiceError(f"{path}: cannot read a trace: {error}") from error
     for name, wave in waves.items():
         if wave.size == 0 or not np.all(np.isfinite(wave)):
