@@ -279,3 +279,59 @@ def margin_front(findings: dict, png: pathlib.Path) -> pathlib.Path:
     figure.savefig(png, dpi=120)
     plt.close(figure)
     return png
+
+
+# ---------------------------------------------------------------------------
+# Test-mode tank
+# ---------------------------------------------------------------------------
+
+def tank_bands(record: dict, png: pathlib.Path) -> pathlib.Path:
+    """Band frequency of each code against its 60 GHz phase step, at every corner."""
+    try:
+        corners = record["corners"]
+        phases = record["sparam_phase_deg"]
+    except (KeyError, TypeError) as error:
+        raise PlotError(f"tank record: no {error}") from error
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for corner, entry in corners.items():
+        if corner not in phases:
+            raise PlotError(f"tank record: no sparam phases at {corner}")
+        phase = np.array(phases[corner])
+        bands = np.array([row["band_hz"] for row in entry["codes"]]) / 1e9
+        if bands.size != phase.size:
+            raise PlotError(f"tank record: {bands.size} bands against {phase.size} phases at "
+                            f"{corner}")
+        axis.plot(phase - phase[0], bands, "o-", color=COLOURS.get(corner), label=corner)
+    axis.set_xlabel("S21 phase step from code 0 at 60 GHz, sparam bench (deg)")
+    axis.set_ylabel("band of the test-mode tank (GHz)")
+    axis.set_title("test-mode band against the 60 GHz phase, every code", fontsize=9)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(png, dpi=120)
+    plt.close(figure)
+    return png
+
+
+def tank_admittance(frequency: np.ndarray, y_tank: np.ndarray, y_pair: np.ndarray,
+                    band_hz: float, title: str, png: pathlib.Path) -> pathlib.Path:
+    """Real and imaginary parts of Y_tank and Y_pair against frequency, the band marked."""
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure, (real, imaginary) = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
+    ghz = np.asarray(frequency) / 1e9
+    for axis, part, name in ((real, np.real, "Re"), (imaginary, np.imag, "Im")):
+        axis.plot(ghz, 1e3 * part(y_tank), color="tab:blue", label=f"{name} Y_tank")
+        axis.plot(ghz, 1e3 * part(y_pair), color="tab:red", label=f"{name} Y_pair")
+        axis.axvline(band_hz / 1e9, color="0.5", linestyle="--", linewidth=0.8)
+        axis.axhline(0, color="0.7", linewidth=0.6)
+        axis.set_ylabel(f"{name} Y (mS)")
+        axis.legend()
+    imaginary.plot(ghz, 1e3 * np.imag(y_tank + y_pair), color="0.3", linewidth=0.8,
+                   label="Im (Y_tank + Y_pair)")
+    imaginary.legend()
+    imaginary.set_xlabel("frequency (GHz); dashed: band")
+    real.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=120)
+    plt.close(figure)
+    return png

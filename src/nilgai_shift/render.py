@@ -2,9 +2,11 @@
 # render.py : Jinja2 rendering of cells and benches
 # ---------------------------------------------------------------------------
 
+import dataclasses
 
 from nilgai_shift import spice
 from nilgai_shift.load import study
+from nilgai_shift.obt import ringdown, tank
 from nilgai_shift.rtps import analysis
 
 
@@ -61,6 +63,52 @@ def sparam_context(sizing: dict, source: str) -> dict:
     }
 
 
+def tank_context(sizing: dict, source: str) -> dict:
+    obt = sizing["obt"]
+    blocks = sizing["blocks"]
+    sweep = tank.SWEEP
+    return {
+        "source":         source,
+        "lines_ghz":      tank.band_middle_hz(sizing) / 1e9,
+        "obt":            spice.record({**obt, "far_end": spice.record(obt["far_end"]),
+                                        "vga_test_state": spice.record(obt["vga_test_state"])}),
+        "side_current_ma": obt["tail_current_ma"] / 2,
+        "side_current_a": obt["tail_current_ma"] / 2 * 1e-3,
+        "tail_current_a": obt["tail_current_ma"] * 1e-3,
+        "vdd_v":          sizing["design"]["vdd_v"],
+        "sweep":          spice.record({"start_ghz": sweep.start_hz / 1e9,
+                                        "stop_ghz": sweep.stop_hz / 1e9,
+                                        "step_mhz": sweep.step_hz / 1e6, "points": sweep.points,
+                                        "start_hz": sweep.start_hz, "stop_hz": sweep.stop_hz}),
+        "dc_block":       spice.record(blocks["dc_block"]),
+        "stub_capacitor": spice.record(blocks["stub_capacitor"]),
+        "stub_resistor":  spice.record(blocks["stub_resistor"]),
+        "codes":          spice.codes(sizing["load"]["code_table"]),
+    }
+
+
+def ringdown_context(sizing: dict, source: str) -> dict:
+    context = tank_context(sizing, source)
+    kick = ringdown.KICK
+    table = sizing["load"]["code_table"]
+    if not 0 <= ringdown.CODE < len(table):
+        raise ValueError(f"ring-down code {ringdown.CODE} is not in the {len(table)}-code table")
+    context.update({
+        "code":    spice.codes(table)[ringdown.CODE],
+        "kick":    spice.record({**dataclasses.asdict(kick), "current_ma": kick.current_a * 1e3,
+                                 "delay_ps": kick.delay_s * 1e12, "edge_ps": kick.edge_s * 1e12,
+                                 "width_ps": kick.width_s * 1e12}),
+        "step_s":  ringdown.STEP_S,
+        "stop_s":  ringdown.STOP_S,
+        "step_ps": ringdown.STEP_S * 1e12,
+        "stop_ns": ringdown.STOP_S * 1e9,
+        "steps":   round(ringdown.STOP_S / ringdown.STEP_S),
+        "skipped": ringdown.SKIPPED,
+        "measured": ringdown.MEASURED,
+    })
+    return context
+
+
 def render_all(sizing: dict, source: str) -> dict[str, str]:
     """Text of every cell and bench, keyed by its path under the build folder."""
     env = spice.environment()
@@ -72,4 +120,8 @@ def render_all(sizing: dict, source: str) -> dict[str, str]:
         "benches/load.sp":       env.get_template("benches/load.sp.j2").render(context),
         "benches/sparam.sp":     env.get_template("benches/sparam.sp.j2").render(
             sparam_context(sizing, source)),
+        "benches/tank.sp":       env.get_template("benches/tank.sp.j2").render(
+            tank_context(sizing, source)),
+        "benches/ringdown.sp":   env.get_template("benches/ringdown.sp.j2").render(
+            ringdown_context(sizing, source)),
     }

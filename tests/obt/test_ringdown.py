@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# test_ringdown.py : band of the tank from a ring-down against the .ac
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from nilgai_shift import cli, ngspice, spec
+from nilgai_shift.obt import ringdown, tank
+
+LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "rtps60.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def bench(sized_build):
+    return (sized_build / "benches" / "ringdown.sp").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Zero crossings
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 2.0])
+def test_a_sine_of_known_frequency(phase):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    values = np.sin(2 * np.pi * 9.37e9 * time + phase)
+    found = ringdown.frequency(time, values, 0.0)
+    assert found["frequency_hz"] == pytest.approx(9.37e9, rel=1e-5)
+    assert found["periods"] == ringdown.MEASURED
+
+
+def test_the_count_starts_two_periods_after_the_start():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    values = np.sin(2 * np.pi * 10e9 * (time - 0.1e-9))
+    found = ringdown.frequency(time, values, 0.16e-9, skipped=2, measured=10)
+    assert found["from_s"] == pytest.approx(0.2e-9 + 0.2e-9, abs=1e-14)
+    assert found["to_s"] == pytest.approx(found["from_s"] + 1e-9, abs=1e-14)
+
+
+def test_a_decaying_ring_gives_its_damped_frequency():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    values = np.exp(-time / 0.5e-9) * np.cos(2 * np.pi * 20e9 * time)
+    assert ringdown.frequency(time, values, 0.0)["frequency_hz"] == pytest.approx(20e9, rel=1e-5)
+
+
+def test_a_sample_at_zero_gives_one_crossing():
+    time = np.arange(5.0)
+    assert ringdown.zero_crossings(time, np.array([-1.0, 0.0, 1.0, 0.0, 1.0])).tolist() == [1.0]
+
+
+def test_too_few_periods_fail():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    values = np.sin(2 * np.pi * 10e9 * time)
+    with pytest.raises(ringdown.RingdownError, match="needed for 2 periods skipped and 20"):
+        ringdown.frequency(time, values, 0.0)
+
+
+@pytest.mark.parametrize("time, values", [
+    (np.array([0.0, 1.0, 1.0, 2.0]), np.array([1.0, -1.0, 1.0, -1.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([1.0, math.nan, -1.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([1.0, -1.0])),
+])
+def test_garbled_waves_fail(time, values):
+    with pytest.raises(ringdown.RingdownError):
+        ringdown.zero_crossings(time, values)
+
+
+@pytest.mark.parametrize("ringing, holds", [(1.0199, True), (1.0201, False), (0.9801, True),
+                                            (0.9799, False)])
+def test_the_comparison_just_within_and_just_past(ringing, holds):
+    assert ringdown.compare(ringing * 9e9, 9e9)["holds"] is holds
+
+
+def test_a_missing_band_cannot_be_compared():
+    with pytest.raises(ringdown.RingdownError):
+        ringdown.compare(9e9, math.nan)
+
+
+# ---------------------------------------------------------------------------
+# Rendered bench
+# ---------------------------------------------------------------------------
+
+def test_the_bench_states_its_kick_and_its_limits(bench, sized_build):
+    sizing = json.loads((sized_build / "sizing.json").read_text())
+    lines = bench.splitlines()
+    assert lines[0].startswith("* ringdown : ") and "do not edit" in lines[1]
+    assert "pulse of 3 mA from col_b into col_a, 10 ps wide" in bench
+    assert "npn13G2 Nx" in bench and "XQpa" not in bench and "Iac" not in bench
+    control = bench.split(".control")[1]
+    assert control.splitlines()[1] == "set num_threads=1"
+    assert re.findall(r"^alter vgs dc = (\S+)$", control, re.M) == [
+        f"{sizing['load']['code_table'][ringdown.CODE]:g}"]
+    assert "tran 5e-13 1.5e-09 0 5e-13\n" in control and "linearize vd\n" in control
+    assert re.search(r"^Ikick +col_b +col_a +dc 0 pulse\(0 0\.003 2e-11 2e-12 2e-12 1e-11 1\)$",
+                     bench, re.M)
+
+
+# ---------------------------------------------------------------------------
+# The sized tank at tt, schematic loads
+# ---------------------------------------------------------------------------
+
+def one_code(bench_text, code):
+    """The tank bench with the control block of CODE alone."""
+    body, control = bench_text.split(".control\n")
+    blocks = re.split(r"(?=^alter vgs dc)", control, flags=re.M)
+    chosen = [block for block in blocks if block.startswith("alter vgs")][code]
+    return f"{body}.control\nset num_threads=1\n{chosen.split('.endc')[0]}.endc\n\n.end\n"
+
+
+@pytest.fixture(scope="module")
+def sized_tank(sized_build, tmp_path_factory):
+    corner = spec.corners(LIMITS)[0]
+    cell = (sized_build / "cells" / "rtps_load.spice").read_text()
+    lines = (sized_build / "models" / "lines_band.spice").read_text()
+    text = one_code((sized_build / "benches" / "tank.sp").read_text(), ringdown.CODE)
+    folder = tmp_path_factory.mktemp("tank") / "tt"
+    output = ngspice.run(folder, tank.DECK, tank.deck(text, corner, cell, lines))
+    return corner, cell, lines, folder, output
+
+
+def test_the_tank_bench_runs_a_code(sized_tank):
+    *_, folder, output = sized_tank
+    code = ringdown.CODE
+    printed = tank.printed(output, "tt", [f"vrf{code}_v", f"vctrl{code}_v"])
+    assert 1.17 < printed[f"vrf{code}_v"] < 1.2
+    waves = tank.read_sweep(folder / f"tank{code}.raw", ["yt", "yp"], "tt")
+    row = tank.code_figures(waves["frequency"], waves["yt"], waves["yp"], "tt")
+    assert row["margin"] > 1 and 50 < row["r_tank_ohm"] < 2000
+
+
+def test_the_ringdown_meets_the_ac_band(sized_tank, bench, tmp_path):
+    corner, cell, lines, folder, _ = sized_tank
+    waves = tank.read_sweep(folder / f"tank{ringdown.CODE}.raw", ["yt"], "tt")
+    ac_hz = ringdown.ac_band(waves["frequency"], waves["yt"], "tt")
+    found = ringdown.run(tmp_path / "ringdown", bench, corner, cell, lines)
+    assert ringdown.compare(found["frequency_hz"], ac_hz)["holds"], (found, ac_hz)
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+
+def test_the_ringdown_needs_the_tank_run(sized_build, tmp_path, capsys):
+    assert cli.main(["ringdown", "--build", str(sized_build),
+                     "--extracted", str(sized_build / "cells" / "rtps_load.spice")]) == 2
+    assert "run nilgai-shift tank" in capsys.readouterr().err
+
+
+def test_the_tank_needs_the_extracted_load(sized_build, tmp_path, capsys):
+    assert cli.main(["tank", "--build", str(sized_build), "--extracted",
+                     str(tmp_path / "absent.spice"), "--signoff", str(tmp_path)]) == 2
+    assert "absent.spice: cannot read" in capsys.readouterr().err
+
+
+def test_the_tank_needs_the_signoff_phases(sized_build, tmp_path, capsys):
+    assert cli.main(["tank", "--build", str(sized_build), "--extracted",
+                     str(sized_build / "cells" / "rtps_load.spice"), "--signoff",
+                     str(tmp_path)]) == 2
+    assert "run.log: cannot read" in capsys.readouterr().err
