@@ -23,12 +23,13 @@ CELLS    := rtps_load rtps60
 
 .PHONY: all size render layout gds signoff check-load check-lines check-analytic check-strips plots plots-sparam \
         pictures study-load study-margin loss-split report-load report-lines report-layout \
-        report-sparam crossings report-crossings \
+        report-sparam crossings report-crossings tank check-ringdown \
         test \
         check \
         pending clean
 
-all: signoff check-load check-lines check-analytic check-strips plots plots-sparam pictures
+all: signoff check-load check-lines check-analytic check-strips plots plots-sparam pictures tank \
+     check-ringdown
 
 # ------------------------------------------------------------------ flow ---
 
@@ -56,6 +57,18 @@ gds: layout
 
 signoff: render gds
 	$(SIGNOFF) run signoff/rtps60.toml
+
+# ------------------------------------------------------------------- OBT ---
+
+# The test-mode tank at the three corners on the extracted load, the pair over its
+# tail at ss_hot, the tail window and the residual against the sign-off's phases.
+tank: signoff check-load
+	$(TOOL) tank --build $(BUILD) --extracted build/extracted/rtps_load.spice \
+	  --signoff build/signoff/rtps60 --plots build/plots
+
+# The tank's band from a ring-down in .tran against the tank bench's own .ac.
+check-ringdown: tank
+	$(TOOL) ringdown --build $(BUILD) --extracted build/extracted/rtps_load.spice
 
 # ------------------------------------------------------------ load views ---
 

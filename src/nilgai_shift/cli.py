@@ -20,6 +20,7 @@ from nilgai_shift.layout import gds, measure, rtps60, rtps_load, stripcap
 from nilgai_shift.lines import (cold_end, coupled, coupler, cscpw, evenodd, field2d, linecheck,
                                 microstrip, models, netlist, stack)
 from nilgai_shift.load import compare, drawn, hand, margin, split, study
+from nilgai_shift.obt import band, residual, ringdown, tail, tank, window
 from nilgai_shift.rtps import agreement, analysis, crossings, touchstone
 
 SIZING_VERSION = 6
@@ -325,7 +326,9 @@ def render_step(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
     write_files(build, {**render.render_all(sizing, sizing["source"]),
-                        "models/lines.spice": models.lines_spice(sizing)})
+                        "models/lines.spice": models.lines_spice(sizing),
+                        "models/lines_band.spice": models.lines_at(sizing,
+                                                                   tank.band_middle_hz(sizing))})
 
 
 def layout(args) -> None:
@@ -704,6 +707,171 @@ def report_crossings(args) -> None:
     print(f"wrote {args.out}")
 
 
+def obt_inputs(build: pathlib.Path, bench: str, extracted: pathlib.Path) -> tuple[str, str, str]:
+    """An OBT bench, the line models at the band and the extracted load."""
+    try:
+        text = (build / "benches" / bench).read_text()
+        lines = (build / "models" / "lines_band.spice").read_text()
+    except OSError as error:
+        raise StepError(f"{error.filename}: cannot read: {error.strerror}; run nilgai-shift "
+                        f"render") from error
+    try:
+        cell = extracted.read_text()
+    except OSError as error:
+        raise StepError(f"{extracted}: cannot read: {error.strerror}; run signoff extract "
+                        f"signoff/rtps60.toml rtps_load") from error
+    return text, lines, cell
+
+
+def named_corner(corners: list, name: str):
+    for corner in corners:
+        if corner.name == name:
+            return corner
+    raise StepError(f"the specification has no corner {name}")
+
+
+def run_tank(args) -> None:
+    started = time.perf_counter()
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    corners = spec.corners(args.limits)
+    slow, cold = named_corner(corners, "ss_hot"), named_corner(corners, "ff_cold")
+    bench, lines, cell = obt_inputs(build, "tank.sp", args.extracted)
+    codes = len(sizing["load"]["code_table"])
+    planned = sizing["obt"]["tail_current_ma"]
+    runs = build / "runs" / "tank"
+    phases = {corner.name: tank.sparam_phases(args.signoff / "spec" / "sparam" / corner.name
+                                              / "run.log", codes) for corner in corners}
+
+    # tank bench at the corners
+    print(f"tank: the tank bench at {', '.join(corner.name for corner in corners)} side by side, "
+          f"{codes} codes each", flush=True)
+    results = tank.run(runs, corners, bench, cell, lines, codes)
+    for name, entry in results.items():
+        entry["summary"] = tank.summary(entry["codes"])
+        low, high = entry["summary"]["band_hz"]
+        least, most = entry["summary"]["r_tank_ohm"]
+        print(f"tank: {name}: V_RF {entry['vrf_v']:.4f} V, band {low / 1e9:.3f} to "
+              f"{high / 1e9:.3f} GHz, R_tank {least:.0f} to {most:.0f} ohm, least margin "
+              f"{entry['summary']['margin_min']:.2f} at code {entry['summary']['margin_min_code']} "
+              f"({planned:g} mA)", flush=True)
+
+    # pair over its tail at ss_hot
+    print(f"tank: the pair over {tail.CURRENTS_MA[0]:g} to {tail.CURRENTS_MA[-1]:g} mA at "
+          f"{slow.name}", flush=True)
+    swept = tail.run_pair(runs / "pair" / slow.name, slow, sizing["obt"]["emitters"],
+                          results[slow.name]["vrf_v"], sizing["source"])
+    sweep = tail.margins(results[slow.name]["codes"], swept["frequency"], swept["y_pair"],
+                         swept["currents_ma"])
+    low_ends = tail.low_ends(sweep)
+    stress = tail.stress(results[cold.name]["codes"], results[cold.name]["vrf_v"])
+    spans = tail.windows(low_ends, stress)
+    for target, entry in low_ends.items():
+        found = (f"{entry['current_ma']:.2f} mA" if "current_ma" in entry
+                 else f"refused: {entry['refused']}")
+        print(f"tank: {slow.name}: tail for margin {target}: {found}")
+    for name, entry in stress.items():
+        print(f"tank: {cold.name}: stress limit with the feed {name} at {entry['v_rf']:.3f} V: "
+              f"{entry['current_ma']:.2f} mA (R_tank {entry['r_tank_ohm']:.0f} ohm, code "
+              f"{entry['code']})")
+    for name, entry in spans.items():
+        found = (f"{entry['low_ma']:.2f} to {entry['high_ma']:.2f} mA"
+                 f"{', empty' if entry['empty'] else ''}" if "low_ma" in entry
+                 else entry["refused"])
+        print(f"tank: window with the feed {name}: {found}")
+
+    # residual and sensitivity against the sparam bench's phases
+    bands = {name: [row["band_hz"] for row in entry["codes"]] for name, entry in results.items()}
+    fitted = tank.calibration(bands, phases, corners[0].name)
+    if not fitted["tt_map"]["monotonic"]:
+        print(f"tank: {corners[0].name} map refused: {fitted['tt_map']['refused']}")
+    for name, entry in fitted["corners"].items():
+        parts = []
+        if "residual_deg_rms" in entry:
+            parts.append(f"residual {entry['residual_deg_rms']:.2f} deg RMS")
+        elif "residual_refused" in entry:
+            parts.append(f"residual refused ({entry['residual_refused']})")
+        if "least_sensitivity_hz_per_deg" in entry:
+            first, second = entry["least_sensitivity_codes"]
+            parts.append(f"least sensitivity {entry['least_sensitivity_hz_per_deg'] / 1e6:.2f} "
+                         f"MHz/deg at codes {first} to {second}")
+        else:
+            parts.append(f"least sensitivity refused ({entry['least_sensitivity_refused']})")
+        print(f"tank: {name}: {', '.join(parts)}")
+
+    seconds = time.perf_counter() - started
+    record = {
+        "source": sizing["source"], "run_on": datetime.date.today().isoformat(),
+        "bench": str(build / "benches" / "tank.sp"), "extracted": str(args.extracted),
+        "lines": str(build / "models" / "lines_band.spice"),
+        "lines_hz": tank.band_middle_hz(sizing), "signoff": str(args.signoff),
+        "sweep_hz": [tank.SWEEP.start_hz, tank.SWEEP.stop_hz, tank.SWEEP.step_hz],
+        "planned_tail_ma": planned, "emitters": sizing["obt"]["emitters"],
+        "note": "band of each code: band.find of Y_tank + Y_pair at the planned tail; the "
+                "pair sweep takes each code's margin at that band against its own Y_tank",
+        "corners": results,
+        "sparam_phase_deg": phases,
+        "tail": {"corner": slow.name, "vrf_v": results[slow.name]["vrf_v"],
+                 "sweep": sweep, "low_ends": low_ends},
+        "stress": {"corner": cold.name, "limit_v": window.MOS_LIMIT_V, **stress},
+        "windows": {"note": f"low end: the tail for margin {tail.TARGETS[0]:g} at {slow.name}, "
+                            f"where a regulated feed follows VDD and so sits as the tied one; "
+                            f"high end: the gate stress at {cold.name} with the largest tank",
+                    **spans},
+        "calibration": fitted,
+        "timing": {"seconds": round(seconds, 1), "cores": os.cpu_count()},
+    }
+    write_files(build, {"tank.json": json.dumps(record, indent=1) + "\n"})
+    print(f"wrote {build / 'tank.json'}")
+
+    worst = results[slow.name]["summary"]["margin_min_code"]
+    waves = tank.admittances(runs, slow.name, worst)
+    row = results[slow.name]["codes"][worst]
+    for path in (plots.tank_bands(record, args.plots / "tank_bands.png"),
+                 plots.tank_admittance(waves["frequency"], waves["yt"], waves["yp"],
+                                       row["band_hz"],
+                                       f"test-mode tank at {slow.name}, code {worst} (least "
+                                       f"margin), tail {planned:g} mA",
+                                       args.plots / "tank_admittance.png")):
+        print(f"wrote {path}")
+    print(f"tank: {seconds:.0f} s on {os.cpu_count()} cores")
+
+
+def run_ringdown(args) -> None:
+    started = time.perf_counter()
+    build = args.build or pathlib.Path("build/rtps60")
+    read_sizing(build)
+    corner = named_corner(spec.corners(args.limits), ringdown.CORNER)
+    bench, lines, cell = obt_inputs(build, "ringdown.sp", args.extracted)
+    code = ringdown.CODE
+    path = build / "runs" / "tank" / corner.name / f"tank{code}.raw"
+    where = f"{corner.name}: code {code}: {path}"
+    try:
+        waves = tank.read_sweep(path, ["yt"], where)
+    except tank.TankError as error:
+        raise StepError(f"{error}; run nilgai-shift tank") from error
+    ac_hz = ringdown.ac_band(waves["frequency"], waves["yt"], where)
+    found = ringdown.run(build / "runs" / "ringdown", bench, corner, cell, lines)
+    result = ringdown.compare(found["frequency_hz"], ac_hz)
+    kick = ringdown.KICK
+    seconds = time.perf_counter() - started
+    print(f"ring-down at {corner.name}, code {code}: {found['frequency_hz'] / 1e9:.4f} GHz over "
+          f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns, against the .ac band "
+          f"of Y_tank {ac_hz / 1e9:.4f} GHz: {100 * result['change']:+.2f} % (within "
+          f"{100 * result['tolerance']:g} %: {'holds' if result['holds'] else 'FAILS'})")
+    write_files(build, {"ringdown.json": json.dumps({
+        "corner": corner.name, "code": code, "bench": str(build / "benches" / "ringdown.sp"),
+        "ac_raw": str(path), "extracted": str(args.extracted),
+        "kick": {**dataclasses.asdict(kick), "end_s": kick.end_s},
+        "step_s": ringdown.STEP_S, "stop_s": ringdown.STOP_S, "skipped_periods": ringdown.SKIPPED,
+        **found, **result, "seconds": round(seconds, 1)}, indent=1) + "\n"})
+    print(f"wrote {build / 'ringdown.json'} ({seconds:.0f} s)")
+    if not result["holds"]:
+        raise StepError(f"ring-down {found['frequency_hz'] / 1e9:.4f} GHz against the .ac band "
+                        f"{ac_hz / 1e9:.4f} GHz: {100 * result['change']:+.2f} %, outside "
+                        f"{100 * result['tolerance']:g} %")
+
+
 def markers(args) -> None:
     for path in args.gds:
         count = gds.mark_resistors(path)
@@ -827,6 +995,23 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/sparam_crossings.rst"))
     step.set_defaults(run=report_crossings)
 
+    step = steps.add_parser("tank", help="the test-mode tank at the corners, the tail window "
+                                         "and the predicted residual")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--extracted", type=pathlib.Path,
+                      default=pathlib.Path("build/extracted/rtps_load.spice"))
+    step.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff/rtps60"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
+    step.set_defaults(run=run_tank)
+
+    step = steps.add_parser("ringdown", help="the tank's band from a ring-down against the .ac")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--extracted", type=pathlib.Path,
+                      default=pathlib.Path("build/extracted/rtps_load.spice"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.set_defaults(run=run_ringdown)
+
     step = steps.add_parser("markers", help="add the kit markers that Magic leaves out")
     step.add_argument("gds", type=pathlib.Path, nargs="+")
     step.set_defaults(run=markers)
@@ -845,7 +1030,9 @@ def main(argv: list[str] | None = None) -> int:
             models.ModelsError, linecheck.CheckError, agreement.AgreementError,
             touchstone.TouchstoneError, analysis.RtpsError, stripcap.StripCapError,
             measure.MeasureError, cold_end.ColdEndError, crossings.CrossingError,
-            margin.MarginError, split.SplitError, hand.HandError) as error:
+            margin.MarginError, split.SplitError, hand.HandError, band.BandError,
+            residual.ResidualError, window.WindowError, tank.TankError, tail.TailError,
+            ringdown.RingdownError) as error:
         for line in str(error).splitlines():
             print(f"nilgai-shift: {line}", file=sys.stderr)
         return 2

@@ -12,6 +12,8 @@ The main job runs the flow from the description to sign-off:
 
 It runs `nilgai-shift size` (which characterises the load in ngspice, writes the equal-phase code table, synthesises the coupler and sizes the lines), `render` (cells, benches and lines.spice) and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. Sign-off runs the load bench and the sparam bench (the whole phase shifter between two 50 ohm ports, with the extracted loads, at three corners) and plants the varactor_width fault. The flow then compares the extracted load with its schematic at both ends of the code table (`make check-load`), compares the line models with their second computations (`make check-lines`: two field solvers, Wheeler's rule and the ladder in ngspice against the even/odd modes), compares the analytic phase shifter with the sparam bench (`make check-analytic`), compares Magic's strip-to-shield capacitance of the drawn coupler with the model (`make check-strips`), and draws the load's curves, the coupler, the phase shifter's phase, loss and S11, and a picture of each drawn cell into build/plots/ (`make plots`, `make plots-sparam`, `make pictures`).
 
+The last two steps of the main job study the OBT's test-mode tank on the extracted load. `make tank` runs the tank bench (the phase shifter in test mode seen from the pair's collectors, with the line models at the OBT band in build/rtps60/models/lines_band.spice) at the three corners, sweeps the pair alone over its tail current at ss_hot, and writes the band, tank resistance and margin of every code, the tail window for each feed option and the residual predicted from the sign-off's sparam phases to build/rtps60/tank.json, with two plots in build/plots/. `make check-ringdown` compares the band of one code at tt with the frequency of a ring-down of the same tank in .tran.
+
 The search of the load's design space takes a few minutes and runs on its own:
 
     make study-load
@@ -61,7 +63,7 @@ The Python packages come from PyPI, each under its own name: numpy, scipy, sciki
 
 ## Layout of the repository
 
-The package is grouped by the structure each part models. Imports run from the flow into the groups and from the groups into the base, never back up. Among the groups, layout and rtps use lines, and load uses layout and rtps, an order that tests/test_imports.py holds. The table shows where each part lives.
+The package is grouped by the structure each part models. Imports run from the flow into the groups and from the groups into the base, never back up. Among the groups, layout and rtps use lines, load uses layout and rtps, and obt may use all of them, an order that tests/test_imports.py holds. The table shows where each part lives.
 
 | path | contents |
 | --- | --- |
@@ -71,6 +73,7 @@ The package is grouped by the structure each part models. Imports run from the f
 | src/nilgai_shift/layout/ | Magic Tcl emitters of rtps_load and rtps60, kit markers, GDS measurement and pictures, strip-to-shield capacitance |
 | src/nilgai_shift/rtps/ | analytic phase shifter, its agreement with the sparam bench, Touchstone files |
 | src/nilgai_shift/load/ | varactor load study, hand estimates, drawn and extracted loads, extracted against schematic |
+| src/nilgai_shift/obt/ | band finder, calibration residual and tail window of the OBT, the test-mode tank at the corners, the pair over its tail and the ring-down |
 | templates/cells/, templates/benches/ | Jinja2 SPICE of the cells and the ngspice testbenches, with the network on each strip (benches/strip_load.j2) shared by the sparam bench and the analytic check |
 | signoff/rtps60.toml | sign-off configuration |
 | signoff/rtps60.limits.toml | copy of the locked specification |
