@@ -35,12 +35,14 @@ class Corner:
     temp:    float
     res:     str = "typ"
     cap:     str = "typ"
+    hbt:     str = "typ"
 
     def header(self) -> str:
         return "\n".join([
             f".lib cornerMOSlv.lib mos_{self.process}",
             f".lib cornerRES.lib res_{self.res}",
             f".lib cornerCAP.lib cap_{self.cap}",
+            f".lib cornerHBT.lib hbt_{self.hbt}",
             f".temp {self.temp:g}",
             f".option seed={SEED}",
         ])
@@ -113,7 +115,8 @@ def read_raw(path: pathlib.Path, names: list[str]) -> dict[str, np.ndarray]:
     try:
         waves = {name: np.asarray(raw.get_trace(name).get_wave(0), dtype=complex)
                  for name in names}
-    except (ValueError, KeyError, IndexError) as error:
+    except Exception as error:
+        # spicelib reads the binary section only here, so a cut file fails here
         raise NgspiceError(f"{path}: cannot read a trace: {error}") from error
     for name, wave in waves.items():
         if wave.size == 0 or not np.all(np.isfinite(wave)):
