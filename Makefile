@@ -22,7 +22,7 @@ TOOL     := PYTHONPATH=src $(PYTHON) -m nilgai_shift.cli
 CELLS    := rtps_load rtps60
 
 .PHONY: all size render layout gds signoff check-load check-lines check-analytic check-strips plots plots-sparam \
-        pictures study-load study-margin loss-split report-load report-lines report-layout \
+        pictures study-load study-margin study-tank loss-split report-load report-lines report-layout \
         report-sparam crossings report-crossings tank check-ringdown \
         test \
         check \
@@ -66,8 +66,8 @@ tank: signoff check-load
 	$(TOOL) tank --build $(BUILD) --extracted build/extracted/rtps_load.spice \
 	  --signoff build/signoff/rtps60 --plots build/plots
 
-# The tank's band from a ring-down in .tran against the tank bench's own .ac.
-check-ringdown: tank
+# The band of one code from a ring-down in .tran against the same circuit's own .ac.
+check-ringdown: signoff check-load
 	$(TOOL) ringdown --build $(BUILD) --extracted build/extracted/rtps_load.spice
 
 # ------------------------------------------------------------ load views ---
@@ -144,6 +144,12 @@ study-load:
 # figures; it draws and extracts every load of its grid and runs outside CI.
 study-margin: size
 	$(TOOL) study-margin $(DESIGN) --build $(BUILD)
+
+# The OBT lines and far ends of the tank study on the sparam and tank benches at the
+# three corners, on the extracted load; outside make all and CI.
+study-tank: render
+	$(SIGNOFF) extract signoff/rtps60.toml rtps_load
+	$(TOOL) study-tank --build $(BUILD) --extracted build/extracted/rtps_load.spice
 
 # ----------------------------------------------------------------- tests ---
 

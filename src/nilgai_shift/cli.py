@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import datetime
 import dataclasses
 import json
@@ -15,12 +16,13 @@ import time
 
 import numpy as np
 
-from nilgai_shift import buildfiles, description, magic, ngspice, plots, render, report, spec
+from nilgai_shift import buildfiles, description, magic, ngspice, plots, render, report, spec, spice
 from nilgai_shift.layout import gds, measure, rtps60, rtps_load, stripcap
 from nilgai_shift.lines import (cold_end, coupled, coupler, cscpw, evenodd, field2d, linecheck,
                                 microstrip, models, netlist, stack)
 from nilgai_shift.load import compare, drawn, hand, margin, split, study
 from nilgai_shift.obt import band, residual, ringdown, tail, tank, window
+from nilgai_shift.obt import study as obt_study
 from nilgai_shift.rtps import agreement, analysis, crossings, touchstone
 
 SIZING_VERSION = 6
@@ -754,6 +756,12 @@ def run_tank(args) -> None:
               f"{high / 1e9:.3f} GHz, R_tank {least:.0f} to {most:.0f} ohm, least margin "
               f"{entry['summary']['margin_min']:.2f} at code {entry['summary']['margin_min_code']} "
               f"({planned:g} mA)", flush=True)
+        if "next_band_hz" in entry["summary"]:
+            upper = entry["summary"]
+            print(f"tank: {name}: next parallel resonance up at {upper['next_band_hz'][0] / 1e9:.3f} "
+                  f"to {upper['next_band_hz'][1] / 1e9:.3f} GHz in {upper['next_band_codes']} codes, "
+                  f"its margin up to {upper['next_margin_max']:.2f} at code "
+                  f"{upper['next_margin_code']}", flush=True)
 
     # pair over its tail at ss_hot
     print(f"tank: the pair over {tail.CURRENTS_MA[0]:g} to {tail.CURRENTS_MA[-1]:g} mA at "
@@ -836,6 +844,89 @@ def run_tank(args) -> None:
     print(f"tank: {seconds:.0f} s on {os.cpu_count()} cores")
 
 
+def run_jobs(jobs: list[tuple[pathlib.Path, str, str]], label: str) -> list[str]:
+    """Independent decks side by side, one folder each, printing each one as it ends."""
+    outputs = [None] * len(jobs)
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        waiting = {pool.submit(ngspice.run, *job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(concurrent.futures.as_completed(waiting), 1):
+            index = waiting[future]
+            outputs[index] = future.result()
+            print(f"{label}: {done} of {len(jobs)} runs done ({jobs[index][0]})", flush=True)
+    return outputs
+
+
+def study_tank(args) -> None:
+    started = time.perf_counter()
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    corners = spec.corners(args.limits)
+    slow, cold = named_corner(corners, "ss_hot"), named_corner(corners, "ff_cold")
+    try:
+        cell = args.extracted.read_text()
+    except OSError as error:
+        raise StepError(f"{args.extracted}: cannot read: {error.strerror}; run signoff extract "
+                        f"signoff/rtps60.toml rtps_load") from error
+    kit = sizing["design"]["kit"]
+    beol, rules = stack.load(kit), stack.rules(kit)
+    codes = len(sizing["load"]["code_table"])
+    env = spice.environment()
+    runs = build / "runs" / "study_tank"
+
+    # decks of every candidate at every corner
+    jobs, plan = [], []
+    for candidate in obt_study.CANDIDATES:
+        changed = obt_study.variant(sizing, candidate, beol, rules)
+        sparam = env.get_template("benches/sparam.sp.j2").render(
+            render.sparam_context(changed, sizing["source"]))
+        bench = env.get_template("benches/tank.sp.j2").render(
+            render.tank_context(changed, sizing["source"]))
+        at_60 = models.lines_spice(changed)
+        at_band = models.lines_at(changed, tank.band_middle_hz(changed))
+        for corner in corners:
+            folder = runs / candidate.name / "sparam" / corner.name
+            jobs.append((folder, "sparam.sp", tank.deck(sparam, corner, cell, at_60)))
+            plan.append((candidate, "sparam", corner, folder))
+            folder = runs / candidate.name / "tank" / corner.name
+            jobs.append((folder, tank.DECK, tank.deck(bench, corner, cell, at_band)))
+            plan.append((candidate, "tank", corner, folder))
+    print(f"study-tank: {len(obt_study.CANDIDATES)} candidates, the sparam and tank benches at "
+          f"{', '.join(corner.name for corner in corners)}: {len(jobs)} runs", flush=True)
+    outputs = run_jobs(jobs, "study-tank")
+
+    # figures of each candidate
+    records = []
+    for candidate in obt_study.CANDIDATES:
+        sparam, tanks = {}, {}
+        for (owner, kind, corner, folder), output in zip(plan, outputs):
+            if owner is not candidate:
+                continue
+            where = f"{candidate.name}: {corner.name}: {folder}"
+            if kind == "sparam":
+                sparam[corner.name] = obt_study.sparam_figures(output, where, codes)
+                continue
+            entry = tank.outcome(corner.name, folder, output, codes)
+            if not candidate.pair_in_band:
+                waves = [tank.admittances(folder.parent, corner.name, code)
+                         for code in range(codes)]
+                entry["codes"] = obt_study.bare_bands(entry["codes"], waves, where)
+            tanks[corner.name] = entry
+        records.append(obt_study.judged(candidate, sparam, tanks, corners[0].name))
+
+    seconds = time.perf_counter() - started
+    for line in obt_study.table(records, slow.name, cold.name):
+        print(line)
+    write_files(build, {"tank_study.json": json.dumps({
+        "source": sizing["source"], "extracted": str(args.extracted),
+        "note": "sparam bench with each candidate's OBT attached and off, tank bench with the "
+                "line R and L at the description's band middle; range, loss, off loss, band and "
+                "least margin in the table at " + slow.name + ", residuals at " + slow.name +
+                " and " + cold.name + ", R_tank over the three corners",
+        "seconds": round(seconds, 1), "candidates": records}, indent=1) + "\n"})
+    print(f"wrote {build / 'tank_study.json'} ({seconds:.0f} s on {os.cpu_count()} cores)")
+
+
 def run_ringdown(args) -> None:
     started = time.perf_counter()
     build = args.build or pathlib.Path("build/rtps60")
@@ -843,24 +934,19 @@ def run_ringdown(args) -> None:
     corner = named_corner(spec.corners(args.limits), ringdown.CORNER)
     bench, lines, cell = obt_inputs(build, "ringdown.sp", args.extracted)
     code = ringdown.CODE
-    path = build / "runs" / "tank" / corner.name / f"tank{code}.raw"
-    where = f"{corner.name}: code {code}: {path}"
-    try:
-        waves = tank.read_sweep(path, ["yt"], where)
-    except tank.TankError as error:
-        raise StepError(f"{error}; run nilgai-shift tank") from error
-    ac_hz = ringdown.ac_band(waves["frequency"], waves["yt"], where)
     found = ringdown.run(build / "runs" / "ringdown", bench, corner, cell, lines)
+    ac_hz = found["ac_hz"]
     result = ringdown.compare(found["frequency_hz"], ac_hz)
     kick = ringdown.KICK
     seconds = time.perf_counter() - started
     print(f"ring-down at {corner.name}, code {code}: {found['frequency_hz'] / 1e9:.4f} GHz over "
-          f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns, against the .ac band "
-          f"of Y_tank {ac_hz / 1e9:.4f} GHz: {100 * result['change']:+.2f} % (within "
+          f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns, against the band of "
+          f"the same circuit's .ac {ac_hz / 1e9:.4f} GHz: {100 * result['change']:+.2f} % (within "
           f"{100 * result['tolerance']:g} %: {'holds' if result['holds'] else 'FAILS'})")
     write_files(build, {"ringdown.json": json.dumps({
         "corner": corner.name, "code": code, "bench": str(build / "benches" / "ringdown.sp"),
-        "ac_raw": str(path), "extracted": str(args.extracted),
+        "ac_raw": str(build / "runs" / "ringdown" / "ringac.raw"), "extracted": str(args.extracted),
+        "tail_a": ringdown.TAIL_A,
         "kick": {**dataclasses.asdict(kick), "end_s": kick.end_s},
         "step_s": ringdown.STEP_S, "stop_s": ringdown.STOP_S, "skipped_periods": ringdown.SKIPPED,
         **found, **result, "seconds": round(seconds, 1)}, indent=1) + "\n"})
@@ -1003,6 +1089,14 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
     step.set_defaults(run=run_tank)
+
+    step = steps.add_parser("study-tank", help="OBT lines and far ends on the sparam and tank "
+                                               "benches")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--extracted", type=pathlib.Path,
+                      default=pathlib.Path("build/extracted/rtps_load.spice"))
+    step.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    step.set_defaults(run=study_tank)
 
     step = steps.add_parser("ringdown", help="the tank's band from a ring-down against the .ac")
     step.add_argument("--build", type=pathlib.Path)

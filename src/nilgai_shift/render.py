@@ -36,6 +36,13 @@ SWEEP_GHZ    = (50.0, 70.0)
 SWEEP_POINTS = 21
 
 
+def obt_record(obt: dict):
+    """The OBT's sizes for the templates; a far end of None draws none."""
+    far_end = obt["far_end"]
+    return spice.record({**obt, "far_end": spice.record(far_end) if far_end else None,
+                         "vga_test_state": spice.record(obt["vga_test_state"])})
+
+
 def sparam_context(sizing: dict, source: str) -> dict:
     frequency_ghz = sizing["design"]["frequency_ghz"]
     start, stop = SWEEP_GHZ
@@ -51,8 +58,7 @@ def sparam_context(sizing: dict, source: str) -> dict:
         "frequency_hz":   frequency_ghz * 1e9,
         "lines_ghz":      sizing["coupler"]["per_unit_length"]["frequency_hz"] / 1e9,
         "reference_ohm":  analysis.REFERENCE_OHM,
-        "obt":            spice.record({**obt, "far_end": spice.record(obt["far_end"]),
-                                        "vga_test_state": spice.record(obt["vga_test_state"])}),
+        "obt":            obt_record(obt),
         "sweep":          spice.record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
                                         "start_hz": start * 1e9, "stop_hz": stop * 1e9,
                                         "centre_index": centre}),
@@ -70,8 +76,7 @@ def tank_context(sizing: dict, source: str) -> dict:
     return {
         "source":         source,
         "lines_ghz":      tank.band_middle_hz(sizing) / 1e9,
-        "obt":            spice.record({**obt, "far_end": spice.record(obt["far_end"]),
-                                        "vga_test_state": spice.record(obt["vga_test_state"])}),
+        "obt":            obt_record(obt),
         "side_current_ma": obt["tail_current_ma"] / 2,
         "side_current_a": obt["tail_current_ma"] / 2 * 1e-3,
         "tail_current_a": obt["tail_current_ma"] * 1e-3,
@@ -98,6 +103,8 @@ def ringdown_context(sizing: dict, source: str) -> dict:
         "kick":    spice.record({**dataclasses.asdict(kick), "current_ma": kick.current_a * 1e3,
                                  "delay_ps": kick.delay_s * 1e12, "edge_ps": kick.edge_s * 1e12,
                                  "width_ps": kick.width_s * 1e12}),
+        "ring_tail_a":  ringdown.TAIL_A,
+        "ring_tail_ma": ringdown.TAIL_A * 1e3,
         "step_s":  ringdown.STEP_S,
         "stop_s":  ringdown.STOP_S,
         "step_ps": ringdown.STEP_S * 1e12,

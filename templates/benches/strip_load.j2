@@ -36,11 +36,13 @@ XRf{{ s }}   f{{ s }}     feed   0      {{ resistor.device }} w={{ resistor.widt
 {%- for s in strips %}
 Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line
 {%- endfor %}
+{%- if obt.far_end %}
 {%- for s in strips %}
 XCe{{ s }}   {{ cols[loop.index0] }}  e{{ s }}     cap_cmim w={{ obt.far_end.capacitor_width_um | um }} l={{ obt.far_end.capacitor_length_um | um }} m=1
 XMe{{ s }}   e{{ s }}     enb    0      0      sg13_lv_nmos w={{ obt.far_end.switch_width_um | um }} l={{ obt.far_end.switch_length_um | um }} ng={{ obt.far_end.switch_fingers }}
 XRe{{ s }}   e{{ s }}     0      0      rppd w={{ obt.far_end.bias_width_um | um }} l={{ obt.far_end.bias_length_um | um }} b=0 m=1
 {%- endfor %}
+{%- endif %}
 {%- set p = strips[0] %}
 XQ1{{ p }}   {{ cols[0] }}  {{ cols[1] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
 XQ2{{ p }}   {{ cols[1] }}  {{ cols[0] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}

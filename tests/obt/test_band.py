@@ -77,14 +77,18 @@ def test_series_resonance_below_the_band():
 
 
 def test_series_resonance_above_a_first_parallel_one():
+    # The tank of the drawn block has this order: the stubs' parallel resonance
+    # first, then a series and a second parallel resonance well above it. The
+    # lowest parallel resonance is the band; the series one above it is not
+    # counted below it.
     frequency = grid(1e9, 30e9)
     crossings = band.crossings(frequency, tank(frequency).imag)
     assert [crossing.slope for crossing in crossings] == [+1, -1, +1]
     assert crossings[0].frequency_hz == pytest.approx(FIRST_HZ, rel=1e-3)
 
     found = band.find(frequency, tank(frequency))
-    assert found.frequency_hz == pytest.approx(SECOND_HZ, rel=1e-3)
-    assert found.series_hz == pytest.approx(SERIES_HZ, rel=1e-3)
+    assert found.frequency_hz == pytest.approx(FIRST_HZ, rel=1e-3)
+    assert found.series_hz is None
 
 
 def test_no_series_resonance_gives_the_lowest_parallel_one():
@@ -102,12 +106,19 @@ def test_plain_tank_resonates_at_one_over_root_lc():
     assert found.admittance == pytest.approx(G_S, rel=1e-3)
 
 
-@pytest.mark.parametrize("low_hz, high_hz", [(1e9, 15e9), (7e9, 15e9)])
-def test_series_resonance_without_a_parallel_one_above_fails(low_hz, high_hz):
-    frequency = grid(low_hz, high_hz)
-    with pytest.raises(band.BandError, match=r"no parallel resonance above the series "
-                                             r"resonance at (9\.99\d*|10(\.00\d*)?) GHz"):
+def test_a_series_resonance_alone_is_not_a_band():
+    frequency = grid(7e9, 15e9)
+    with pytest.raises(band.BandError, match=r"no parallel resonance in the sweep from 7 to 15 "
+                                             r"GHz; the series resonance at "
+                                             r"(9\.99\d*|10(\.00\d*)?) GHz is not a band"):
         band.find(frequency, tank(frequency))
+
+
+def test_the_first_parallel_resonance_below_a_series_one_is_the_band():
+    frequency = grid(1e9, 15e9)
+    found = band.find(frequency, tank(frequency))
+    assert found.frequency_hz == pytest.approx(FIRST_HZ, rel=1e-3)
+    assert found.series_hz is None
 
 
 def test_a_sweep_without_a_crossing_fails():

@@ -135,20 +135,21 @@ def test_the_tank_bench_runs_a_code(sized_tank):
 
 def test_the_ringdown_meets_the_ac_band(sized_tank, bench, tmp_path):
     corner, cell, lines, folder, _ = sized_tank
-    waves = tank.read_sweep(folder / f"tank{ringdown.CODE}.raw", ["yt"], "tt")
-    ac_hz = ringdown.ac_band(waves["frequency"], waves["yt"], "tt")
     found = ringdown.run(tmp_path / "ringdown", bench, corner, cell, lines)
-    assert ringdown.compare(found["frequency_hz"], ac_hz)["holds"], (found, ac_hz)
+    assert ringdown.compare(found["frequency_hz"], found["ac_hz"])["holds"], found
+    waves = tank.read_sweep(folder / f"tank{ringdown.CODE}.raw", ["yt", "yp"], "tt")
+    row = tank.code_figures(waves["frequency"], waves["yt"], waves["yp"], "tt")
+    assert found["ac_hz"] == pytest.approx(row["band_hz"], rel=0.05)
 
 
 # ---------------------------------------------------------------------------
 # Commands
 # ---------------------------------------------------------------------------
 
-def test_the_ringdown_needs_the_tank_run(sized_build, tmp_path, capsys):
+def test_the_ringdown_needs_the_extracted_load(sized_build, tmp_path, capsys):
     assert cli.main(["ringdown", "--build", str(sized_build),
-                     "--extracted", str(sized_build / "cells" / "rtps_load.spice")]) == 2
-    assert "run nilgai-shift tank" in capsys.readouterr().err
+                     "--extracted", str(tmp_path / "absent.spice")]) == 2
+    assert "absent.spice: cannot read" in capsys.readouterr().err
 
 
 def test_the_tank_needs_the_extracted_load(sized_build, tmp_path, capsys):

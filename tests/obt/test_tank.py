@@ -280,6 +280,23 @@ def test_no_codes_fail():
         tank.summary([])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_strongest_next_band_in_either_order(order):
+    rows = [{"code": 0, "band_hz": 9e9, "r_tank_ohm": 300.0, "margin": 3.0,
+             "next_band_hz": 18e9, "next_margin": 2.0},
+            {"code": 1, "band_hz": 9.5e9, "r_tank_ohm": 250.0, "margin": 2.5,
+             "next_band_hz": 18.5e9, "next_margin": 2.6},
+            {"code": 2, "band_hz": 8.5e9, "r_tank_ohm": 350.0, "margin": 2.75}][::order]
+    summary = tank.summary(rows)
+    assert summary["next_margin_max"] == 2.6 and summary["next_margin_code"] == 1
+    assert summary["next_band_hz"] == [18e9, 18.5e9] and summary["next_band_codes"] == 2
+
+
+def test_a_tank_with_one_band_has_no_next_one():
+    rows = [{"code": 0, "band_hz": 9e9, "r_tank_ohm": 300.0, "margin": 3.0}]
+    assert "next_band_hz" not in tank.summary(rows)
+
+
 # ---------------------------------------------------------------------------
 # Sparam phases and the residual
 # ---------------------------------------------------------------------------
@@ -366,6 +383,8 @@ def test_the_crossings_are_recorded_in_frequency_order():
     row = tank.code_figures(frequency, 0.004 + 1j * susceptance, -0.01 + 0 * frequency, "tt")
     assert row["crossings"] == [[item.frequency_hz, item.slope] for item in found]
     assert found[0].slope == band.SERIES and row["band_hz"] == pytest.approx(found[1].frequency_hz)
+    assert row["next_band_hz"] == pytest.approx(found[3].frequency_hz)
+    assert row["next_margin"] == pytest.approx(0.01 / 0.004)
 
 
 # ---------------------------------------------------------------------------

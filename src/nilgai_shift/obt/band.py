@@ -90,24 +90,27 @@ def crossings(frequency_hz, susceptance) -> list[Crossing]:
 
 
 def find(frequency_hz, admittance) -> Band:
-    """Lowest parallel resonance above the lowest series resonance of Y."""
+    """Lowest parallel resonance of Y, and the lowest series resonance below it if any.
+
+    A series resonance (Im(Y) falling through zero, a pole of Y such as a feed
+    stub's with its cold-end capacitor) is never the band, whether it lies below
+    the lowest parallel resonance or between two of them.
+    """
     frequency  = sweep(frequency_hz)
     admittance = values_of(frequency, admittance, "admittance", complex)
     found      = crossings(frequency, admittance.imag)
-    series     = [crossing.frequency_hz for crossing in found if crossing.slope == SERIES]
     parallel   = [crossing.frequency_hz for crossing in found if crossing.slope == PARALLEL]
     span       = f"{frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz"
 
-    if not series:
-        if not parallel:
-            raise BandError(f"no parallel resonance in the sweep from {span}")
-        return Band(parallel[0], None, at(frequency, admittance, parallel[0]))
-
-    above = [value for value in parallel if value > series[0]]
-    if not above:
-        raise BandError(f"no parallel resonance above the series resonance at "
-                        f"{series[0] / 1e9:.6g} GHz in the sweep from {span}")
-    return Band(above[0], series[0], at(frequency, admittance, above[0]))
+    if not parallel:
+        series = [crossing.frequency_hz for crossing in found if crossing.slope == SERIES]
+        beyond = (f"; the series resonance at {series[0] / 1e9:.6g} GHz is not a band"
+                  if series else "")
+        raise BandError(f"no parallel resonance in the sweep from {span}{beyond}")
+    below = [crossing.frequency_hz for crossing in found
+             if crossing.slope == SERIES and crossing.frequency_hz < parallel[0]]
+    return Band(parallel[0], below[0] if below else None,
+                at(frequency, admittance, parallel[0]))
 
 
 def at(frequency_hz, values, frequency: float) -> complex:

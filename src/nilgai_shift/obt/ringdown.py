@@ -14,10 +14,11 @@ DECK       = "ringdown.sp"
 CODE       = 8
 CORNER     = "tt"
 STEP_S     = 0.5e-12
-STOP_S     = 1.5e-9
+STOP_S     = 3.0e-9
 SKIPPED    = 2          # periods after the kick
 MEASURED   = 20         # periods counted
 TOLERANCE  = 0.02       # relative, ring-down against the .ac band
+TAIL_A     = 0.4e-3     # the pair's tail, below its start at this code and corner
 
 
 class RingdownError(Exception):
@@ -36,10 +37,11 @@ class Kick:
         return self.delay_s + 2 * self.edge_s + self.width_s
 
 
-# The kick also rings a lower resonance of the tank, of low Q, which pulls the
-# zero crossings of the first ten periods or so; the count therefore runs over
-# twenty. At 3 mA the tail of the count stays well above the solver's tolerance.
-KICK = Kick(current_a=3e-3, delay_s=20e-12, edge_s=2e-12, width_s=10e-12)
+# The lowest band alone has a Q of a few, too few periods to count, so the pair
+# sits on a tail that cancels most of the tank's loss without starting it. A
+# pulse about half a period of the lowest band wide rings the next resonance up
+# (near twice its frequency) far less than the band itself.
+KICK = Kick(current_a=1e-3, delay_s=20e-12, edge_s=10e-12, width_s=50e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -92,13 +94,16 @@ def frequency(time: np.ndarray, values: np.ndarray, start_s: float,
 # ---------------------------------------------------------------------------
 
 def run(folder: pathlib.Path, bench: str, corner: ngspice.Corner, cell: str, lines: str) -> dict:
-    """The ring-down at CORNER and its frequency from the zero crossings of vd."""
+    """The ring-down at CORNER, its frequency from the zero crossings of vd, and the band
+    that the band finder takes from the same circuit's own .ac."""
     output = ngspice.run(folder, DECK, tank.deck(bench, corner, cell, lines))
     where = f"{corner.name}: code {CODE}: {folder / DECK}"
     try:
         vrf = tank.printed(output, where, [f"vrf{CODE}_v"])[f"vrf{CODE}_v"]
+        sweep = tank.read_sweep(folder / "ringac.raw", ["y"], where)
     except tank.TankError as error:
         raise RingdownError(str(error)) from error
+    ac_hz = ac_band(sweep["frequency"], sweep["y"], where)
     path = folder / "ringdown.raw"
     try:
         waves = ngspice.read_raw(path, ["time", "vd"])
@@ -108,13 +113,13 @@ def run(folder: pathlib.Path, bench: str, corner: ngspice.Corner, cell: str, lin
         found = frequency(waves["time"].real, waves["vd"].real, KICK.end_s)
     except RingdownError as error:
         raise RingdownError(f"{corner.name}: code {CODE}: {path}: {error}") from error
-    return {"vrf_v": vrf, **found}
+    return {"vrf_v": vrf, "ac_hz": ac_hz, **found}
 
 
-def ac_band(frequency_hz: np.ndarray, y_tank: np.ndarray, where: str) -> float:
-    """Band of Y_tank alone from the tank bench's .ac."""
+def ac_band(frequency_hz: np.ndarray, admittance: np.ndarray, where: str) -> float:
+    """Band of ADMITTANCE by the band finder."""
     try:
-        return band.find(frequency_hz, y_tank).frequency_hz
+        return band.find(frequency_hz, admittance).frequency_hz
     except band.BandError as error:
         raise RingdownError(f"{where}: {error}") from error
 

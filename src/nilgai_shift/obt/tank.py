@@ -129,11 +129,19 @@ def code_figures(frequency: np.ndarray, y_tank: np.ndarray, y_pair: np.ndarray,
         pair_at = band.at(frequency, y_pair, found.frequency_hz)
         margin = band.margin(tank_at, pair_at)
         crossings = band.crossings(frequency, (y_tank + y_pair).imag)
+        upper = [crossing.frequency_hz for crossing in crossings
+                 if crossing.slope == band.PARALLEL and crossing.frequency_hz > found.frequency_hz]
+        next_band = {}
+        if upper:
+            next_tank = band.at(frequency, y_tank, upper[0])
+            next_band = {"next_band_hz": upper[0],
+                         "next_margin": band.margin(next_tank,
+                                                    band.at(frequency, y_pair, upper[0]))}
     except band.BandError as error:
         raise TankError(f"{where}: {error}") from error
     return {"band_hz": found.frequency_hz, "series_hz": found.series_hz,
             "r_tank_ohm": 1 / tank_at.real, "y_tank_s": [tank_at.real, tank_at.imag],
-            "y_pair_s": [pair_at.real, pair_at.imag], "margin": margin,
+            "y_pair_s": [pair_at.real, pair_at.imag], "margin": margin, **next_band,
             "crossings": [[crossing.frequency_hz, crossing.slope] for crossing in crossings]}
 
 
@@ -192,10 +200,18 @@ def summary(rows: list[dict]) -> dict:
     """Band and tank ranges and the least margin of one corner."""
     bands = [row["band_hz"] for row in rows]
     worst = least(rows, "margin")
-    return {"band_hz": [min(bands), max(bands)],
-            "r_tank_ohm": [least(rows, "r_tank_ohm")["r_tank_ohm"],
-                           greatest(rows, "r_tank_ohm")["r_tank_ohm"]],
-            "margin_min": worst["margin"], "margin_min_code": worst["code"]}
+    result = {"band_hz": [min(bands), max(bands)],
+              "r_tank_ohm": [least(rows, "r_tank_ohm")["r_tank_ohm"],
+                             greatest(rows, "r_tank_ohm")["r_tank_ohm"]],
+              "margin_min": worst["margin"], "margin_min_code": worst["code"]}
+    above = [row for row in rows if "next_band_hz" in row]
+    if above:
+        strongest = greatest(above, "next_margin")
+        result.update({"next_band_hz": [min(row["next_band_hz"] for row in above),
+                                        max(row["next_band_hz"] for row in above)],
+                       "next_margin_max": strongest["next_margin"],
+                       "next_margin_code": strongest["code"], "next_band_codes": len(above)})
+    return result
 
 
 # ---------------------------------------------------------------------------
