@@ -23,7 +23,7 @@ CELLS    := rtps_load rtps60
 
 .PHONY: all size render layout gds signoff check-load check-lines check-analytic check-strips plots plots-sparam \
         pictures study-load study-margin study-tank loss-split report-load report-lines report-layout \
-        report-sparam crossings report-crossings tank check-ringdown \
+        report-sparam crossings report-crossings tank tank-crossings report-tank check-ringdown \
         test \
         check \
         pending clean
@@ -144,6 +144,15 @@ study-load:
 # figures; it draws and extracts every load of its grid and runs outside CI.
 study-margin: size
 	$(TOOL) study-margin $(DESIGN) --build $(BUILD)
+
+# The test-mode tank at the crossing corners, against the tt map of make tank and the
+# phases of make crossings; outside make all and CI.
+tank-crossings:
+	$(TOOL) tank-crossings --build $(BUILD) --extracted build/extracted/rtps_load.spice
+
+# The tank study's tables from the last tank, ring-down, study and crossing runs, in doc/.
+report-tank:
+	$(TOOL) report-tank --build $(BUILD) --out doc/obt_tank_figures.rst
 
 # The OBT lines and far ends of the tank study on the sparam and tank benches at the
 # three corners, on the extracted load; outside make all and CI.

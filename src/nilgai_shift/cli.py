@@ -7,6 +7,7 @@ import concurrent.futures
 import datetime
 import dataclasses
 import json
+import math
 import os
 import pathlib
 import shutil
@@ -927,6 +928,75 @@ def study_tank(args) -> None:
     print(f"wrote {build / 'tank_study.json'} ({seconds:.0f} s on {os.cpu_count()} cores)")
 
 
+def tank_crossings(args) -> None:
+    started = time.perf_counter()
+    build = args.build or pathlib.Path("build/rtps60")
+    sizing = read_sizing(build)
+    bench, lines, cell = obt_inputs(build, "tank.sp", args.extracted)
+    codes = len(sizing["load"]["code_table"])
+    try:
+        typical = json.loads((build / "tank.json").read_text())
+        swept = json.loads((build / "crossings.json").read_text())
+        map_bands = [row["band_hz"] for row in typical["corners"]["tt"]["codes"]]
+        map_phases = typical["sparam_phase_deg"]["tt"]
+        phases = {entry["name"]: entry["phase_deg"] for entry in swept["crossings"]}
+    except OSError as error:
+        raise StepError(f"{error.filename}: cannot read: {error.strerror}; run make tank and "
+                        f"make crossings first") from error
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise StepError(f"tank.json or crossings.json: missing or garbled {error}") from error
+    table = [entry for entry in crossings.CROSSINGS if entry.corner.name in phases]
+    if len(table) != len(crossings.CROSSINGS):
+        raise StepError("crossings.json does not hold every crossing; run make crossings")
+    print(f"tank-crossings: the tank bench at {', '.join(entry.corner.name for entry in table)}, "
+          f"{codes} codes each, against the tt map of tank.json", flush=True)
+    results = tank.run(build / "runs" / "tank_crossings", [entry.corner for entry in table],
+                       bench, cell, lines, codes)
+    bands = {"tt": map_bands, **{name: [row["band_hz"] for row in entry["codes"]]
+                                 for name, entry in results.items()}}
+    fitted = tank.calibration(bands, {"tt": map_phases, **phases}, "tt")
+    for name, entry in results.items():
+        entry["summary"] = tank.summary(entry["codes"])
+        found = fitted["corners"][name]
+        low, high = entry["summary"]["band_hz"]
+        least, most = entry["summary"]["r_tank_ohm"]
+        residual_text = (f"residual {found['residual_deg_rms']:.2f} deg RMS"
+                         if "residual_deg_rms" in found else
+                         f"residual refused ({found.get('residual_refused')})")
+        print(f"tank-crossings: {name}: V_RF {entry['vrf_v']:.4f} V, band {low / 1e9:.3f} to "
+              f"{high / 1e9:.3f} GHz, R_tank {least:.0f} to {most:.0f} ohm, least margin "
+              f"{entry['summary']['margin_min']:.2f} ({sizing['obt']['tail_current_ma']:g} mA), "
+              f"{residual_text}, least sensitivity "
+              f"{found.get('least_sensitivity_hz_per_deg', math.nan) / 1e6:.2f} MHz/deg",
+              flush=True)
+    seconds = time.perf_counter() - started
+    write_files(build, {"tank_crossings.json": json.dumps({
+        "source": sizing["source"], "run_on": datetime.date.today().isoformat(),
+        "map": "tt of tank.json", "planned_tail_ma": sizing["obt"]["tail_current_ma"],
+        "corners": results, "calibration": fitted, "seconds": round(seconds, 1)},
+        indent=1) + "\n"})
+    print(f"wrote {build / 'tank_crossings.json'} ({seconds:.0f} s)")
+
+
+def report_tank(args) -> None:
+    build = args.build or pathlib.Path("build/rtps60")
+    records = {}
+    for name, target in (("tank", "make tank"), ("ringdown", "make check-ringdown"),
+                         ("tank_study", "make study-tank"),
+                         ("tank_crossings", "make crossings tank-crossings")):
+        path = build / f"{name}.json"
+        try:
+            records[name] = json.loads(path.read_text())
+        except OSError as error:
+            raise StepError(f"{path}: cannot read: {error.strerror}; run {target}") from error
+        except json.JSONDecodeError as error:
+            raise StepError(f"{path}: not JSON: {error}") from error
+    text = report.tank_tables(records["tank"], records["ringdown"], records["tank_study"],
+                              records["tank_crossings"], str(build))
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+
+
 def run_ringdown(args) -> None:
     started = time.perf_counter()
     build = args.build or pathlib.Path("build/rtps60")
@@ -1090,6 +1160,18 @@ def parser() -> argparse.ArgumentParser:
     step.add_argument("--plots", type=pathlib.Path, default=pathlib.Path("build/plots"))
     step.set_defaults(run=run_tank)
 
+    step = steps.add_parser("report-tank", help="tabulate the last tank, ring-down, study and "
+                                                "crossing runs")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/obt_tank_figures.rst"))
+    step.set_defaults(run=report_tank)
+
+    step = steps.add_parser("tank-crossings", help="the test-mode tank at the crossing corners")
+    step.add_argument("--build", type=pathlib.Path)
+    step.add_argument("--extracted", type=pathlib.Path,
+                      default=pathlib.Path("build/extracted/rtps_load.spice"))
+    step.set_defaults(run=tank_crossings)
+
     step = steps.add_parser("study-tank", help="OBT lines and far ends on the sparam and tank "
                                                "benches")
     step.add_argument("--build", type=pathlib.Path)
@@ -1125,7 +1207,7 @@ def main(argv: list[str] | None = None) -> int:
             measure.MeasureError, cold_end.ColdEndError, crossings.CrossingError,
             margin.MarginError, split.SplitError, hand.HandError, band.BandError,
             residual.ResidualError, window.WindowError, tank.TankError, tail.TailError,
-            ringdown.RingdownError) as error:
+            ringdown.RingdownError, obt_study.StudyError) as error:
         for line in str(error).splitlines():
             print(f"nilgai-shift: {line}", file=sys.stderr)
         return 2

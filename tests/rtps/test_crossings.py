@@ -19,7 +19,9 @@ BENCH  = "* tiny bench\n.param vdd=1.2\nVfeed feed 0 dc {vdd}\n.end\n"
 def printed(drop=None, codes=2, **changed):
     values = {"phase_range_deg": 93.1, "il_worst_db": 6.72, "rl_worst_db": 18.0,
               "loss_var_db": 3.1, "step_max_deg": 8.0, "step_min_deg": 5.4, "vfeed_v": 1.08,
-              **{f"vctrl{code}_v": 0.1 * code for code in range(codes)}}
+              **{f"vctrl{code}_v": 0.1 * code for code in range(codes)},
+              **{f"phase{code}_deg": 80.0 + 7 * code for code in range(codes)},
+              "obt_off_loss_db": 0.42}
     values.update(changed)
     lines = ["Doing analysis at TEMP = 85.000000"]
     lines += [f"{name} = {value}" for name, value in values.items() if name != drop]
@@ -107,7 +109,8 @@ def test_every_figure_is_read():
     assert found["phase_range_deg"] == 93.1 and found["vctrl1_v"] == pytest.approx(0.1)
 
 
-@pytest.mark.parametrize("name", [*crossings.FIGURES, "vfeed_v", "vctrl1_v"])
+@pytest.mark.parametrize("name", [*crossings.FIGURES, "vfeed_v", "vctrl1_v", "phase1_deg",
+                                  "obt_off_loss_db"])
 def test_a_missing_figure_fails(name):
     with pytest.raises(crossings.CrossingError, match=f"printed no {name}"):
         crossings.figures(printed(drop=name), "run", codes=2)

@@ -133,7 +133,8 @@ def figures(output: str, where: str, codes: int) -> dict[str, float]:
         if name in found:
             raise CrossingError(f"{where}: {name} printed twice")
         found[name] = number
-    wanted = [*FIGURES, "vfeed_v", *(f"vctrl{code}_v" for code in range(codes))]
+    wanted = [*FIGURES, "vfeed_v", *(f"vctrl{code}_v" for code in range(codes)),
+              *(f"phase{code}_deg" for code in range(codes)), "obt_off_loss_db"]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise CrossingError(f"{where}: the bench printed no {', '.join(missing)}")
@@ -160,7 +161,9 @@ def outcome(crossing: Crossing, folder: pathlib.Path, output: str, codes: int,
             "hbt": corner.hbt,
             "reason": crossing.reason,
             "figures": {name: printed[name] for name in FIGURES},
-            "vfeed_v": feed, "vctrl_v": [printed[f"vctrl{code}_v"] for code in range(codes)]}
+            "vfeed_v": feed, "vctrl_v": [printed[f"vctrl{code}_v"] for code in range(codes)],
+            "phase_deg": [printed[f"phase{code}_deg"] for code in range(codes)],
+            "obt_off_loss_db": printed["obt_off_loss_db"]}
 
 
 def run(folder: pathlib.Path, table: tuple[Crossing, ...], bench: str, cell: str, lines: str,
