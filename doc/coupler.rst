@@ -259,7 +259,8 @@ When the closed form replaced the finite-difference C (`make check-lines` and
 lines-closed-form), it moved the C of the 2.0 um series line of the earlier
 description from 67.87 to 67.13 pF/m and its impedance from 92.4 to 92.9 ohm,
 and the feed stub and the OBT line were sized again to 4.26 um and 5.45 um
-(from 4.19 um and 5.37 um).
+(from 4.19 um and 5.37 um). The OBT tank study later set the OBT line to 92 ohm
+and 91 deg, 2.15 um wide and 676.5 um long.
 
 6 Netlists
 ==========
@@ -276,7 +277,9 @@ generator and its per-metre values.
 - series_line, feed_stub, obt_line (pins in out gnd): LTRA elements.
 
 R is held at 60 GHz, the value the S-parameter benches need. The OBT benches
-need R at the oscillation frequency, which is set in step 6.
+take lines_band.spice instead, the same subcircuits with R and L recomputed
+from the sized geometry at the middle of the description's OBT band (8.45 GHz
+since the tank study; lines.models.lines_at), C as sized.
 
 The CPL version of the coupler (netlist.coupler_cpl) is written but left out
 of lines.spice. On the 50 ohm coupler synthesised before the margin pass, with

@@ -29,13 +29,13 @@ The first review was made by three reviewers who had no part in the plan. They w
      - critical
      - Test mode is off-line, rf_in and rf_out unconnected beyond the DC blocks. An on-line figure with 50 ohm is printed for information only.
      - negres and startup benches that state their termination, and a test that the test-mode bench has no port termination
-     - no
+     - partly: the tank bench leaves rf_in and rf_out open beyond their DC blocks, with the test test_the_bench_leaves_both_ports_unterminated in tests/obt/test_tank.py; the negres and startup benches remain (plan:bench:negres, plan:bench:startup)
    * - R2
      - The lowest Im(Y) = 0 point is the series resonance of a feed stub with its cold-end capacitor (about 3.2 GHz), a pole of Y. margin_min would read 0.03 at every code.
      - major
      - The band is the lowest parallel resonance (Im(Y) rising through zero) above the stub resonance, in the figure and in the band check.
      - band-finder tests with a series resonance below the band, in both orders
-     - no
+     - yes: obt/band.py takes the lowest parallel resonance (Im(Y) rising through zero) and never a series one, wherever it lies, with the tests test_series_resonance_below_the_band and test_series_resonance_above_a_first_parallel_one (both orders), test_a_series_resonance_alone_is_not_a_band and test_the_first_parallel_resonance_below_a_series_one_is_the_band in tests/obt/test_band.py. On the drawn block the tank shows no stub series resonance (the cold end is a 0.1 ohm rsil) but a series resonance near 14 GHz between two parallel ones; the band finder takes the one at 8.0 to 9.0 GHz (OBT tank study, sections 2.2 and 3)
    * - R3
      - Feed stubs wired to vdd short rf_in, rf_out and both strips to vdd in LVS. DC-coupled S-parameter ports draw about 23 mA each through the stubs. A strip capacitance compared as strip-to-ground is off by 2 through the floating fingers.
      - critical
@@ -59,7 +59,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - critical
      - The budget is rebuilt on the lossy load, and the load study comes before the RTPS bench and searches the design space. Rows go to pending with their best figures if no point exists.
      - load study report and sparam bench
-     - yes, without the OBT: the load study rebuilt the budget on the lossy load and recorded three attempts (Load study: varactor, series line and code, sections 3, 5 and 6). The margin pass searched the load, the buildable series line and the coupler together with the analytic four-port (make study-margin, tests in tests/load/test_margin.py), and the sign-off run of its point meets both rows at tt, ss_hot and ff_cold with least range 105.3 deg and worst loss 6.62 dB at ss_hot (rtps60: the phase shifter at 60 GHz, section 3), and the five crossings with at least 104.6 deg and at most 6.64 dB (make crossings). The OBT loading is not in these figures and stays on the pending list (plan:case:obt_off_loading)
+     - yes, without the OBT: the load study rebuilt the budget on the lossy load and recorded three attempts (Load study: varactor, series line and code, sections 3, 5 and 6). The margin pass searched the load, the buildable series line and the coupler together with the analytic four-port (make study-margin, tests in tests/load/test_margin.py), and the sign-off run of its point meets both rows at tt, ss_hot and ff_cold with least range 105.3 deg and worst loss 6.62 dB at ss_hot (rtps60: the phase shifter at 60 GHz, section 3), and the five crossings with at least 104.6 deg and at most 6.64 dB (make crossings). With the OBT attached and off (the tank study's lines and switched far ends), the sign-off run gives 105.6 deg and 6.69 dB at ss_hot, and the crossings at least 105.2 deg and at most 6.70 dB (OBT tank study, section 3)
    * - R7
      - The pair's -G is 55 to 81 % of g_m/2, and an rppd-referenced mirror gives 0.7 of the tt tail at ss_hot, so the margin at ss_hot is 1.45 to 1.9. A -g_m/2 hand figure would be too loose to catch a factor of 2.
      - critical
@@ -113,7 +113,7 @@ The second review read the plan and the specification and simulated nothing. Its
    * - 1 (R13)
      - rf_out is wired to vga_trim with no switch, but every OBT bench leaves rf_out open. One input near 50 ohm adds about 5 mS to a tank of about 1 mS, so at ss_hot with 1 mA of tail the margin falls to 0.8 to 1.1, and the frequency follows the trim state.
      - The negres, startup and calibration benches attach the extracted vga_trim at rf_out. vga_trim gets a test state under en that keeps the margin at 2 or more.
-     - holds for the plan; not built yet, listed
+     - holds for the plan; partly built: the tank bench holds a model of vga_trim's test state at rf_out (a cap_cmim, an off 4-emitter npn13G2 and an rppd), listed as plan:case:vga_trim_test_state until vga_trim is drawn
    * - 2 (R14)
      - Each stub has its own cold-end rppd. With about 320 ohm and g_m near 19 mS the DC loop gain of the cross-coupled pair is about 6, so a latched state exists, which a matched .op and a kicked start-up run never reach.
      - g_m times each stub's own rppd stays below 1 at ff_cold. A larger drop goes into one resistor shared by both stubs. Start-up runs add pair mismatch and a slow en edge.
@@ -195,7 +195,7 @@ Step 3 (the coupler model, its synthesis and the line netlists) changed the plan
      - The plan's own R figures mean the ladder's R is 2.4 times too high at 10 GHz and 1.7 times at 20 GHz. In the reviewer's toy pair a tank Q of 2.3 instead of 5.5 gave an amplitude of 0.53 V instead of 0.91 V, so vce_peak and mos_stress read low, which is not conservative. The 60 GHz L also misses about 20 nH/m of internal inductance at 10 GHz.
      - major
      - Accepted as a rule for step 6: the OBT benches take R and L at the oscillation frequency, or a fitted R(f) network, and the stress rows are read with them.
-     - pending row plan:case:line_r_at_obt
+     - partly built: the tank bench and the ring-down take R and L at the band's middle, 8.45 GHz (lines_band.spice from lines.models.lines_at, tests in tests/lines/test_lines_band.py); the start-up .tran remains with plan:case:line_r_at_obt
    * - F4
      - lines.spice from synthesis and from readback share one path with no mark of which it is, so a sign-off run could use synthesised geometry without slits, bends or tees.
      - major
@@ -327,7 +327,7 @@ project's words, with where each stands in this repository.
      - An 85 deg OBT line shows a high impedance at its strip only with about 0.5 pF at its far end, which would stay in the test-mode tank at 17 to 50 times the pair's capacitance.
      - minor
      - The far end is an RF short in normal mode that en opens, or the line is about 180 deg less the core's off-state angle. A fixed 0.5 pF is not used.
-     - pending rows plan:study:obt_tank and plan:case:obt_off_loading
+     - built: the OBT line ends in a switched RF short that en releases (a cap_cmim and a 400 um sg13_lv_nmos in obt_core), and the sparam bench carries it with the pair off; the phase shifter keeps 105.6 deg and 6.69 dB at ss_hot and obt_off_loss_db is 0.40 to 0.44 dB in the sign-off run (OBT tank study, section 3; rtps60: the phase shifter at 60 GHz, section 3). The devices stand in the bench until obt_core is drawn (plan:cell:obt_core)
    * - M5
      - With a regulated feed, a control voltage referred to VDD shifts V_GS by VDD less V_RF, and code 0 would need -0.12 V at 1.08 V.
      - minor
@@ -367,12 +367,12 @@ listed below in the project's words.
      - The test-mode band lies at 14.1 to 15.7 GHz with a differential tank of 150 to 340 ohm (line R halved), not the 0.9 to 1.2 kohm of the first OBT budget.
      - critical
      - The OBT budget is rebuilt on the measured tank, with the tail window, the reference spread, the feed options and the stub resistor at the chosen current, and a tank study comes before the core.
-     - pending row plan:study:obt_tank
+     - built: the tank study measured 256 to 392 ohm at 8.0 to 9.0 GHz on the margin step's block with the chosen lines (make tank), and the tail window from it (OBT tank study, section 5); the negres bench remains with plan:bench:negres
    * - H2
      - With the 60 GHz line R the band frequency is nearly flat over the upper codes and the tt map misses by 14 to 31 deg RMS; the line R at the band decides the figure.
      - critical
      - The OBT lines and their far end are chosen for the off state and for the predicted residual, and the OBT benches use the line R and L at the band.
-     - pending rows plan:study:obt_tank and plan:case:line_r_at_obt
+     - partly built: the tank bench prints the band per code, the least sensitivity and the predicted residual at three corners (make tank) and the five crossings (make tank-crossings), with the line R at the band. The chosen lines predict 11.2 and 12.9 deg RMS at ss_hot and ff_cold, which misses; the study's candidates and levers are in the OBT tank study, section 4, and the miss is on the pending list (plan:case:tank_residual)
    * - H3
      - With the control referred to ground, code 0 is a different V_GS at each corner and the steps spread from 0.4 to 47 deg.
      - major
@@ -403,17 +403,17 @@ Its findings are listed below in the project's words.
      - The off-state rule fitted only lines near 90 deg or longer, while the line that met the test-mode duty is about 42 deg.
      - critical
      - For any length the far end shows +j Z0 cot(theta) at 60 GHz, and the length and far end are chosen together.
-     - pending rows plan:study:obt_tank and plan:case:obt_off_loading
+     - built: the study ran both duties for each candidate (make study-tank, OBT tank study, section 4); only the switched far end keeps the phase row, and the short-line and junction-switch arrangements are recorded with their figures
    * - N3
      - A least sensitivity of 5 MHz per degree admits a residual over the row.
      - major
      - The lines are chosen on the residual predicted from .ac, at most 3 deg RMS; the sensitivity is printed only.
-     - pending row plan:study:obt_tank
+     - built as a rule: the lines were judged on the residual from .ac at three corners and the crossings, the sensitivity printed only; no candidate that keeps the phase row reaches 3 deg, which stays on the pending list (plan:case:tank_residual)
    * - N4
      - The tail window was stated from middle tank values.
      - major
      - The window is stated for each feed option from the tank extremes.
-     - pending row plan:study:obt_tank; the description plans 5 mA of tail for the cold-end rules until the study sets it
+     - built: make tank states the window from the tank's extremes for each feed option, 1.24 to 1.51 mA tied and 1.24 to 2.81 mA regulated, with tests in tests/obt/test_window.py and tests/obt/test_tail.py; the review of the study found the top about a quarter lower with a real tail node (section 11, T1), and the regulated feed was chosen (plan:case:regulated_feed, plan:case:tail_window_top)
    * - N5
      - The 10 mV rule counted only the resistor, and a regulated feed had no port and no place in idd_ma.
      - minor
@@ -423,7 +423,7 @@ Its findings are listed below in the project's words.
      - The order of work put step 6a after the readback, and the new figures had no second computation.
      - minor
      - Order reordered; ring-down in .tran, a hand case of the residual and the per-die table chosen again added as second computations.
-     - pending row plan:study:obt_tank
+     - built: the ring-down of one code in .tran against the band finder on the same circuit's .ac (make check-ringdown, +0.18 % at tt, code 8; tests in tests/obt/test_ringdown.py), and the residual against hand cases (tests/obt/test_residual.py); the per-die table chosen again waits for the start-up runs (plan:bench:calibration)
 
 10 Review of the varactor fault after the margin step
 =====================================================
@@ -477,3 +477,65 @@ words.
 The reviewer found sound the rule product of 0.964, the centred-impedance
 arithmetic as stated, the largest C_max at ff_cold, the figures of the fault run
 against the rows, and the one-ended gate contact against the kit's ngcon=2.
+
+11 Review of the OBT tank study's choice
+========================================
+
+Before the OBT lines were redrawn, the changed plan (the chosen lines and switched
+far end, the test-mode tank and its residual, the tail window and the feed node,
+with the figures of held-out runs) went to one reviewer with no part in it, given
+the specification and the changed plan alone. It worked cases by hand and in
+ngspice on the kit's models, with idealised tanks of its own where it lacked the
+block. Its findings are listed below in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - where it stands
+   * - T1
+     - The (2/pi) I R amplitude is not an upper bound once the tail node carries capacitance: on an idealised ff_cold tank of 391 ohm with a 1.15 V feed and 2.8 mA, the amplitude rose from the predicted 0.697 V to 0.881 V with a 400 um mirror (+26 %) and the node peak passed 1.5 V, so the window's top is about 2.3 mA, not 2.8 mA.
+     - major
+     - The window's top is stated from the bound and marked as about a quarter high; the start-up runs with the real mirror set it.
+     - taken: OBT tank study, section 5, and architecture, section 5.2; pending row plan:case:tail_window_top
+   * - T2
+     - The plan scaled the pair's -G linearly with the tail; it grows more slowly, so a margin of 2 needs about 1.3 mA, not 1.5 mA, and the stated reason for the regulated feed did not hold as written.
+     - minor
+     - The window's low end comes from the pair's own .ac over its tail, and the reason for the regulated feed is restated with T1.
+     - built: make tank gives 1.24 mA for a margin of 2 and 2.08 mA for 3 at ss_hot (tests in tests/obt/test_tail.py and tests/obt/test_window.py); the regulated feed is chosen because the tied window closes once T1 is counted
+   * - T3
+     - The residual and the tank were given at a 2.5 mA tail, outside the window, and the pair's capacitance moves by about 6 fF between 1.5 and 2.5 mA at ss_hot, more than the 4.4 fF of the HBT corner.
+     - major
+     - The bench runs at the description's planned tail of 2 mA, and the study reports the residual at 1.5 and 2.5 mA.
+     - built: 11.2 deg at 2 mA, 10.9 at 1.5 mA and 11.5 at 2.5 mA at ss_hot (make study-tank, OBT tank study, section 4); a tail that differs between corners enters the core step (plan:case:tank_residual)
+   * - T4
+     - The far end was chosen on the rows that pass while the failing residual row was left out of the choice; the released 240 um switch of the reviewed plan added 118 to 125 fF at col in test mode, and narrower switches or a biased drain would lower it.
+     - major
+     - The residual joins the criteria, and the study runs every candidate on both benches.
+     - built: make study-tank runs eleven candidates; the switch width and line length move the residual by less than 1 deg, and only the candidates with the core at the strips reach 1.5 to 4 deg, at the cost of the phase row (OBT tank study, section 4)
+   * - T5
+     - A change of the worst-state loss (0.073 dB) does not bound the loss that the OBT adds in other states; the line's own 60 GHz loss dominates the shunt at the strip.
+     - minor
+     - obt_off_loss_db is the largest per-code increase, as the specification defines it.
+     - built: the sparam bench prints it per code against the same phase shifter without the OBT, 0.40 to 0.44 dB in the sign-off run
+   * - T6
+     - The regulated feed is chosen, but every figure comes from benches with the feed tied to VDD, and the regulator's output at tt is not stated.
+     - minor
+     - State it, and run the benches again when the regulator is built.
+     - listed: OBT tank study, section 6, and plan:case:regulated_feed
+   * - T7
+     - The stress estimate takes the varactor gate at the col voltage, while the 676 um line between col and strip can step the voltage up or down at the band.
+     - minor
+     - mos_vmax_v is read at the varactor gates in the start-up runs, as the specification defines it.
+     - listed with plan:bench:startup
+
+The reviewer found sound the switched far end's impedance at the strip (630 to
+1260 ohm at ss_hot over its swept line loss), the 91 deg length, the switch's
+terminal voltages in both modes, its node s at DC and at the en edge, the
+released switch's small loss in test mode, the stress-formula algebra, the
+margin of 3.3 at 2.5 mA against 247 ohm, V_CE of the pair, saturation and the
+tail's headroom with a 400 um mirror.

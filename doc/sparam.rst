@@ -12,15 +12,18 @@ strips, and on each strip a feed stub with its cold-end cap_cmim and rsil to
 the feed node. The netlists come from `nilgai-shift render` (the sparam bench)
 and from the line models of `nilgai-shift size` (Coupler and lines).
 
-The bench leaves out the OBT lines and obt_core until obt_core is drawn. Ended
-open, an 85 deg OBT line presents about -j6.6 ohm at its strip at 60 GHz, which
-would short the phase shifter; the core's off state must make the lines look
-open instead, and its design (step 6) decides how. The figures below therefore
-hold no OBT loading, which the thesis measured at 10 deg of range and 0.8 dB of
-loss with its own OBT (section IV.3.2.5). This is on the pending list.
+The OBT is attached and off, as the specification's phase and loss rows are
+defined. Each strip carries its OBT line (92 ohm, 91 deg) to col_a or col_b,
+where the line ends in the far end that the OBT tank study chose: a cap_cmim to
+an sg13_lv_nmos switch to gnd, which en low turns on, so that the line shows a
+high impedance at its strip (OBT tank study, section 1). The pair's two npn13G2
+sit at col_a and col_b with their common emitter on an off sg13_lv_nmos, a
+stand-in for the tail mirror until obt_core is drawn. An 85 deg line ended open
+would show about -j6.6 ohm at its strip instead, and the thesis measured 10 deg
+of range and 0.8 dB of loss with its own OBT (section IV.3.2.5).
 
-The feed node is tied to vdd until the OBT core chooses how it is fed, and the
-bench ties it to an ideal source. The DC blocks, stub capacitors and stub
+The feed node is tied to vdd until the regulated feed that the tank study
+chose is built, and the bench ties it to an ideal source. The DC blocks, stub capacitors and stub
 resistors are drawn in rtps60 (rtps60 laid out whole), and the bench holds them
 as the kit's devices without their drawn landings, leads and feed route. Each
 DC block has its top plate on the strip side, as drawn.
@@ -36,11 +39,8 @@ the two end contacts, and its width is what lowers it.
 In test mode the OBT pair draws its tail current through the two stubs, half on
 each side, and the stub's cold end then carries DC and the test-mode tank
 together. The cold end must keep the three rules below at every corner of the
-specification. The planned tail current (5 mA, the upper end of the supply
-budget, architecture, section 5.2) and the OBT band (14.1 to 15.7 GHz, the band
-of the first drawn phase shifter, architecture, section 3.4) are assumptions of
-the plan, held in the description's [obt] table until the OBT tank study sets
-them.
+specification. The planned tail current (2 mA) and the OBT band (7.9 to 9.0 GHz)
+are those of the OBT tank study, held in the description's [obt] table.
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +107,9 @@ tap, so half the route belongs to each side.
      - 2.559
 
 The chosen cold end gives the figures below for either stub (the two sides
-differ by less than 0.1 mohm). They come from `make all` of 2026-12-21 on the
-design of the margin pass (build/rtps60/layout/rtps60_plan.json, written by
-`nilgai-shift layout`); the run of commit 008d544, before the coupler and
-series line changed, gave the same figures within 0.1 mV.
+differ by less than 0.1 mohm). They come from `make all` of 2026-12-21 on commit
+a572ae3, at the tank study's tail and band (build/rtps60/layout/rtps60_plan.json,
+written by `nilgai-shift layout`).
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +118,7 @@ series line changed, gave the same figures within 0.1 mV.
      - rsil (ohm)
      - metal (ohm)
      - DC path (ohm)
-     - drop at 2.5 mA (mV)
+     - drop at 1 mA (mV)
      - g_m (mS)
      - g_m R
      - X over the band (ohm)
@@ -127,38 +126,39 @@ series line changed, gave the same figures within 0.1 mV.
    * - tt
      - 0.312
      - 2.559
-     - 2.871
-     - 7.18
-     - 96.7
-     - 0.28
-     - 7.48 to 8.33
-     - 1.50
+     - 2.872
+     - 2.87
+     - 38.7
+     - 0.11
+     - 13.05 to 14.87
+     - 2.61
    * - ss_hot
      - 0.383
      - 3.083
-     - 3.466
-     - 8.66
-     - 81.0
-     - 0.28
-     - 6.80 to 7.57
-     - 1.36
+     - 3.467
+     - 3.47
+     - 32.4
+     - 0.11
+     - 11.87 to 13.52
+     - 2.37
    * - ff_cold
      - 0.238
      - 1.954
      - 2.192
-     - 5.48
-     - 124.4
-     - 0.27
-     - 8.31 to 9.26
-     - 1.66
+     - 2.19
+     - 49.8
+     - 0.11
+     - 14.50 to 16.52
+     - 2.90
 
-The worst drop is 8.66 mV at ss_hot, where the kit's rsil and wire both run
-about a fifth above their typical values. The stub's own metal and the feed
+The worst drop is 3.47 mV at ss_hot, where the kit's rsil and wire both run
+about a fifth above their typical values. With the 5 mA that the plan assumed
+before the tank study it was 8.66 mV. The stub's own metal and the feed
 route are three quarters of the path, so a shorter route or a wider strap
 gains more than a wider rsil. The rppd of 4 um by 2 um that the first drawn
-block carried is refused by the sizing step at this current. With the stub's own
-metal it gives about 161 ohm and a drop of 407 mV at ss_hot, and g_m R of 16.9
-at ff_cold.
+block carried is refused by the sizing step. With the stub's own metal it gave
+about 161 ohm, a drop of 407 mV at ss_hot and g_m R of 16.9 at ff_cold at the
+5 mA that the plan assumed before the tank study.
 
 Note that the bench ties the rsil's far end to an ideal source, so the 0.3 ohm
 rsil shorts the cold end more firmly there than in the drawn block, where the
@@ -201,8 +201,19 @@ source drives vctrl with V(feed) - V_GS clipped at 0 V and at vdd. Before each
 code's .sp run an operating point prints the vctrl that the bench applied
 (vctrl0_v to vctrl15_v), and the first one also prints V(feed) (vfeed_v).
 
+The same phase shifter without the OBT lines and core stands beside it in the
+bench, between ports 3 and 4, so that one .sp run per code gives both. The bench
+prints each code's loss without the OBT (loss_ref0_db to loss_ref15_db) and
+obt_off_loss_db, the largest increase of insertion loss over the codes from the
+phase shifter without the OBT to the one with it, as the specification defines
+it. A third copy of the OBT lines, far ends and pair, driven at rf_a with rf_b at
+AC ground, gives the impedance that OBT line A with the core off presents at its
+strip at 60 GHz (obt_off_zr_ohm and obt_off_zi_ohm), from one .ac after the codes.
+
 `signoff run signoff/rtps60.toml` runs the bench at tt, ss_hot and ff_cold on
-the extracted rtps_load. The line R and L hold at 60 GHz.
+the extracted rtps_load. The line R and L hold at 60 GHz. The bench holds the
+OBT's devices (npn13G2, the far-end sg13_lv_nmos, cap_cmim and rppd) although no
+drawn cell holds them yet, which signoff notes.
 
 3 Results
 =========

@@ -948,10 +948,25 @@ def tank_crossings(args) -> None:
     table = [entry for entry in crossings.CROSSINGS if entry.corner.name in phases]
     if len(table) != len(crossings.CROSSINGS):
         raise StepError("crossings.json does not hold every crossing; run make crossings")
-    print(f"tank-crossings: the tank bench at {', '.join(entry.corner.name for entry in table)}, "
+
+    # the sparam bench at the corners of one changed part, for their phases
+    try:
+        sparam = (build / "benches" / "sparam.sp").read_text()
+        at_60 = (build / "models" / "lines.spice").read_text()
+    except OSError as error:
+        raise StepError(f"{error.filename}: cannot read: {error.strerror}; run make all") from error
+    parts = [corner for corner, _ in tank.ATTRIBUTION]
+    print(f"tank-crossings: the sparam bench at {', '.join(corner.name for corner in parts)}",
+          flush=True)
+    jobs = [(build / "runs" / "tank_crossings" / "sparam" / corner.name, "sparam.sp",
+             tank.deck(sparam, corner, cell, at_60)) for corner in parts]
+    for corner, job, output in zip(parts, jobs, run_jobs(jobs, "tank-crossings")):
+        phases[corner.name] = obt_study.sparam_figures(output, str(job[0]), codes)["phase_deg"]
+
+    corners = [entry.corner for entry in table] + parts
+    print(f"tank-crossings: the tank bench at {', '.join(corner.name for corner in corners)}, "
           f"{codes} codes each, against the tt map of tank.json", flush=True)
-    results = tank.run(build / "runs" / "tank_crossings", [entry.corner for entry in table],
-                       bench, cell, lines, codes)
+    results = tank.run(build / "runs" / "tank_crossings", corners, bench, cell, lines, codes)
     bands = {"tt": map_bands, **{name: [row["band_hz"] for row in entry["codes"]]
                                  for name, entry in results.items()}}
     fitted = tank.calibration(bands, {"tt": map_phases, **phases}, "tt")
@@ -973,6 +988,7 @@ def tank_crossings(args) -> None:
     write_files(build, {"tank_crossings.json": json.dumps({
         "source": sizing["source"], "run_on": datetime.date.today().isoformat(),
         "map": "tt of tank.json", "planned_tail_ma": sizing["obt"]["tail_current_ma"],
+        "attribution": {corner.name: reason for corner, reason in tank.ATTRIBUTION},
         "corners": results, "calibration": fitted, "seconds": round(seconds, 1)},
         indent=1) + "\n"})
     print(f"wrote {build / 'tank_crossings.json'} ({seconds:.0f} s)")
@@ -1003,14 +1019,22 @@ def run_ringdown(args) -> None:
     read_sizing(build)
     corner = named_corner(spec.corners(args.limits), ringdown.CORNER)
     bench, lines, cell = obt_inputs(build, "ringdown.sp", args.extracted)
+    ac_bench = obt_inputs(build, ringdown.AC_DECK, args.extracted)[0]
     code = ringdown.CODE
-    found = ringdown.run(build / "runs" / "ringdown", bench, corner, cell, lines)
+    found = ringdown.run(build / "runs" / "ringdown", ac_bench, bench, corner, cell, lines)
     ac_hz = found["ac_hz"]
     result = ringdown.compare(found["frequency_hz"], ac_hz)
     kick = ringdown.KICK
     seconds = time.perf_counter() - started
+    for row in found["resonances"]:
+        print(f"ring-down: Re(Y) at the parallel resonance {row['frequency_hz'] / 1e9:.4f} GHz: "
+              f"{row['real_s'] * 1e3:.3f} mS (decays)")
+    for kick in found["kicks"]:
+        print(f"ring-down: kick of {kick['kick_a'] * 1e3:g} mA, "
+              f"{found['kick_width_s'] * 1e12:.1f} ps flat: {kick['frequency_hz'] / 1e9:.4f} GHz")
     print(f"ring-down at {corner.name}, code {code}: {found['frequency_hz'] / 1e9:.4f} GHz over "
-          f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns, against the band of "
+          f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns (kicks "
+          f"{100 * found['kick_spread']:.2f} % apart), against the band of "
           f"the same circuit's .ac {ac_hz / 1e9:.4f} GHz: {100 * result['change']:+.2f} % (within "
           f"{100 * result['tolerance']:g} %: {'holds' if result['holds'] else 'FAILS'})")
     write_files(build, {"ringdown.json": json.dumps({

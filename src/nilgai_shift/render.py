@@ -104,6 +104,7 @@ def ringdown_context(sizing: dict, source: str) -> dict:
                                  "delay_ps": kick.delay_s * 1e12, "edge_ps": kick.edge_s * 1e12,
                                  "width_ps": kick.width_s * 1e12}),
         "ring_tail_a":  ringdown.TAIL_A,
+        "kick_list":    " and ".join(f"{current * 1e3:g} mA" for current in ringdown.KICKS_A),
         "ring_tail_ma": ringdown.TAIL_A * 1e3,
         "step_s":  ringdown.STEP_S,
         "stop_s":  ringdown.STOP_S,
@@ -130,5 +131,7 @@ def render_all(sizing: dict, source: str) -> dict[str, str]:
         "benches/tank.sp":       env.get_template("benches/tank.sp.j2").render(
             tank_context(sizing, source)),
         "benches/ringdown.sp":   env.get_template("benches/ringdown.sp.j2").render(
-            ringdown_context(sizing, source)),
+            {**ringdown_context(sizing, source), "transient": True}),
+        "benches/ringdown_ac.sp": env.get_template("benches/ringdown.sp.j2").render(
+            {**ringdown_context(sizing, source), "transient": False}),
     }

@@ -16,8 +16,12 @@ from nilgai_shift.obt import ringdown, tank
 LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "rtps60.limits.toml"
 
 
+AC_BENCH = []
+
+
 @pytest.fixture(scope="module")
 def bench(sized_build):
+    AC_BENCH[:] = [(sized_build / "benches" / "ringdown_ac.sp").read_text()]
     return (sized_build / "benches" / "ringdown.sp").read_text()
 
 
@@ -89,15 +93,73 @@ def test_the_bench_states_its_kick_and_its_limits(bench, sized_build):
     sizing = json.loads((sized_build / "sizing.json").read_text())
     lines = bench.splitlines()
     assert lines[0].startswith("* ringdown : ") and "do not edit" in lines[1]
-    assert "pulse of 3 mA from col_b into col_a, 10 ps wide" in bench
-    assert "npn13G2 Nx" in bench and "XQpa" not in bench and "Iac" not in bench
+    assert "the runner runs it at 0.1 mA and 0.3 mA) with 10 ps edges" in bench
+    assert "its first null there" in bench and ".param kick_w=5e-11\n" in bench
+    assert "XQ1    col_a  col_b  ce" in bench and "XQpa" not in bench and "Iac" not in bench
+    assert re.search(r"^Itail +ce +0 +dc 0\.0003$", bench, re.M)
     control = bench.split(".control")[1]
     assert control.splitlines()[1] == "set num_threads=1"
     assert re.findall(r"^alter vgs dc = (\S+)$", control, re.M) == [
         f"{sizing['load']['code_table'][ringdown.CODE]:g}"]
-    assert "tran 5e-13 1.5e-09 0 5e-13\n" in control and "linearize vd\n" in control
-    assert re.search(r"^Ikick +col_b +col_a +dc 0 pulse\(0 0\.003 2e-11 2e-12 2e-12 1e-11 1\)$",
+    assert "tran 5e-13 3e-09 0 5e-13\n" in control and "linearize vd\n" in control
+    assert "write ringac.raw y\n" in control
+    assert re.search(r"^Ikick +col_b +col_a +dc 0 ac 1 pulse\(0 \{kick_a\} 2e-11 1e-11 1e-11 \{kick_w\} 1\)$",
                      bench, re.M)
+    assert "tran " not in AC_BENCH[0].split(".control")[1] and "write ringac.raw y" in AC_BENCH[0]
+
+
+def test_the_kick_is_set_once(bench):
+    assert ".param kick_a=0.003\n" in ringdown.with_kick(bench, 3e-3)
+    assert ".param kick_w=4.3e-11\n" in ringdown.with_kick(bench, 3e-3, 43e-12)
+    with pytest.raises(ringdown.RingdownError, match="0 '.param kick_w=' lines"):
+        ringdown.with_kick(bench.replace(".param kick_w=", "* kick_w="), 3e-3, 43e-12)
+    with pytest.raises(ringdown.RingdownError, match="0 '.param kick_a=' lines"):
+        ringdown.with_kick(bench.replace(".param kick_a=", "* kick_a="), 3e-3)
+    with pytest.raises(ringdown.RingdownError, match="2 '.param kick_a=' lines"):
+        ringdown.with_kick(bench + "\n.param kick_a=0.002\n", 3e-3)
+
+
+def test_the_pulse_nulls_the_next_resonance():
+    width = ringdown.null_width(18.9e9)
+    assert width + ringdown.KICK.edge_s == pytest.approx(1 / 18.9e9)
+    omega = 2 * np.pi * 18.9e9
+    total = width + ringdown.KICK.edge_s
+    assert abs(np.sinc(18.9e9 * total)) < 1e-12 and omega > 0
+
+
+@pytest.mark.parametrize("next_hz", [0.0, math.nan, 200e9])
+def test_a_pulse_that_cannot_null_the_resonance_fails(next_hz):
+    with pytest.raises(ringdown.RingdownError):
+        ringdown.null_width(next_hz)
+
+
+def resonant(frequency, loss_s):
+    """Two parallel resonances, near 8 and 18 GHz, with a series one between."""
+    omega = 2 * np.pi * frequency
+    c_f, l_h = 0.8e-12, 0.4e-9
+    branch_l, branch_c = 0.4e-9, 0.25e-12
+    return (loss_s + 1j * omega * c_f + 1 / (1j * omega * l_h)
+            + 1 / (2.0 + 1j * omega * branch_l + 1 / (1j * omega * branch_c)))
+
+
+def test_both_resonances_decaying_pass():
+    frequency = np.linspace(4e9, 30e9, 1301)
+    rows = ringdown.decaying(frequency, resonant(frequency, 1e-3), "tt")
+    assert len(rows) == 2 and rows[0]["frequency_hz"] < rows[1]["frequency_hz"]
+    assert all(row["real_s"] > 0 for row in rows)
+
+
+def test_a_growing_next_resonance_refuses_the_ringdown():
+    frequency = np.linspace(4e9, 30e9, 1301)
+    with pytest.raises(ringdown.RingdownError, match="starts the next resonance up"):
+        ringdown.decaying(frequency, resonant(frequency, -20e-3), "tt")
+
+
+def test_a_slowly_growing_band_alone_is_accepted():
+    frequency = np.linspace(4e9, 30e9, 1301)
+    admittance = resonant(frequency, 1e-3) - 2.5e-3 * (frequency < 12e9)
+    rows = ringdown.decaying(frequency, admittance, "tt")
+    assert rows[0]["real_s"] < 0 < rows[1]["real_s"]
 
 
 # ---------------------------------------------------------------------------
@@ -135,7 +197,7 @@ def test_the_tank_bench_runs_a_code(sized_tank):
 
 def test_the_ringdown_meets_the_ac_band(sized_tank, bench, tmp_path):
     corner, cell, lines, folder, _ = sized_tank
-    found = ringdown.run(tmp_path / "ringdown", bench, corner, cell, lines)
+    found = ringdown.run(tmp_path / "ringdown", AC_BENCH[0], bench, corner, cell, lines)
     assert ringdown.compare(found["frequency_hz"], found["ac_hz"])["holds"], found
     waves = tank.read_sweep(folder / f"tank{ringdown.CODE}.raw", ["yt", "yp"], "tt")
     row = tank.code_figures(waves["frequency"], waves["yt"], waves["yp"], "tt")

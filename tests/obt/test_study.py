@@ -45,8 +45,9 @@ def test_a_line_is_sized_again_and_the_original_kept(beol):
 
 def test_far_end_changes_none_and_tail(beol):
     changed = study.variant(sizing(), study.Candidate(
-        "narrow", "", far_end={"switch_width_um": 80.0, "switch_fingers": 20}, tail_ma=1.5),
-        *beol)
+        "narrow", "", far_end={"switch_width_um": 80.0, "switch_fingers": 20}, tail_ma=1.5,
+        emitters=2), *beol)
+    assert changed["obt"]["emitters"] == 2
     assert changed["obt"]["far_end"] == {"switch_width_um": 80.0, "switch_fingers": 20}
     assert changed["obt"]["tail_current_ma"] == 1.5
     assert study.variant(sizing(), study.Candidate("open", "", far_end="none"),
@@ -77,6 +78,7 @@ def printed(codes=CODES, drop=None, garble=None) -> str:
     for code in range(codes):
         lines.append(f"phase{code}_deg = {80 + 7 * code}")
         lines.append(f"phase_ref{code}_raw_deg = {170 + 7 * code - (360 if code >= 2 else 0)}")
+        lines.append(f"loss_ref{code}_db = {6.0 + 0.1 * code}")
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     if garble:
@@ -89,6 +91,9 @@ def test_the_sparam_figures_are_read_and_the_reference_unwrapped():
     assert found["phase_deg"] == [80, 87, 94, 101]
     assert found["phase_ref_deg"] == pytest.approx([170, 177, 184, 191])
     assert found["obt_off_loss_db"] == 0.44
+    reference = study.reference_rows(found)
+    assert reference["phase_range_deg"] == pytest.approx(21.0)
+    assert reference["il_worst_db"] == pytest.approx(6.3) and reference["obt_off_loss_db"] == 0.0
 
 
 @pytest.mark.parametrize("drop, garble, message", [
@@ -139,7 +144,7 @@ def corner_entry(bands, margins):
 def sparam_entry(phases):
     return {"phase_range_deg": 100.0, "il_worst_db": 6.7, "obt_off_loss_db": 0.4,
             "obt_off_zr_ohm": 1000.0, "obt_off_zi_ohm": 0.0, "phase_deg": phases,
-            "phase_ref_deg": phases}
+            "phase_ref_deg": phases, "loss_ref_db": [6.0] * len(phases)}
 
 
 @pytest.mark.parametrize("order", [[3.0, 2.5, 2.7, 4.0], [4.0, 2.7, 2.5, 3.0]])

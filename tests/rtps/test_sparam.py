@@ -126,11 +126,20 @@ def test_compare_just_inside_and_past_its_tolerances(phase, loss, holds):
 # Bench and agreement on the sized design
 # ---------------------------------------------------------------------------
 
-def test_bench_leaves_the_obt_out_and_says_so(sized_build):
+def test_bench_holds_the_obt_attached_and_off_and_says_so(sized_build):
     text = (sized_build / "benches" / "sparam.sp").read_text()
+    netlist = text.split(".control")[0]
     assert text.startswith("* sparam :")
-    assert "OBT lines and obt_core are left out" in text
-    assert text.count("\nsp lin ") == 16 and "obt_line" not in text.split(".control")[0]
+    assert "The OBT is attached and off" in text
+    assert text.count("\nsp lin ") == 16
+    assert re.search(r"^Xoa +rf_a +col_a +0 +obt_line$", netlist, re.M)
+    assert re.search(r"^Xob +rf_b +col_b +0 +obt_line$", netlist, re.M)
+    assert re.search(r"^XMea +ea +enb +0 +0 +sg13_lv_nmos w=400u l=0.13u ng=100$", netlist, re.M)
+    assert re.search(r"^Venb +enb +0 +dc \{vdd\}$", netlist, re.M)
+    assert re.search(r"^Vinr +inr +0 .*portnum 3", netlist, re.M)
+    assert "obt_line" not in " ".join(line for line in netlist.splitlines()
+                                      if line.startswith(("Xslar", "Xfar", "Xcplr")))
+    assert 'echo "obt_off_loss_db = $&omax"' in text
 
 
 def test_strip_load_deck_holds_strip_a_as_the_bench_does(sized_build):

@@ -4,6 +4,7 @@
 
 import dataclasses
 import pathlib
+import re
 
 import numpy as np
 
@@ -18,7 +19,12 @@ STOP_S     = 3.0e-9
 SKIPPED    = 2          # periods after the kick
 MEASURED   = 20         # periods counted
 TOLERANCE  = 0.02       # relative, ring-down against the .ac band
-TAIL_A     = 0.4e-3     # the pair's tail, below its start at this code and corner
+TAIL_A     = 0.3e-3     # the pair's tail, below its start at this code and corner
+KICKS_A    = (0.1e-3, 0.3e-3)
+AGREEMENT  = 0.005      # relative, between the kicks
+KICK_PARAM = re.compile(r"^\.param kick_a=\S+$", re.MULTILINE)
+WIDTH_PARAM = re.compile(r"^\.param kick_w=\S+$", re.MULTILINE)
+AC_DECK    = "ringdown_ac.sp"
 
 
 class RingdownError(Exception):
@@ -38,10 +44,12 @@ class Kick:
 
 
 # The lowest band alone has a Q of a few, too few periods to count, so the pair
-# sits on a tail that cancels most of the tank's loss without starting it. A
-# pulse about half a period of the lowest band wide rings the next resonance up
-# (near twice its frequency) far less than the band itself.
-KICK = Kick(current_a=1e-3, delay_s=20e-12, edge_s=10e-12, width_s=50e-12)
+# sits on a tail that cancels most of the tank's loss without starting it. The
+# next resonance up (near twice the band) then has the higher Q of the two and
+# would take over the count, so the runner sets the width so that the pulse's
+# spectrum has its first null on it. The width below is only the deck's default.
+# The kicks stay a few mV at the pair, in its small-signal range.
+KICK = Kick(current_a=0.1e-3, delay_s=20e-12, edge_s=10e-12, width_s=50e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -93,27 +101,93 @@ def frequency(time: np.ndarray, values: np.ndarray, start_s: float,
 # Run and comparison
 # ---------------------------------------------------------------------------
 
-def run(folder: pathlib.Path, bench: str, corner: ngspice.Corner, cell: str, lines: str) -> dict:
-    """The ring-down at CORNER, its frequency from the zero crossings of vd, and the band
-    that the band finder takes from the same circuit's own .ac."""
-    output = ngspice.run(folder, DECK, tank.deck(bench, corner, cell, lines))
-    where = f"{corner.name}: code {CODE}: {folder / DECK}"
+def with_kick(bench: str, current_a: float, width_s: float | None = None) -> str:
+    """BENCH with its one kick parameter set to CURRENT_A, and its width to WIDTH_S."""
+    found = len(KICK_PARAM.findall(bench))
+    if found != 1:
+        raise RingdownError(f"{found} '.param kick_a=' lines in the bench, expected one")
+    bench = KICK_PARAM.sub(f".param kick_a={current_a:g}", bench)
+    if width_s is None:
+        return bench
+    found = len(WIDTH_PARAM.findall(bench))
+    if found != 1:
+        raise RingdownError(f"{found} '.param kick_w=' lines in the bench, expected one")
+    return WIDTH_PARAM.sub(f".param kick_w={width_s:.6g}", bench)
+
+
+def null_width(next_hz: float, edge_s: float = KICK.edge_s) -> float:
+    """Flat width of the trapezoid pulse whose spectrum has its first null at NEXT_HZ."""
+    if not (np.isfinite(next_hz) and next_hz > 0):
+        raise RingdownError(f"next resonance {next_hz} Hz is not a frequency")
+    width = 1 / next_hz - edge_s
+    if width <= 0:
+        raise RingdownError(f"no pulse with {edge_s * 1e12:g} ps edges has its first null at "
+                            f"{next_hz / 1e9:.4g} GHz")
+    return width
+
+
+def decaying(frequency_hz: np.ndarray, admittance: np.ndarray, where: str) -> list[dict]:
+    """The band and the next parallel resonance up, each with Re(Y) there.
+
+    The band may grow slowly, as a small-signal oscillation whose frequency is
+    still the band's, but the next resonance up must decay, or it would take
+    over the count; a ring-down in which it does not is refused.
+    """
+    try:
+        found = [crossing.frequency_hz for crossing in band.crossings(frequency_hz, admittance.imag)
+                 if crossing.slope == band.PARALLEL][:2]
+        rows = [{"frequency_hz": value,
+                 "real_s": band.at(frequency_hz, admittance, value).real} for value in found]
+    except band.BandError as error:
+        raise RingdownError(f"{where}: {error}") from error
+    for row in rows[1:]:
+        if not row["real_s"] > 0:
+            raise RingdownError(f"{where}: at {row['frequency_hz'] / 1e9:.4g} GHz Re(Y) is "
+                                f"{row['real_s'] * 1e3:.3g} mS: the pair on {TAIL_A * 1e3:g} mA "
+                                f"starts the next resonance up, which would take over the count")
+    return rows
+
+
+def run(folder: pathlib.Path, ac_bench: str, bench: str, corner: ngspice.Corner, cell: str,
+        lines: str) -> dict:
+    """The ring-down at CORNER: the circuit's .ac alone first, for its band and the next
+    resonance up; then the transient at each kick with the pulse's first null on that
+    resonance, its frequency from the zero crossings of vd."""
+    ac_folder = folder / "ac"
+    output = ngspice.run(ac_folder, AC_DECK, tank.deck(ac_bench, corner, cell, lines))
+    where = f"{corner.name}: code {CODE}: {ac_folder / AC_DECK}"
     try:
         vrf = tank.printed(output, where, [f"vrf{CODE}_v"])[f"vrf{CODE}_v"]
-        sweep = tank.read_sweep(folder / "ringac.raw", ["y"], where)
+        sweep = tank.read_sweep(ac_folder / "ringac.raw", ["y"], where)
     except tank.TankError as error:
         raise RingdownError(str(error)) from error
+    resonances = decaying(sweep["frequency"], sweep["y"], where)
     ac_hz = ac_band(sweep["frequency"], sweep["y"], where)
-    path = folder / "ringdown.raw"
-    try:
-        waves = ngspice.read_raw(path, ["time", "vd"])
-    except ngspice.NgspiceError as error:
-        raise RingdownError(f"{corner.name}: code {CODE}: {error}") from error
-    try:
-        found = frequency(waves["time"].real, waves["vd"].real, KICK.end_s)
-    except RingdownError as error:
-        raise RingdownError(f"{corner.name}: code {CODE}: {path}: {error}") from error
-    return {"vrf_v": vrf, "ac_hz": ac_hz, **found}
+    if len(resonances) < 2:
+        raise RingdownError(f"{where}: no parallel resonance above the band in the sweep")
+    width = null_width(resonances[1]["frequency_hz"])
+
+    jobs = [(folder / f"kick{index}", DECK,
+             tank.deck(with_kick(bench, current, width), corner, cell, lines))
+            for index, current in enumerate(KICKS_A)]
+    outputs = ngspice.run_all(jobs)
+    kicks = []
+    for (job_folder, *_), current in zip(jobs, KICKS_A):
+        path = job_folder / "ringdown.raw"
+        try:
+            waves = ngspice.read_raw(path, ["time", "vd"])
+            found = frequency(waves["time"].real, waves["vd"].real,
+                              KICK.delay_s + 2 * KICK.edge_s + width)
+        except (ngspice.NgspiceError, RingdownError) as error:
+            raise RingdownError(f"{corner.name}: code {CODE}: {path}: {error}") from error
+        kicks.append({"kick_a": current, **found})
+    spread = abs(kicks[-1]["frequency_hz"] / kicks[0]["frequency_hz"] - 1)
+    if spread > AGREEMENT:
+        raise RingdownError(f"{where}: the kicks of {KICKS_A[0] * 1e3:g} and "
+                            f"{KICKS_A[-1] * 1e3:g} mA ring {100 * spread:.2f} % apart, more "
+                            f"than {100 * AGREEMENT:g} %")
+    return {"vrf_v": vrf, "ac_hz": ac_hz, "resonances": resonances, "kick_width_s": width,
+            "kicks": kicks, "kick_spread": spread, **kicks[0]}
 
 
 def ac_band(frequency_hz: np.ndarray, admittance: np.ndarray, where: str) -> float:

@@ -14,6 +14,7 @@ from nilgai_shift.obt import band, residual, tank
 
 PHASE_REF = re.compile(r"^phase_ref(\d+)_raw_deg = (\S+)$", re.MULTILINE)
 PHASE     = re.compile(r"^phase(\d+)_deg = (\S+)$", re.MULTILINE)
+LOSS_REF  = re.compile(r"^loss_ref(\d+)_db = (\S+)$", re.MULTILINE)
 SPARAM    = ("phase_range_deg", "il_worst_db", "obt_off_loss_db", "obt_off_zr_ohm",
              "obt_off_zi_ohm")
 
@@ -29,6 +30,7 @@ class Candidate:
     line:         tuple[float, float] | None = None    # impedance ohm, length deg
     far_end:      str | dict = "described"            # "described", "none" or changes
     tail_ma:      float | None = None
+    emitters:     int | None = None
     pair_in_band: bool = True
 
 
@@ -53,8 +55,11 @@ CANDIDATES = (
               line=(92.0, 5.4), far_end="none"),
     Candidate("tail_1p5mA",    "the chosen lines with the pair on 1.5 mA", tail_ma=1.5),
     Candidate("tail_2p5mA",    "the chosen lines with the pair on 2.5 mA", tail_ma=2.5),
+    Candidate("pair_2e",       "the chosen lines with a pair of 2-emitter npn13G2", emitters=2),
+    Candidate("pair_1e",       "the chosen lines with a pair of 1-emitter npn13G2", emitters=1),
     Candidate("bare",          "no OBT line and no core: the phase shifter's own test-mode "
-                               "tank, its band without the pair", line=(92.0, 0.1),
+                               "tank with vga_trim's model, its band without the pair, and the "
+                               "rows of the phase shifter without the OBT", line=(92.0, 0.1),
               far_end="none", pair_in_band=False),
 )
 
@@ -85,6 +90,8 @@ def variant(sizing: dict, candidate: Candidate, stack, rules: dict) -> dict:
                          f"'described', 'none' or a table of changes")
     if candidate.tail_ma is not None:
         obt["tail_current_ma"] = candidate.tail_ma
+    if candidate.emitters is not None:
+        obt["emitters"] = candidate.emitters
     return changed
 
 
@@ -100,8 +107,9 @@ def unwrapped(values: list[float]) -> list[float]:
 def sparam_figures(output: str, where: str, codes: int) -> dict:
     """What the sparam bench printed: the rows' figures and both phase sets per code."""
     found = tank.printed(output, where, list(SPARAM))
-    phases, references = {}, {}
-    for pattern, table, label in ((PHASE, phases, "phase"), (PHASE_REF, references, "phase_ref")):
+    phases, references, losses = {}, {}, {}
+    for pattern, table, label in ((PHASE, phases, "phase"), (PHASE_REF, references, "phase_ref"),
+                                  (LOSS_REF, losses, "loss_ref")):
         for code, value in pattern.findall(output):
             try:
                 number = float(value)
@@ -114,7 +122,16 @@ def sparam_figures(output: str, where: str, codes: int) -> dict:
             raise StudyError(f"{where}: {label} printed for codes {sorted(table)}, "
                              f"expected 0 to {codes - 1}")
     return {**found, "phase_deg": [phases[code] for code in range(codes)],
-            "phase_ref_deg": unwrapped([references[code] for code in range(codes)])}
+            "phase_ref_deg": unwrapped([references[code] for code in range(codes)]),
+            "loss_ref_db": [losses[code] for code in range(codes)]}
+
+
+def reference_rows(figures: dict) -> dict:
+    """The rows' figures of the phase shifter without the OBT, from the same run."""
+    phases = figures["phase_ref_deg"]
+    return {**figures, "phase_range_deg": max(phases) - min(phases),
+            "il_worst_db": max(figures["loss_ref_db"]), "obt_off_loss_db": 0.0,
+            "obt_off_zr_ohm": None, "obt_off_zi_ohm": None}
 
 
 def bare_bands(rows: list[dict], waves: list[dict], where: str) -> list[dict]:
@@ -133,6 +150,8 @@ def bare_bands(rows: list[dict], waves: list[dict], where: str) -> list[dict]:
 def judged(candidate: Candidate, sparam: dict[str, dict], tanks: dict[str, dict],
            typical: str) -> dict:
     """One candidate's record: the sparam rows at each corner, the tank and the residual."""
+    if not candidate.pair_in_band:
+        sparam = {name: reference_rows(figures) for name, figures in sparam.items()}
     phases_key = "phase_deg" if candidate.pair_in_band else "phase_ref_deg"
     bands = {name: [row["band_hz"] for row in entry["codes"]] for name, entry in tanks.items()}
     phases = {name: sparam[name][phases_key] for name in tanks}

@@ -40,6 +40,21 @@ class Sweep:
 
 SWEEP = Sweep(4e9, 30e9, 20e6)
 
+# Corners of the specification with one part changed, to show which part of a
+# corner carries the residual; run once outside CI with the crossings.
+ATTRIBUTION = (
+    (ngspice.Corner("ss_hot_hbt_typ",  "ss", 1.08,  85, res="wcs", cap="wcs", hbt="typ"),
+     "ss_hot with typical HBTs"),
+    (ngspice.Corner("ss_hot_mos_tt",   "tt", 1.08,  85, res="wcs", cap="wcs", hbt="wcs"),
+     "ss_hot with typical MOS devices"),
+    (ngspice.Corner("ss_hot_27c",      "ss", 1.08,  27, res="wcs", cap="wcs", hbt="wcs"),
+     "ss_hot at 27 C"),
+    (ngspice.Corner("ff_cold_hbt_typ", "ff", 1.32, -40, res="bcs", cap="bcs", hbt="typ"),
+     "ff_cold with typical HBTs"),
+    (ngspice.Corner("tt_hbt_wcs",      "tt", 1.2,   27, hbt="wcs"),
+     "tt with worst-case HBTs"),
+)
+
 
 def band_middle_hz(sizing: dict) -> float:
     """Middle of the description's OBT band, where the OBT benches take the line R and L."""
