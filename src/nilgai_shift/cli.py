@@ -1029,9 +1029,9 @@ def run_ringdown(args) -> None:
     for row in found["resonances"]:
         print(f"ring-down: Re(Y) at the parallel resonance {row['frequency_hz'] / 1e9:.4f} GHz: "
               f"{row['real_s'] * 1e3:.3f} mS (decays)")
-    for kick in found["kicks"]:
-        print(f"ring-down: kick of {kick['kick_a'] * 1e3:g} mA, "
-              f"{found['kick_width_s'] * 1e12:.1f} ps flat: {kick['frequency_hz'] / 1e9:.4f} GHz")
+    for each in found["kicks"]:
+        print(f"ring-down: kick of {each['kick_a'] * 1e3:g} mA, "
+              f"{found['kick_width_s'] * 1e12:.1f} ps flat: {each['frequency_hz'] / 1e9:.4f} GHz")
     print(f"ring-down at {corner.name}, code {code}: {found['frequency_hz'] / 1e9:.4f} GHz over "
           f"{found['periods']} periods from {found['from_s'] * 1e9:.3f} ns (kicks "
           f"{100 * found['kick_spread']:.2f} % apart), against the band of "
@@ -1039,9 +1039,10 @@ def run_ringdown(args) -> None:
           f"{100 * result['tolerance']:g} %: {'holds' if result['holds'] else 'FAILS'})")
     write_files(build, {"ringdown.json": json.dumps({
         "corner": corner.name, "code": code, "bench": str(build / "benches" / "ringdown.sp"),
-        "ac_raw": str(build / "runs" / "ringdown" / "ringac.raw"), "extracted": str(args.extracted),
-        "tail_a": ringdown.TAIL_A,
-        "kick": {**dataclasses.asdict(kick), "end_s": kick.end_s},
+        "ac_raw": str(build / "runs" / "ringdown" / "ac" / "ringac.raw"),
+        "extracted": str(args.extracted), "tail_a": ringdown.TAIL_A,
+        "kick": {"delay_s": kick.delay_s, "edge_s": kick.edge_s, "width_s": found["kick_width_s"],
+                 "currents_a": list(ringdown.KICKS_A)},
         "step_s": ringdown.STEP_S, "stop_s": ringdown.STOP_S, "skipped_periods": ringdown.SKIPPED,
         **found, **result, "seconds": round(seconds, 1)}, indent=1) + "\n"})
     print(f"wrote {build / 'ringdown.json'} ({seconds:.0f} s)")
