@@ -539,3 +539,64 @@ terminal voltages in both modes, its node s at DC and at the en edge, the
 released switch's small loss in test mode, the stress-formula algebra, the
 margin of 3.3 at 2.5 mA against 247 ohm, V_CE of the pair, saturation and the
 tail's headroom with a 400 um mirror.
+
+12 Review of the band rule, the ring-down and the study's candidates
+====================================================================
+
+The second part of the change (the band rule, the ring-down, the study's
+candidates and what sets the residual) went to a second reviewer with no part in
+it, given the specification, the changed plan and the first review alone. It
+fitted a lumped tank to the plan's figures and ran start-up, ring-down and pair
+runs of its own on the kit's models. Its findings are listed below in the
+project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - where it stands
+   * - U1
+     - The next parallel resonance near 18 GHz holds an oscillation of its own. In the reviewer's model at tt and 2 mA, a code with 11 % more strip capacitance started there from a plain 10 uA kick (18.31 GHz), and a burst at 18 GHz kept a code that starts in the band at 18.67 GHz; states_oscillating and margin_min would both pass such a code.
+     - critical
+     - The core step holds the margin at the next resonance up at 0.7 or less at every code and corner by design, and the start-up runs start each code from the en edge and from a burst at that frequency; states_oscillating counts only codes that settle inside the .ac band (architecture, sections 1.4, 2.1 and 3.4).
+     - listed: make tank prints the next resonance and its largest margin per corner (3.15 to 6.14 today), with the tests test_the_strongest_next_band_in_either_order and test_the_crossings_are_recorded_in_frequency_order; the rule and the runs are plan:case:second_band
+   * - U2
+     - The ring-down at 0.4 mA is another circuit from the band at 2 mA (about 1.5 % apart, 10 fF of pair capacitance), and 2 % of 8.8 GHz is about 76 deg of 60 GHz phase at the least sensitivity, while the residual needs about 12 MHz.
+     - major
+     - The ring-down is stated as a check of the band finder on one circuit; the band steps from .ac are to be compared with the settled .tran frequencies at the design tail at every code within about 1 MHz.
+     - taken: OBT tank study, section 2.5; the step comparison is plan:case:band_steps_tran
+   * - U3
+     - In the reviewer's model a 1 mA kick drove the 0.4 mA pair into compression, and the 18 GHz resonance, which grows at that tail, moved the count from +2.25 % to +15.9 % with the kick's size.
+     - major
+     - Run at a tail where both resonances decay, with two small kicks that must agree, and keep the next resonance out of the count.
+     - built: the ring-down runs at 0.3 mA, refuses a next resonance whose Re(Y) is not above 0, sets the kick's flat width so that its spectrum has its first null on that resonance (from the same circuit's .ac, run first), and requires kicks of 0.1 and 0.3 mA to agree within 0.5 % (tests in tests/obt/test_ringdown.py). On the block, 0.4 mA had made both resonances grow, which the first +0.18 % did not show
+   * - U4
+     - The changed rule takes the lowest parallel resonance; a feed path of 0.3 nH against the cold-end capacitors could add one near 6 GHz below the stubs' own series resonance (7.45 GHz with a floating cold end) once the regulated feed has its own impedance.
+     - minor
+     - Check the band finder's choice again with the regulator's impedance.
+     - listed with plan:case:regulated_feed (architecture, section 1.2)
+   * - U5
+     - The plan read the switch width's effect as under 1 deg while its own figures at ff_cold move 12.9 to 10.7 deg, and the pair's size was not tried; a 2-emitter pair halves the capacitance shift between HBT corners (4.67 to 2.71 fF) and keeps a margin of 2.32 at 2 mA.
+     - major
+     - Add 2- and 1-emitter pairs to the study, and run the tank at corners of one changed part.
+     - built: make study-tank gives 10.6 and 11.5 deg at ss_hot and ff_cold with a 2-emitter pair (margin 2.33) and 10.2 and 10.6 deg with a 1-emitter pair (margin 1.67, under the row), against 11.2 and 12.9 deg with 4; make tank-crossings shows typical MOS devices lowering the residual at ss_hot to 5.7 deg and typical HBTs to 8.0 deg, so the varactor's process carries most of it (OBT tank study, section 4). The switch's effect at ff_cold is now stated as up to 2.2 deg
+   * - U6
+     - The study's tank runs at 2 mA with the feed tied to VDD, outside the tied window (1.51 mA, about 1.2 mA corrected) and near the top of the corrected regulated one (about 2.2 mA).
+     - major
+     - State the corrected window.
+     - taken: OBT tank study, section 5; the benches run again with the regulator (plan:case:regulated_feed)
+   * - U7
+     - The switch grew from 240 to 400 um without a note, and the off loss's definition was not stated in the second part.
+     - minor
+     - Say so.
+     - taken: the study gives the 400 um switch's reason (the off loss of the narrower switches) and obt_off_loss_db as the largest per-code increase
+
+The reviewer found sound the slope rule for parallel and series resonances, the
+margins at 1.5, 2 and 2.5 mA against its own pair conductance, the pair's
+conductance at 18 GHz against 8.5 GHz, the ring-down idea when the next
+resonance is damped (within 0.15 % in its model), V_CE of the pair in both
+modes, and the phase, loss and off-loss figures.
