@@ -36,15 +36,22 @@ XRf{{ s }}   f{{ s }}     feed   0      {{ resistor.device }} w={{ resistor.widt
 {%- for s in strips %}
 Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line
 {%- endfor %}
-{%- if obt.far_end %}
-{%- for s in strips %}
-XCe{{ s }}   {{ cols[loop.index0] }}  e{{ s }}     cap_cmim w={{ obt.far_end.capacitor_width_um | um }} l={{ obt.far_end.capacitor_length_um | um }} m=1
-XMe{{ s }}   e{{ s }}     enb    0      0      sg13_lv_nmos w={{ obt.far_end.switch_width_um | um }} l={{ obt.far_end.switch_length_um | um }} ng={{ obt.far_end.switch_fingers }}
-XRe{{ s }}   e{{ s }}     0      0      rppd w={{ obt.far_end.bias_width_um | um }} l={{ obt.far_end.bias_length_um | um }} b=0 m=1
-{%- endfor %}
-{%- endif %}
+{{- far_ends(strips, cols, "e", "enb", obt.far_end) }}
 {%- set p = strips[0] %}
 XQ1{{ p }}   {{ cols[0] }}  {{ cols[1] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
 XQ2{{ p }}   {{ cols[1] }}  {{ cols[0] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
 XMt{{ p }}   pe{{ p }}    0      0      0      sg13_lv_nmos w=10u l=0.5u ng=2
+{%- endmacro %}
+
+
+{#- the far end of each OBT line, cap_cmim from its col to NODE{s} and the switch from there to
+    gnd with its gate at GATE (a node, or 0 when en releases it); none when FAR is none -#}
+{%- macro far_ends(strips, cols, node, gate, far) %}
+{%- if far %}
+{%- for s in strips %}
+XCe{{ s }}   {{ cols[loop.index0] }}  {{ node }}{{ s }}     cap_cmim w={{ far.capacitor_width_um | um }} l={{ far.capacitor_length_um | um }} m=1
+XMe{{ s }}   {{ node }}{{ s }}     {{ gate }}    0      0      sg13_lv_nmos w={{ far.switch_width_um | um }} l={{ far.switch_length_um | um }} ng={{ far.switch_fingers }}
+XRe{{ s }}   {{ node }}{{ s }}     0      0      rppd w={{ far.bias_width_um | um }} l={{ far.bias_length_um | um }} b=0 m=1
+{%- endfor %}
+{%- endif %}
 {%- endmacro %}

@@ -1,5 +1,5 @@
 {#- tank.j2 : the test-mode tank and the pair alone, for the OBT benches -#}
-{%- from "benches/strip_load.j2" import strip_load %}
+{%- from "benches/strip_load.j2" import strip_load, far_ends %}
 
 {#- the RTPS in test mode seen from col_a and col_b, without the pair -#}
 {%- macro tank(obt, dc_block, stub_capacitor, stub_resistor, side_current_a) %}
@@ -24,13 +24,7 @@ Xcpl   p1     rf_b   rf_a   p4    0   coupler
 {%- for s in ["a", "b"] %}
 Xo{{ s }}    rf_{{ s }}   col_{{ s }}  0      obt_line
 {%- endfor %}
-{%- if obt.far_end %}
-{%- for s in ["a", "b"] %}
-XCe{{ s }}   col_{{ s }}  s{{ s }}     cap_cmim w={{ obt.far_end.capacitor_width_um | um }} l={{ obt.far_end.capacitor_length_um | um }} m=1
-XMe{{ s }}   s{{ s }}     0      0      0      sg13_lv_nmos w={{ obt.far_end.switch_width_um | um }} l={{ obt.far_end.switch_length_um | um }} ng={{ obt.far_end.switch_fingers }} m=1
-XRe{{ s }}   s{{ s }}     0      0      rppd w={{ obt.far_end.bias_width_um | um }} l={{ obt.far_end.bias_length_um | um }} b=0 m=1
-{%- endfor %}
-{%- endif %}
+{{- far_ends(["a", "b"], ["col_a", "col_b"], "s", "0", obt.far_end) }}
 
 * The pair's test-mode current, half the tail each side
 {%- for s in ["a", "b"] %}

@@ -97,8 +97,8 @@ def test_the_sparam_figures_are_read_and_the_reference_unwrapped():
 
 
 @pytest.mark.parametrize("drop, garble, message", [
-    ("phase2_deg",         None,                "phase printed for codes \\[0, 1, 3\\]"),
-    ("phase_ref3_raw_deg", None,                "phase_ref printed for codes \\[0, 1, 2\\]"),
+    ("phase2_deg",         None,                "no phase2_deg"),
+    ("phase_ref3_raw_deg", None,                "no phase_ref3_raw_deg"),
     ("obt_off_loss_db",    None,                "printed no obt_off_loss_db"),
     (None,                 "phase1_deg",        "phase1_deg = 'nan' is not a number"),
 ])

@@ -5,16 +5,12 @@
 import copy
 import dataclasses
 import math
-import re
 
 import numpy as np
 
 from nilgai_shift.lines import coupler, models
 from nilgai_shift.obt import band, residual, tank
 
-PHASE_REF = re.compile(r"^phase_ref(\d+)_raw_deg = (\S+)$", re.MULTILINE)
-PHASE     = re.compile(r"^phase(\d+)_deg = (\S+)$", re.MULTILINE)
-LOSS_REF  = re.compile(r"^loss_ref(\d+)_db = (\S+)$", re.MULTILINE)
 SPARAM    = ("phase_range_deg", "il_worst_db", "obt_off_loss_db", "obt_off_zr_ohm",
              "obt_off_zi_ohm")
 
@@ -107,23 +103,10 @@ def unwrapped(values: list[float]) -> list[float]:
 def sparam_figures(output: str, where: str, codes: int) -> dict:
     """What the sparam bench printed: the rows' figures and both phase sets per code."""
     found = tank.printed(output, where, list(SPARAM))
-    phases, references, losses = {}, {}, {}
-    for pattern, table, label in ((PHASE, phases, "phase"), (PHASE_REF, references, "phase_ref"),
-                                  (LOSS_REF, losses, "loss_ref")):
-        for code, value in pattern.findall(output):
-            try:
-                number = float(value)
-            except ValueError:
-                number = math.nan
-            if not math.isfinite(number):
-                raise StudyError(f"{where}: {label}{code} = {value!r} is not a number")
-            table[int(code)] = number
-        if sorted(table) != list(range(codes)):
-            raise StudyError(f"{where}: {label} printed for codes {sorted(table)}, "
-                             f"expected 0 to {codes - 1}")
-    return {**found, "phase_deg": [phases[code] for code in range(codes)],
-            "phase_ref_deg": unwrapped([references[code] for code in range(codes)]),
-            "loss_ref_db": [losses[code] for code in range(codes)]}
+    return {**found, "phase_deg": tank.per_code(output, "phase", "deg", codes, where),
+            "phase_ref_deg": unwrapped(tank.per_code(output, "phase_ref", "raw_deg", codes,
+                                                     where)),
+            "loss_ref_db": tank.per_code(output, "loss_ref", "db", codes, where)}
 
 
 def reference_rows(figures: dict) -> dict:

@@ -15,7 +15,6 @@ from nilgai_shift.rtps import agreement
 
 DECK           = "tank.sp"
 FIGURE         = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-PHASE          = re.compile(r"^phase(\d+)_deg = (\S+)$", re.MULTILINE)
 GRID_TOLERANCE = 1e-6       # relative, on each frequency of the sweep
 VRF_TOLERANCE  = 1e-4       # V, the bench prints six digits
 
@@ -233,30 +232,36 @@ def summary(rows: list[dict]) -> dict:
 # Phase of the sparam bench and the residual
 # ---------------------------------------------------------------------------
 
+def per_code(text: str, stem: str, unit: str, codes: int, where: str) -> list[float]:
+    """STEM{k}_UNIT of every code k as a run printed it; a garbled, repeated, missing or
+    extra one is refused."""
+    found = {}
+    for code, value in re.findall(rf"^{stem}(\d+)_{unit} = (\S+)$", text, re.MULTILINE):
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise TankError(f"{where}: {stem}{code}_{unit} = {value!r} is not a number")
+        if int(code) in found:
+            raise TankError(f"{where}: {stem}{code}_{unit} printed twice")
+        found[int(code)] = number
+    missing = [code for code in range(codes) if code not in found]
+    if missing:
+        raise TankError(f"{where}: no {stem}{missing[0]}_{unit}")
+    extra = sorted(set(found) - set(range(codes)))
+    if extra:
+        raise TankError(f"{where}: {stem}{extra[0]}_{unit}, beyond the {codes} codes")
+    return [found[code] for code in range(codes)]
+
+
 def sparam_phases(path: pathlib.Path, codes: int) -> list[float]:
     """phase{k}_deg of every code from a sparam run's log."""
     try:
         text = path.read_text()
     except OSError as error:
         raise TankError(f"{path}: cannot read: {error.strerror}; run make signoff") from error
-    found = {}
-    for code, value in PHASE.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise TankError(f"{path}: phase{code}_deg = {value!r} is not a number")
-        if int(code) in found:
-            raise TankError(f"{path}: phase{code}_deg printed twice")
-        found[int(code)] = number
-    missing = [code for code in range(codes) if code not in found]
-    if missing:
-        raise TankError(f"{path}: no phase{missing[0]}_deg")
-    extra = sorted(set(found) - set(range(codes)))
-    if extra:
-        raise TankError(f"{path}: phase{extra[0]}_deg, beyond the {codes} codes")
-    return [found[code] for code in range(codes)]
+    return per_code(text, "phase", "deg", codes, str(path))
 
 
 def calibration(bands: dict[str, list[float]], phases: dict[str, list[float]],
