@@ -53,6 +53,12 @@ builds it, every bench ties the feed node to VDD.
 2 Testbenches
 =============
 
+Every bench of this study runs the rtps_load netlist that `signoff extract`
+wrote from the drawn cell (build/extracted/rtps_load.spice), at each corner with
+that corner's models and supply, and the line models of lines.spice or
+lines_band.spice. rtps60 itself is not simulated whole; its strips and lines are
+the line models, as in the sparam bench.
+
 2.1 Tank bench
 --------------
 
