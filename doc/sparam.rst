@@ -230,7 +230,10 @@ in phase at tt behind the sized series line.
 Both binding rows hold at all three corners with the OBT attached and off: the
 phase range is 108.45, 105.58 and 108.95 deg at tt, ss_hot and ff_cold, and the
 worst loss 6.645, 6.686 and 6.579 dB, so 15.58 deg and 1.31 dB remain at ss_hot
-for the parts drawn beyond the bench. The stretch rows return_loss (14.15 dB at
+for the parts drawn beyond the bench. These figures are small-signal. Under
+drive the varactors compress, and their gates can pass the kit's 1.5 V maximum
+for lv MOS. The input power at which this begins is not characterised. The
+stretch rows return_loss (14.15 dB at
 ff_cold), loss_variation (1.59 to 2.61 dB) and obt_off_loss (0.40 to 0.44 dB)
 are met. Without the OBT, in the run of commit 22d3020, the same phase shifter
 gave 108.12, 105.26 and 108.50 deg and 6.579, 6.623 and 6.506 dB. The OBT's
