@@ -36,7 +36,8 @@ all: signoff check-load check-lines check-analytic check-strips plots plots-spar
 size:
 	$(TOOL) size $(DESIGN) --build $(BUILD)
 
-render: size
+# The feed stubs and OBT lines are modelled on the paths that the layout plan draws.
+render: size layout
 	$(TOOL) render --build $(BUILD)
 
 layout: size

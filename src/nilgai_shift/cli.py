@@ -325,13 +325,24 @@ def margin_sizing(sizing: dict, load: dict, line: margin.Line, length_deg: float
     return variant
 
 
+def read_plan(build: pathlib.Path) -> dict:
+    """The drawn lines of the layout plan that nilgai-shift layout wrote."""
+    path = build / "layout" / "rtps60_plan.json"
+    plan = buildfiles.read_json(path, "run nilgai-shift layout first")
+    if not isinstance(plan, dict) or not isinstance(plan.get("lines"), dict):
+        raise StepError(f"{path}: no lines")
+    return plan["lines"]
+
+
 def render_step(args) -> None:
     build = args.build or pathlib.Path("build/rtps60")
     sizing = read_sizing(build)
+    drawn = read_plan(build)
     write_files(build, {**render.render_all(sizing, sizing["source"]),
-                        "models/lines.spice": models.lines_spice(sizing),
+                        "models/lines.spice": models.lines_spice(sizing, drawn),
                         "models/lines_band.spice": models.lines_at(sizing,
-                                                                   tank.band_middle_hz(sizing))})
+                                                                   tank.band_middle_hz(sizing),
+                                                                   drawn)})
 
 
 def layout(args) -> None:

@@ -18,7 +18,7 @@ Bctl   vctl   0      v = max(0, min({vdd}, v(feed) - v(vgs)))
 Vfeed  feed   0      dc {vdd}
 {%- endif %}
 {%- for s in strips %}
-Xf{{ s }}    rf_{{ s }}   f{{ s }}     0      feed_stub
+Xf{{ s }}    rf_{{ s }}   f{{ s }}     0      feed_stub_{{ s[0] }}
 {%- endfor %}
 {%- for s in strips %}
 {{- cold_end(s, capacitor, resistor) }}
@@ -34,7 +34,7 @@ XRf{{ s }}   f{{ s }}     feed   0      {{ resistor.device }} w={{ resistor.widt
 {#- the OBT lines from STRIPS to COLS, their far ends with the switches' gate at node enb, and the pair -#}
 {%- macro obt_off(strips, cols, obt) -%}
 {%- for s in strips %}
-Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line
+Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line_{{ s[0] }}
 {%- endfor %}
 {{- far_ends(strips, cols, "e", "enb", obt.far_end) }}
 {%- set p = strips[0] %}

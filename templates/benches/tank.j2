@@ -22,7 +22,7 @@ Xcpl   p1     rf_b   rf_a   p4    0   coupler
 
 * OBT lines and their far ends, released as en gives them in test mode
 {%- for s in ["a", "b"] %}
-Xo{{ s }}    rf_{{ s }}   col_{{ s }}  0      obt_line
+Xo{{ s }}    rf_{{ s }}   col_{{ s }}  0      obt_line_{{ s[0] }}
 {%- endfor %}
 {{- far_ends(["a", "b"], ["col_a", "col_b"], "s", "0", obt.far_end) }}
 

@@ -129,6 +129,10 @@ def test_lines_spice_holds_every_line(sized_build):
     assert text.splitlines()[2].startswith("* geometry source: synthesis, digest ")
     for name in ("coupler",) + models.SINGLE_LINES:
         assert f".subckt {name} " in text
+    assert "on the paths of the layout plan" in text.splitlines()[3]
+    for kind in models.FOLDED_LINES:
+        for side in models.SIDES:
+            assert f".subckt {kind}_{side} in out gnd" in text
     assert "CPL" not in [word for line in text.splitlines() if not line.startswith("*")
                          for word in line.split()]
 

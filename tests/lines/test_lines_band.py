@@ -28,8 +28,13 @@ def band_hz(sizing):
 
 
 @pytest.fixture(scope="module")
-def texts(sizing, band_hz):
-    return models.lines_spice(sizing), models.lines_at(sizing, band_hz)
+def drawn(sized_build):
+    return json.loads((sized_build / "layout" / "rtps60_plan.json").read_text())["lines"]
+
+
+@pytest.fixture(scope="module")
+def texts(sizing, band_hz, drawn):
+    return models.lines_spice(sizing, drawn), models.lines_at(sizing, band_hz, drawn)
 
 
 def singles(text):
