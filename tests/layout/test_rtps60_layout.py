@@ -243,9 +243,37 @@ def test_a_plane_piece_apart_from_the_ground_is_refused(plan):
 # Floorplan
 # ---------------------------------------------------------------------------
 
-def test_every_line_has_its_sized_length(plan):
+def test_every_line_has_its_sized_or_its_coupled_length(plan):
     for name, line in plan.lines.items():
-        assert line.length == pytest.approx(line.target, abs=0.011), name
+        if name.startswith("series_line"):
+            assert name not in plan.folds
+            assert line.length == pytest.approx(line.target, abs=0.011), name
+            continue
+        fold = plan.folds[name]
+        assert line.length == pytest.approx(fold["drawn_um"], abs=0.011), name
+        assert fold["sized_um"] == pytest.approx(line.target)
+        assert line.target <= fold["drawn_um"] <= fold["longest_um"] + 1e-3, name
+
+
+def test_each_fold_is_drawn_at_the_straight_lines_susceptance_or_held(plan):
+    for name, fold in plan.folds.items():
+        if fold["rule"] == "equivalent":
+            assert fold["susceptance_ms"] == pytest.approx(fold["straight_susceptance_ms"],
+                                                           abs=2e-3), name
+        else:
+            # held: still electrically short, at the longest its band holds
+            assert name.startswith("feed_stub"), name
+            assert fold["drawn_um"] == pytest.approx(fold["longest_um"], abs=1e-3)
+            assert fold["susceptance_ms"] < fold["straight_susceptance_ms"], name
+
+
+def test_coupled_runs_draw_each_obt_line_longer_than_sized(plan):
+    # The folded OBT line is electrically shorter than a straight one, by about a
+    # sixth at a 20 um pitch, so it is drawn longer.
+    for name in ("obt_line_a", "obt_line_b"):
+        fold = plan.folds[name]
+        assert fold["rule"] == "equivalent"
+        assert 1.05 < fold["drawn_um"] / fold["sized_um"] < 1.30, name
 
 
 def test_every_port_label_lands_on_metal_in_the_top_cell(plan):
@@ -322,7 +350,8 @@ def test_the_tank_study_obt_lines_end_beside_the_core_with_its_path_down_free():
     assert (a.y1, a.y2) == (b.y1, b.y2) and core.y1 <= (a.y1 + a.y2) / 2 <= core.y2
     for name in ("obt_line_a", "obt_line_b"):
         line = tank.lines[name]
-        assert line.length == pytest.approx(676.5, abs=0.011), name
+        assert line.length == pytest.approx(tank.folds[name]["drawn_um"], abs=0.011), name
+        assert line.length > 676.5
         assert (line.pitch, len(line.points)) == (rtps60.OBT_PITCH, 9), name
     column = magic.Rect(core.x1, core.y1 - 1000.0, core.x2, core.y2)
     shapes = [area for _, area in tank.paint] + [area for _, _, area in tank.vias]
@@ -330,17 +359,40 @@ def test_the_tank_study_obt_lines_end_beside_the_core_with_its_path_down_free():
     assert not any(rtps60._overlap(area, column) for area in shapes)
 
 
-def test_the_longest_obt_line_of_the_floorplan_is_drawn_and_one_just_longer_is_refused():
+def test_the_longest_obt_line_of_the_floorplan_is_found_to_a_nanometre():
     # obt_line_b, whose riser is the shorter, turns furthest out; each um of its
     # outer turn takes 4 um of length
     tank = rtps60.floorplan(tank_sizing(676.5), devices(), RULES)
+    line = tank.lines["obt_line_b"]
     length = sizing()["coupler"]["geometry"]["length"]
-    turn = length - tank.lines["obt_line_b"].points[2][0]
+    turn = length - line.points[2][0]
     outer = tank.parts["load_a"].x2 - rtps60.PITCH / 2
-    longest = 676.5 + 4 * (outer - turn)
-    rtps60.floorplan(tank_sizing(round(longest - 0.05, 2)), devices(), RULES)
-    with pytest.raises(LayoutError, match="obt_line_b of .* beyond"):
-        rtps60.floorplan(tank_sizing(round(longest + 0.05, 2)), devices(), RULES)
+    longest = line.length + 4 * (outer - turn)
+    assert tank.folds["obt_line_b"]["longest_um"] == pytest.approx(longest, abs=0.02)
+
+
+def test_an_obt_line_whose_coupled_length_does_not_fit_is_refused():
+    # sized at 700 um, its coupled length lies past the floorplan's longest
+    fits = rtps60.floorplan(tank_sizing(676.5), devices(), RULES).folds["obt_line_b"]
+    assert fits["drawn_um"] < fits["longest_um"]
+    with pytest.raises(LayoutError, match="obt_line_b: the fold matches .* outside"):
+        rtps60.floorplan(tank_sizing(fits["longest_um"] * 676.5 / fits["drawn_um"] + 2.0),
+                         devices(), RULES)
+
+
+def test_a_stub_is_not_drawn_past_the_end_its_sized_length_reaches():
+    # two runs held at the middle, so only the run back could grow: it is held
+    points = rtps60.two_runs((500.0, 10.0), 1, 100.0, 590.0, 720.0, 250.0, "stub")
+    assert points[-1][0] > 590.0
+    longest = rtps60.longest_route("stub", (500.0, 10.0), 1, 100.0, "stub",
+                                   {"stub_end": 590.0, "stub_inner": 250.0}, 720.0)
+    assert longest == pytest.approx(720.0, abs=1e-3)
+    # one whose turn is free may grow until the turn reaches the middle
+    longest = rtps60.longest_route("stub", (500.0, 10.0), 1, 100.0, "stub",
+                                   {"stub_end": 590.0, "stub_inner": 250.0}, 600.0)
+    assert longest == pytest.approx(710.0, abs=1e-3)
+    assert rtps60.two_runs((500.0, 10.0), 1, 100.0, 590.0, longest, 250.0, "stub")[2][0] \
+        == pytest.approx(250.0, abs=1e-3)
 
 
 def test_the_drawn_nets_keep_the_kit_spacing(plan):
@@ -444,11 +496,12 @@ def test_the_drawn_feed_paths_keep_the_cold_end_rules(plan):
 
 
 def test_the_drawn_stub_meets_the_hand_figure(plan):
-    # TopMetal2 at 0.011 ohm per square over the drawn centre line, 670.32 um by 4.19 um
+    # TopMetal2 at 0.011 ohm per square over the drawn centre line, 4.19 um wide
     for name in ("feed_stub_a", "feed_stub_b"):
         pieces = rtps60.path_pieces(plan.feed_paths[name], BEOL, RULES)
         assert pieces[0].name == "stub, TopMetal2"
-        assert pieces[0].ohm == pytest.approx(0.011 * 670.32 / 4.19, rel=1e-4)
+        assert pieces[0].ohm == pytest.approx(0.011 * plan.folds[name]["drawn_um"] / 4.19,
+                                              rel=1e-4)
 
 
 def test_the_feed_route_runs_from_the_pin_to_each_tap(plan):
@@ -460,10 +513,12 @@ def test_the_feed_route_runs_from_the_pin_to_each_tap(plan):
                    if rtps60._overlap(area, plan.parts[f"{name}_cold_end"]))
         piece = rtps60.path_pieces(plan.feed_paths[name], BEOL, RULES)[-1]
         assert piece.ohm == pytest.approx(abs(tap.centre[0] - middle) / (3 / 0.018 + 5 / 0.011))
-    # both sides alike, within the 5 nm grid of the drawn stubs
+    # both sides alike but for the stubs' own lengths, within the 5 nm grid
     sides = [sum(piece.ohm for piece in rtps60.path_pieces(plan.feed_paths[name], BEOL, RULES))
              for name in ("feed_stub_a", "feed_stub_b")]
-    assert sides[0] == pytest.approx(sides[1], abs=1e-3)
+    lengths = [plan.folds[name]["drawn_um"] for name in ("feed_stub_a", "feed_stub_b")]
+    assert sides[0] - sides[1] == pytest.approx(0.011 * (lengths[0] - lengths[1]) / 4.19,
+                                                abs=1e-3)
 
 
 def test_a_drawn_path_past_the_drop_is_refused(plan):

@@ -10,7 +10,7 @@ import pathlib
 import klayout.db as db
 
 from nilgai_shift import magic
-from nilgai_shift.lines import cold_end, cscpw
+from nilgai_shift.lines import cold_end, cscpw, meander, models
 from nilgai_shift.lines import stack as stacks
 from nilgai_shift.layout import rtps_load
 from nilgai_shift.layout.rtps_load import METALS, VIA_INSET, LayoutError
@@ -164,6 +164,7 @@ class Plan:
     nets:   list = dataclasses.field(default_factory=list)    # (net, layer, Rect) of known nets
     feed_taps: list = dataclasses.field(default_factory=list) # stub resistor ends on TopMetal1
     feed_paths: dict = dataclasses.field(default_factory=dict) # stub -> metal from strip to pin
+    folds:  dict = dataclasses.field(default_factory=dict)    # folded line -> how its length was taken
 
     def add(self, layer: str, area: Rect, net: str | None = None) -> None:
         self.paint.append((layer, area))
@@ -387,6 +388,76 @@ def route(kind: str, start: tuple, outward: int, band_y: float, length: float, n
     return four_runs(start, outward, band_y, limits["core_inner"], length, limits["outer"], name)
 
 
+def longest_route(kind: str, start: tuple, outward: int, band_y: float, name: str,
+                  limits: dict, shortest: float) -> float:
+    """The longest length, to 1 nm, that route() draws within the floorplan's limits.
+
+    A stub's run back may pass its end only as far as its SHORTEST length needs,
+    because a run further out moves its cold-end block out and widens the cell.
+    """
+    end = route(kind, start, outward, band_y, shortest, name, limits)[-1][0]
+
+    def fits(length):
+        try:
+            points = route(kind, start, outward, band_y, length, name, limits)
+        except LayoutError:
+            return False
+        return kind != "stub" or points[-1][0] <= end + 1e-9
+
+    lo, hi = shortest, 2 * shortest
+    if fits(hi):
+        raise LayoutError(f"rtps60: {name} fits at twice its sized length; the floorplan "
+                          f"limits are not holding it")
+    while hi - lo > 1e-3:
+        middle = (lo + hi) / 2
+        lo, hi = (middle, hi) if fits(middle) else (lo, middle)
+    return lo
+
+
+def folded_length(plan: Plan, sizing: dict, kind: str, start: tuple, outward: int,
+                  band_y: float, name: str, limits: dict, record: dict) -> float:
+    """The length at which a folded line is drawn.
+
+    Neighbouring runs of a fold carry opposite currents, so their coupling makes
+    the drawn line electrically shorter than a straight one of the same length.
+    The line is drawn at the length whose path, runs coupled (meander.Fold), has
+    the sized straight line's input susceptance at the design frequency with both
+    far ends shorted (meander.equivalent_length), never shorter than sized. A feed
+    stub whose band cannot hold that length is drawn at the longest the band holds
+    (longest_route), and the plan says so; an OBT line that does not fit is refused.
+    """
+    sized = record["length_um"]
+    line = dataclasses.replace(models.single_from(record["per_unit_length"]), length_m=sized * 1e-6)
+    stack = stacks.load(sizing["design"]["kit"])
+    strip, plane = stack.conductor(record["strip"]), stack.conductor(record["plane"])
+    section = meander.CrossSection(record["width_um"], strip.thickness_um,
+                                   strip.bottom_um - plane.top_um)
+    pitch = OBT_PITCH if kind == "obt" else PITCH
+    longest = longest_route(kind, start, outward, band_y, name, limits, sized)
+
+    def path(length):
+        return route(kind, start, outward, band_y, length, name, limits)
+
+    try:
+        if longest - sized < 1e-3:
+            raise meander.MeanderError("its band holds no more than its sized length")
+        length = meander.equivalent_length(path, line, section, models.REACH_PITCHES * pitch,
+                                           line.frequency_hz, sized, longest)
+        rule = "equivalent"
+    except meander.MeanderError as error:
+        if kind != "stub":
+            raise LayoutError(f"rtps60: {name}: {error}") from error
+        length, rule = longest, "held at the longest its band holds"
+    fold = meander.Fold(path(length), line, section, models.REACH_PITCHES * pitch)
+    target = 1 / meander.straight_input_impedance(line, sized, line.frequency_hz)
+    plan.folds[name] = {"rule": rule, "sized_um": round(sized, 3), "drawn_um": round(length, 3),
+                        "longest_um": round(longest, 3),
+                        "susceptance_ms": round((1 / fold.input_impedance(line.frequency_hz)).imag
+                                                * 1e3, 4),
+                        "straight_susceptance_ms": round(target.imag * 1e3, 4)}
+    return length
+
+
 def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: dict) -> None:
     """One loaded end of the coupler, drawn in the right end's frame.
 
@@ -453,14 +524,20 @@ def draw_end(plan: Plan, sizing: dict, devices: Devices, frame: Frame, names: di
     free = lines[names["free"]]
     free_x = end - free["width_um"] / 2
     band = outer + BAND_CLEAR
-    free_points = route(names["kinds"][names["free_name"]], (free_x, inner + width), 1, band,
-                        free["length_um"], names["free_name"], names["limits"])
+    free_kind = names["kinds"][names["free_name"]]
+    free_length = folded_length(plan, sizing, free_kind, (free_x, inner + width), 1, band,
+                                names["free_name"], names["limits"], free)
+    free_points = route(free_kind, (free_x, inner + width), 1, band, free_length,
+                        names["free_name"], names["limits"])
     line(names["free_name"], names["net"], free["width_um"], free_points, free["length_um"])
 
     # line that crosses the port path, over its TopMetal1 underpass
     cross = lines[names["cross"]]
-    cross_points = route(names["kinds"][names["cross_name"]], (length + RISER_OFFSET, inner), -1,
-                         -band, cross["length_um"], names["cross_name"], names["limits"])
+    cross_kind = names["kinds"][names["cross_name"]]
+    cross_length = folded_length(plan, sizing, cross_kind, (length + RISER_OFFSET, inner), -1,
+                                 -band, names["cross_name"], names["limits"], cross)
+    cross_points = route(cross_kind, (length + RISER_OFFSET, inner), -1, -band, cross_length,
+                         names["cross_name"], names["limits"])
     line(names["cross_name"], names["net"], cross["width_um"], cross_points, cross["length_um"])
 
     for name, points in ((names["free_name"], free_points), (names["cross_name"], cross_points)):
@@ -1014,7 +1091,8 @@ def summary(plan: Plan) -> dict:
                   for name, a in sorted(plan.parts.items())},
         "lines": {name: {"net": line.net, "width_um": line.width, "pitch_um": line.pitch,
                          "drawn_um": round(line.length, 3), "sized_um": line.target,
-                         "points_um": [list(p) for p in line.points]}
+                         "points_um": [list(p) for p in line.points],
+                         **({"fold": plan.folds[name]} if name in plan.folds else {})}
                   for name, line in sorted(plan.lines.items())},
         "places": [{"cell": cell, "x": x, "y": y, "orientation": turn, "name": name}
                    for cell, x, y, turn, name in plan.places],
