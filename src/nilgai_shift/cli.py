@@ -885,6 +885,7 @@ def study_tank(args) -> None:
     codes = len(sizing["load"]["code_table"])
     env = spice.environment()
     runs = build / "runs" / "study_tank"
+    drawn = read_plan(build)
 
     # decks of every candidate at every corner
     jobs, plan = [], []
@@ -894,8 +895,10 @@ def study_tank(args) -> None:
             render.sparam_context(changed, sizing["source"]))
         bench = env.get_template("benches/tank.sp.j2").render(
             render.tank_context(changed, sizing["source"]))
-        at_60 = models.lines_spice(changed)
-        at_band = models.lines_at(changed, tank.band_middle_hz(changed))
+        # a candidate with a line of its own has no drawn path: its OBT lines are straight
+        straight = ("obt_line",) if candidate.line is not None else ()
+        at_60 = models.lines_spice(changed, drawn, straight)
+        at_band = models.lines_at(changed, tank.band_middle_hz(changed), drawn, straight)
         for corner in corners:
             folder = runs / candidate.name / "sparam" / corner.name
             jobs.append((folder, "sparam.sp", tank.deck(sparam, corner, cell, at_60)))

@@ -137,6 +137,33 @@ def test_lines_spice_holds_every_line(sized_build):
                          for word in line.split()]
 
 
+def test_the_folded_lines_follow_the_plan_or_are_straight(sized_build, sizing):
+    drawn = json.loads((sized_build / "layout" / "rtps60_plan.json").read_text())["lines"]
+    mixed = models.lines_spice(sizing, drawn, ("obt_line",))
+    assert "* folded lines: on the paths of the layout plan but obt_line straight" in mixed
+    assert "* obt_line_a: straight, as obt_line (this variant's line has no drawn path)" in mixed
+    assert "* feed_stub_a: drawn path of the layout plan" in mixed
+    straight = models.lines_spice(sizing)
+    assert "* feed_stub_b: straight, as feed_stub (no drawn path was given)" in straight
+    with pytest.raises(models.ModelsError, match="not a folded line"):
+        models.lines_spice(sizing, drawn, ("series_line",))
+
+
+def test_a_plan_without_a_path_or_of_another_width_is_refused(sized_build, sizing):
+    drawn = json.loads((sized_build / "layout" / "rtps60_plan.json").read_text())["lines"]
+    with pytest.raises(models.ModelsError, match="no drawn path of obt_line_b"):
+        models.lines_spice(sizing, {key: value for key, value in drawn.items()
+                                    if key != "obt_line_b"})
+    wider = {**drawn, "feed_stub_a": {**drawn["feed_stub_a"],
+                                      "width_um": drawn["feed_stub_a"]["width_um"] + 0.01}}
+    with pytest.raises(models.ModelsError, match="feed_stub_a is drawn .* wide"):
+        models.lines_spice(sizing, wider)
+    slanted = {**drawn, "obt_line_a": {**drawn["obt_line_a"],
+                                       "points_um": [[0, 0], [10, 10]]}}
+    with pytest.raises(models.ModelsError, match="obt_line_a: .*not along x or y"):
+        models.lines_spice(sizing, slanted)
+
+
 def test_lines_spice_needs_the_records(sizing):
     with pytest.raises(models.ModelsError):
         models.lines_spice({key: value for key, value in sizing.items() if key != "coupler"})

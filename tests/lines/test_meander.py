@@ -85,8 +85,10 @@ def test_a_cross_section_that_is_not_one_is_refused(field, value):
 # Coupling
 # ---------------------------------------------------------------------------
 
-def test_the_nearest_coupling_is_the_layout_datasheets_solve():
-    # The layout datasheet's two-run solve gave 0.149 at 20 um and 0.081 at 30 um.
+def test_the_nearest_coupling_meets_the_two_run_solve():
+    # A second computation: the capacitance matrix of two runs in one dielectric
+    # (field2d.capacitance_matrix, run once on commit b7c1194, layout datasheet
+    # section 1.1) gave 0.149 at 20 um and 0.081 at 30 um.
     assert meander.coupling(SECTION, (0.0, 20.0))[0, 1] == pytest.approx(0.149, abs=0.002)
     assert meander.coupling(SECTION, (0.0, 30.0))[0, 1] == pytest.approx(0.081, abs=0.002)
 

@@ -132,8 +132,9 @@ def test_bench_holds_the_obt_attached_and_off_and_says_so(sized_build):
     assert text.startswith("* sparam :")
     assert "The OBT is attached and off" in text
     assert text.count("\nsp lin ") == 16
-    assert re.search(r"^Xoa +rf_a +col_a +0 +obt_line$", netlist, re.M)
-    assert re.search(r"^Xob +rf_b +col_b +0 +obt_line$", netlist, re.M)
+    assert re.search(r"^Xoa +rf_a +col_a +0 +obt_line_a$", netlist, re.M)
+    assert re.search(r"^Xob +rf_b +col_b +0 +obt_line_b$", netlist, re.M)
+    assert re.search(r"^Xfb +rf_b +fb +0 +feed_stub_b$", netlist, re.M)
     assert re.search(r"^XMea +ea +enb +0 +0 +sg13_lv_nmos w=400u l=0.13u ng=100$", netlist, re.M)
     assert re.search(r"^Venb +enb +0 +dc \{vdd\}$", netlist, re.M)
     assert re.search(r"^Vinr +inr +0 .*portnum 3", netlist, re.M)
@@ -142,16 +143,41 @@ def test_bench_holds_the_obt_attached_and_off_and_says_so(sized_build):
     assert 'echo "obt_off_loss_db = $&omax"' in text
 
 
-def test_strip_load_deck_holds_strip_a_as_the_bench_does(sized_build):
+def test_strip_load_deck_holds_both_strips_as_the_bench_does(sized_build):
     sizing = json.loads((sized_build / "sizing.json").read_text())
-    names = ("Xsla ", "Xla ", "Vgs ", "Bctl ", "Vfeed ", "Xfa ", "XCfa ", "XRfa ")
+    names = ("Vgs ", "Bctl ", "Vfeed ", "Venb ") + tuple(
+        f"{part}{strip} " for strip in ("a", "b")
+        for part in ("Xsl", "Xl", "Xf", "XCf", "XRf", "Xo", "XCe", "XMe", "XRe"))
 
-    def strip_a(text):
-        return [line for line in text.split(".control")[0].splitlines() if line.startswith(names)]
+    def strips(text):
+        return sorted(line for line in text.split(".control")[0].splitlines()
+                      if line.startswith(names))
 
-    deck = strip_a(agreement.load_deck(sizing))
+    deck = strips(agreement.load_deck(sizing))
     assert len(deck) == len(names)
-    assert deck == strip_a((sized_build / "benches" / "sparam.sp").read_text())
+    assert deck == strips((sized_build / "benches" / "sparam.sp").read_text())
+    # the off pair joins col_a and col_b in the bench and is left out here
+    assert "npn13G2" not in agreement.load_deck(sizing).split(".control")[0]
+
+
+def test_the_analytic_takes_each_strip_its_own_load(sized_build):
+    sizing = json.loads((sized_build / "sizing.json").read_text())
+    one, other = np.full(3, 0.8 * np.exp(0.3j)), np.full(3, 0.7 * np.exp(-0.4j))
+    same = agreement.analytic(sizing, {"a": one, "b": one})
+    mixed = agreement.analytic(sizing, {"a": one, "b": other})
+    swapped = agreement.analytic(sizing, {"a": other, "b": one})
+    assert not np.allclose(same, mixed)
+    assert not np.allclose(agreement.analytic(sizing, {"a": other, "b": other}), mixed)
+    # the modelled coupler is symmetric, so unequal loads give one answer in either order
+    assert np.allclose(mixed, swapped, rtol=1e-9)
+    # III-11 with an ideal coupler takes the loads' mean
+    assert np.allclose(agreement.ideal_analytic(sizing, {"a": one, "b": other}),
+                       agreement.ideal_analytic(sizing, {"a": (one + other) / 2,
+                                                         "b": (one + other) / 2}))
+    with pytest.raises(agreement.AgreementError, match="strips a and b"):
+        agreement.analytic(sizing, {"a": one})
+    with pytest.raises(agreement.AgreementError, match="3 codes on strip a against 2"):
+        agreement.analytic(sizing, {"a": one, "b": other[:2]})
 
 
 @pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])

@@ -104,19 +104,25 @@ def _records(sizing: dict) -> tuple[dict, dict]:
 
 
 def _folded(sizing: dict, lines: dict, singles: dict[str, coupled.SingleLine],
-            drawn: dict | None) -> list[str]:
+            drawn: dict | None, straight: tuple = ()) -> list[str]:
     """Subcircuits feed_stub_a, feed_stub_b, obt_line_a and obt_line_b.
 
     With DRAWN, the lines of the layout plan, each is the drawn path with its
-    runs coupled (meander.ladder); without it, each is the straight line again.
+    runs coupled (meander.ladder); without it, or for a kind named in STRAIGHT,
+    each is the straight line again.
     """
+    for kind in straight:
+        if kind not in FOLDED_LINES:
+            raise ModelsError(f"{kind!r} is not a folded line ({', '.join(FOLDED_LINES)})")
     text = []
     stack = None
     for kind in FOLDED_LINES:
         for side in SIDES:
             name = f"{kind}_{side}"
-            if drawn is None:
-                text.append(f"* {name}: straight, as {kind} (no drawn path was given)")
+            if drawn is None or kind in straight:
+                reason = "no drawn path was given" if drawn is None else \
+                    "this variant's line has no drawn path"
+                text.append(f"* {name}: straight, as {kind} ({reason})")
                 text.append(netlist.single_ltra(name, singles[kind]))
                 continue
             try:
@@ -149,7 +155,8 @@ def _folded(sizing: dict, lines: dict, singles: dict[str, coupled.SingleLine],
 
 
 def _netlist(sizing: dict, title: str, use: str, pair: coupled.CoupledLine,
-             singles: dict[str, coupled.SingleLine], drawn: dict | None = None) -> str:
+             singles: dict[str, coupled.SingleLine], drawn: dict | None = None,
+             straight: tuple = ()) -> str:
     record, lines = _records(sizing)
     geometry = record["geometry"]
     digest = hashlib.sha256(json.dumps([geometry, {name: lines[name].get("width_um")
@@ -160,8 +167,11 @@ def _netlist(sizing: dict, title: str, use: str, pair: coupled.CoupledLine,
             f"synthesised geometry (the drawn geometry replaces it once readback exists)",
             f"* geometry source: synthesis, digest {digest}",
             ("* folded lines: feed stubs and OBT lines on the paths of the layout plan, "
-             "not read back from the GDS" if drawn is not None else
-             "* folded lines: feed stubs and OBT lines straight, no layout plan given"),
+             "not read back from the GDS" if drawn is not None and not straight else
+             "* folded lines: feed stubs and OBT lines straight, no layout plan given"
+             if drawn is None else
+             f"* folded lines: on the paths of the layout plan but {', '.join(straight)} "
+             f"straight"),
             f"* coupler: W_S {geometry['strip_width']} um, S {geometry['spacing']} um, "
             f"W_G {geometry['ground_width']} um, G {geometry['gap']} um, "
             f"shield {geometry['shield']} {geometry['cut']} cut, length {geometry['length']} um",
@@ -176,21 +186,23 @@ def _netlist(sizing: dict, title: str, use: str, pair: coupled.CoupledLine,
         text.append(f"* {name}: {entry['strip']} over {entry['plane']}, W {entry['width_um']} um, "
                     f"{entry['length_um']} um, {entry['impedance_ohm']:.1f} ohm{met}")
         text.append(netlist.single_ltra(name, singles[name]))
-    text += _folded(sizing, lines, singles, drawn)
+    text += _folded(sizing, lines, singles, drawn, straight)
     return "\n".join(text)
 
 
-def lines_spice(sizing: dict, drawn: dict | None = None) -> str:
+def lines_spice(sizing: dict, drawn: dict | None = None, straight: tuple = ()) -> str:
     """Text of models/lines.spice from the line records of sizing.json, with the
-    folded lines on their drawn paths where DRAWN (the layout plan's lines) is given."""
+    folded lines on their drawn paths where DRAWN (the layout plan's lines) is
+    given, but for the kinds named in STRAIGHT."""
     record, lines = _records(sizing)
     return _netlist(sizing, "* lines.spice : line models of rtps60", "for the S-parameter benches",
                     coupled_from(record["per_unit_length"]),
                     {name: single_from(lines[name]["per_unit_length"]) for name in SINGLE_LINES},
-                    drawn)
+                    drawn, straight)
 
 
-def lines_at(sizing: dict, frequency_hz: float, drawn: dict | None = None) -> str:
+def lines_at(sizing: dict, frequency_hz: float, drawn: dict | None = None,
+             straight: tuple = ()) -> str:
     """Text of a lines.spice whose R and L are recomputed at FREQUENCY_HZ.
 
     C and the lengths stay as sized; R and L come from the sized coupler
@@ -224,4 +236,4 @@ def lines_at(sizing: dict, frequency_hz: float, drawn: dict | None = None) -> st
     ghz = f"{frequency_hz / 1e9:g}"
     return _netlist(sizing, f"* lines_band.spice : line models of rtps60 at {ghz} GHz",
                     f"for the OBT benches (test-mode tank, pair and ring-down)", pair, singles,
-                    drawn)
+                    drawn, straight)

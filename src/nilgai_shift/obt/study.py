@@ -35,18 +35,21 @@ class Candidate:
 # ---------------------------------------------------------------------------
 
 CANDIDATES = (
-    Candidate("chosen",        "the description: 92 ohm, 91 deg, far end switched to an RF "
-                               "short by a 400 um sg13_lv_nmos"),
+    Candidate("chosen",        "the description: 92 ohm, drawn folded at the coupled length of "
+                               "a straight 95 deg line, far end switched to an RF short by a "
+                               "400 um sg13_lv_nmos"),
     Candidate("switch_160um",  "the same with a 160 um switch, less off capacitance in test mode",
               far_end={"switch_width_um": 160.0, "switch_fingers": 40}),
     Candidate("switch_80um",   "the same with an 80 um switch",
               far_end={"switch_width_um": 80.0, "switch_fingers": 20}),
-    Candidate("line_89deg",    "the chosen far end on a line of 89 deg", line=(92.0, 89.0)),
-    Candidate("line_93deg",    "the chosen far end on a line of 93 deg", line=(92.0, 93.0)),
-    Candidate("open_85deg",    "the first drawing: 75 ohm, 85 deg, ended by the off pair alone",
-              line=(75.0, 85.0), far_end="none"),
-    Candidate("open_42deg",    "a line of half a quarter wave ended by the off pair alone",
-              line=(92.0, 42.0), far_end="none"),
+    Candidate("line_91deg",    "the chosen far end on a straight line of 91 deg",
+              line=(92.0, 91.0)),
+    Candidate("line_95deg",    "the chosen far end on a straight line of 95 deg",
+              line=(92.0, 95.0)),
+    Candidate("open_85deg",    "the first drawing: 75 ohm, 85 deg straight, ended by the off "
+                               "pair alone", line=(75.0, 85.0), far_end="none"),
+    Candidate("open_42deg",    "a straight line of half a quarter wave ended by the off pair "
+                               "alone", line=(92.0, 42.0), far_end="none"),
     Candidate("open_5deg",     "the shortest line, about 40 um, ended by the off pair alone",
               line=(92.0, 5.4), far_end="none"),
     Candidate("tail_1p5mA",    "the chosen lines with the pair on 1.5 mA", tail_ma=1.5),

@@ -15,6 +15,7 @@ from nilgai_shift.rtps import analysis, touchstone
 PHASE_TOLERANCE_DEG = 3.0
 LOSS_TOLERANCE_DB   = 0.5
 FIGURE_TOLERANCE    = 1e-3     # relative, or absolute below 1: the bench prints 6 digits
+STRIPS              = ("a", "b")
 FIGURE              = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -39,6 +40,8 @@ def load_deck(sizing: dict) -> str:
         "stub_capacitor": spice.record(blocks["stub_capacitor"]),
         "stub_resistor":  spice.record(blocks["stub_resistor"]),
         "codes":          spice.codes(sizing["load"]["code_table"]),
+        "obt":            spice.record({"far_end": spice.record(sizing["obt"]["far_end"])
+                                        if sizing["obt"].get("far_end") else None}),
     }
     return spice.environment().get_template("benches/strip_load.sp.j2").render(context)
 
@@ -54,17 +57,22 @@ def _figures(output: str, where: str) -> dict[str, float]:
 
 
 def reflections(folder: pathlib.Path, sizing: dict, corner: ngspice.Corner, cell: str,
-                lines: str) -> np.ndarray:
-    """Reflection of each code's strip load against the reference, at the design frequency."""
+                lines: str) -> dict[str, np.ndarray]:
+    """Reflection of each code's load on strip a and on strip b against the
+    reference, at the design frequency."""
     deck = corner_deck(load_deck(sizing), corner, cell, lines)
     output = ngspice.run(folder, "strip_load.sp", deck)
     values = _figures(output, str(folder))
     codes = len(sizing["load"]["code_table"])
-    try:
-        impedance = np.array([values[f"zr{k}"] + 1j * values[f"zi{k}"] for k in range(codes)])
-    except KeyError as error:
-        raise AgreementError(f"{folder}: the load deck printed no {error}") from error
-    return analysis.reflection(impedance)
+    result = {}
+    for strip in STRIPS:
+        try:
+            impedance = np.array([values[f"zr_{strip}{k}"] + 1j * values[f"zi_{strip}{k}"]
+                                  for k in range(codes)])
+        except KeyError as error:
+            raise AgreementError(f"{folder}: the load deck printed no {error}") from error
+        result[strip] = analysis.reflection(impedance)
+    return result
 
 
 def coupler_s(sizing: dict) -> np.ndarray:
@@ -74,27 +82,41 @@ def coupler_s(sizing: dict) -> np.ndarray:
     return evenodd.coupler(line, [frequency_hz]).s[0]
 
 
-def analytic(sizing: dict, gamma: np.ndarray) -> np.ndarray:
+def _pair(gamma: dict) -> tuple[np.ndarray, np.ndarray]:
+    try:
+        a, b = (analysis.finite(gamma[strip], f"load reflection of strip {strip}")
+                for strip in STRIPS)
+    except (KeyError, TypeError) as error:
+        raise AgreementError(f"needs the reflections of strips a and b, got {error}") from error
+    if a.shape != b.shape:
+        raise AgreementError(f"{a.size} codes on strip a against {b.size} on strip b")
+    return a, b
+
+
+def analytic(sizing: dict, gamma: dict) -> np.ndarray:
     """S41 of the phase shifter: the coupler's four waves with both loads reflecting.
 
-    Port 1 is driven, port 4 is matched, and ports 2 and 3 return GAMMA times
-    what leaves them, so b = S (G b + e1). With S11 = S41 = 0 this reduces to
-    equation III-11.
+    Port 1 is driven, port 4 is matched, and ports 2 and 3 (rf_b, the coupled
+    strip, and rf_a, the through strip, as the sparam bench joins them) return
+    their own strip's GAMMA times what leaves them, so b = S (G b + e1). With
+    S11 = S41 = 0 and equal loads this reduces to equation III-11.
     """
     s = coupler_s(sizing)
     drive = np.array([1, 0, 0, 0], dtype=complex)
     result = []
-    for value in analysis.finite(gamma, "load reflection"):
-        reflect = np.diag([0, value, value, 0])
+    for value_a, value_b in zip(*_pair(gamma)):
+        reflect = np.diag([0, value_b, value_a, 0])
         waves = np.linalg.solve(np.eye(4) - s @ reflect, s @ drive)
         result.append(waves[3])
     return np.array(result)
 
 
-def ideal_analytic(sizing: dict, gamma: np.ndarray) -> np.ndarray:
-    """S41 from equation III-11 with the modelled coupler's S21 and S31 alone."""
+def ideal_analytic(sizing: dict, gamma: dict) -> np.ndarray:
+    """S41 from equation III-11 with the modelled coupler's S21 and S31 alone; with
+    an ideal coupler the two loads enter as their mean."""
     s = coupler_s(sizing)
-    return analysis.response(gamma, s[1, 0], s[2, 0])[1]
+    a, b = _pair(gamma)
+    return analysis.response((a + b) / 2, s[1, 0], s[2, 0])[1]
 
 
 def simulated(folder: pathlib.Path, sizing: dict, corner: ngspice.Corner, cell: str,
