@@ -333,3 +333,26 @@ def test_plots_without_curves_fail(tmp_path, capsys):
     folder.mkdir()
     assert cli.main(["plot", "--build", str(folder), "--plots", str(tmp_path / "plots")]) == 2
     assert "load_curves.json: cannot read" in capsys.readouterr().err
+
+
+def test_render_refuses_a_layout_plan_of_another_sizing(build, capsys):
+    # the same sizing written again with one more space: another digest
+    path = build / "sizing.json"
+    path.write_text(path.read_text() + " ")
+    assert cli.main(["render", "--build", str(build)]) == 2
+    assert "drawn from another sizing.json" in capsys.readouterr().err
+
+
+def test_render_without_a_layout_plan_fails(build, capsys):
+    (build / "layout" / "rtps60_plan.json").unlink()
+    assert cli.main(["render", "--build", str(build)]) == 2
+    assert "run nilgai-shift layout first" in capsys.readouterr().err
+
+
+def test_render_refuses_a_plan_without_its_digest(build, capsys):
+    path = build / "layout" / "rtps60_plan.json"
+    plan = json.loads(path.read_text())
+    del plan["sizing_digest"]
+    path.write_text(json.dumps(plan))
+    assert cli.main(["render", "--build", str(build)]) == 2
+    assert "digest None" in capsys.readouterr().err

@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import datetime
 import dataclasses
+import hashlib
 import json
 import math
 import os
@@ -325,12 +326,26 @@ def margin_sizing(sizing: dict, load: dict, line: margin.Line, length_deg: float
     return variant
 
 
+def sizing_digest(build: pathlib.Path) -> str:
+    """Digest of sizing.json as written, which the layout plan carries."""
+    path = build / "sizing.json"
+    try:
+        return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+    except OSError as error:
+        raise StepError(f"{path}: cannot read: {error.strerror}; run nilgai-shift size") from error
+
+
 def read_plan(build: pathlib.Path) -> dict:
-    """The drawn lines of the layout plan that nilgai-shift layout wrote."""
+    """The drawn lines of the layout plan that nilgai-shift layout wrote from the
+    present sizing.json; a plan of another sizing is refused."""
     path = build / "layout" / "rtps60_plan.json"
     plan = buildfiles.read_json(path, "run nilgai-shift layout first")
     if not isinstance(plan, dict) or not isinstance(plan.get("lines"), dict):
         raise StepError(f"{path}: no lines")
+    if plan.get("sizing_digest") != sizing_digest(build):
+        raise StepError(f"{path}: drawn from another sizing.json (digest "
+                        f"{plan.get('sizing_digest')}, now {sizing_digest(build)}); run "
+                        f"nilgai-shift layout")
     return plan["lines"]
 
 
@@ -354,6 +369,9 @@ def layout(args) -> None:
         gds = pathlib.Path("..") / ".." / "gds"
         _, load, cells = rtps_load.draw(sizing, stage, gds / "rtps_load.gds")
         rtps60.write_scripts(sizing, stage, gds / "rtps60.gds", load, cells)
+        plan = json.loads((stage / "rtps60_plan.json").read_text())
+        plan["sizing_digest"] = sizing_digest(build)
+        (stage / "rtps60_plan.json").write_text(json.dumps(plan, indent=1) + "\n")
     except Exception:
         shutil.rmtree(stage, ignore_errors=True)
         raise

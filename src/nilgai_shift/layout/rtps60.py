@@ -429,9 +429,7 @@ def folded_length(plan: Plan, sizing: dict, kind: str, start: tuple, outward: in
     sized = record["length_um"]
     line = dataclasses.replace(models.single_from(record["per_unit_length"]), length_m=sized * 1e-6)
     stack = stacks.load(sizing["design"]["kit"])
-    strip, plane = stack.conductor(record["strip"]), stack.conductor(record["plane"])
-    section = meander.CrossSection(record["width_um"], strip.thickness_um,
-                                   strip.bottom_um - plane.top_um)
+    section = meander.CrossSection(record["width_um"], stack, record["strip"], record["plane"])
     pitch = OBT_PITCH if kind == "obt" else PITCH
     longest = longest_route(kind, start, outward, band_y, name, limits, sized)
 

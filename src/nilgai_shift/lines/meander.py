@@ -9,16 +9,20 @@ along their direction, they form one multiconductor line over that overlap.
 The path is cut at every end of such an overlap, so that each piece is either
 one segment alone or a group of parallel runs over the same span.
 
-Each group takes the sized line's own R, L and C per metre: L = l K and
-C = c K^-1, with K the inductive coupling matrix of the group's cross-section
-(the loop inductance of the runs over their plane from field2d, normalised to
-a unit diagonal). L C = l c I is what one dielectric requires, and with K = I
-every piece is the sized line again. R stays the sized line's own on every
-run: the proximity effect of a neighbouring run is left out.
+Each group takes the sized line's own R, L and C per metre, each scaled by a
+matrix of the group's cross-section: R = r R_n, L = l L_n and C = c C_n. R_n
+and L_n are the loop resistance and inductance matrices of the runs with their
+return in the plane, from the partial-inductance mesh that sizes the single
+line (cscpw.mesh, with each run's and the plane's skin depth), and C_n is the
+Maxwell capacitance matrix of the runs in the kit's layered dielectric
+(layered.capacitance_matrix); each is divided by the same solver's figure for
+one run alone, so that a piece of one run is the sized line again. The mutual
+R carries the proximity effect and the shared return, and the layered C lets
+the runs' modes travel at their own speeds.
 
 Two computations are given: an exact one (each piece's chain matrix, from the
 matrix exponential, stamped into a nodal admittance matrix) and a ladder
-netlist for ngspice, with each run's inductors oriented along the axis so that
+netlist for ngspice, with each run's elements oriented along the axis so that
 the mutual terms take the sense of each run's current.
 """
 
@@ -28,11 +32,14 @@ import math
 import numpy as np
 from scipy import linalg
 
-from nilgai_shift.lines import field2d
+from nilgai_shift.lines import cscpw, field2d, layered
 from nilgai_shift.lines.coupled import SingleLine
+from nilgai_shift.lines.stack import Stack, StackError
 
 NODE_GRID_UM = 1e-6       # arc positions closer than this are one node
 SECTION_UM   = 10.0       # longest ladder section
+PLANE_REACH  = 10.0       # plane beyond the outer runs' edges, in strip heights
+DENSITY      = 1          # the partial-inductance mesh of the sized lines
 
 
 class MeanderError(Exception):
@@ -45,17 +52,30 @@ class MeanderError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class CrossSection:
-    """A strip of WIDTH_UM and THICKNESS_UM whose bottom lies HEIGHT_UM over its plane."""
-    width_um:     float
-    thickness_um: float
-    height_um:    float
+    """Runs WIDTH_UM wide on the STRIP layer of STACK over a plane on PLANE."""
+    width_um: float
+    stack:    Stack = dataclasses.field(compare=False, repr=False)
+    strip:    str = "TopMetal2"
+    plane:    str = "Metal1"
 
     def __post_init__(self):
-        for name in ("width_um", "thickness_um", "height_um"):
-            value = getattr(self, name)
-            if (isinstance(value, bool) or not isinstance(value, (int, float))
-                    or not math.isfinite(value) or value <= 0):
-                raise MeanderError(f"cross-section: {name} = {value!r} must be a positive number")
+        value = self.width_um
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value <= 0):
+            raise MeanderError(f"cross-section: width_um = {value!r} must be a positive number")
+        if not isinstance(self.stack, Stack):
+            raise MeanderError(f"cross-section: needs the kit's Stack, got "
+                               f"{type(self.stack).__name__}")
+        try:
+            strip, plane = self.stack.conductor(self.strip), self.stack.conductor(self.plane)
+        except StackError as error:
+            raise MeanderError(f"cross-section: {error}") from error
+        if plane.top_um >= strip.bottom_um:
+            raise MeanderError(f"cross-section: {self.plane} does not lie below {self.strip}")
+
+    @property
+    def key(self) -> tuple:
+        return (self.stack.source, self.strip, self.plane, round(self.width_um, 6))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -175,22 +195,73 @@ def pieces(points, reach_um: float) -> list[Piece]:
 _SOLVED: dict = {}
 
 
-def coupling(section: CrossSection, offsets) -> np.ndarray:
-    """Inductive coupling matrix of runs at OFFSETS (um, across), unit diagonal."""
+def _series(section: CrossSection, offsets: tuple, frequency_hz: float) -> tuple:
+    """Loop R (ohm/m) and L (H/m) matrices of runs at OFFSETS over the plane."""
+    strip = section.stack.conductor(section.strip)
+    plane = section.stack.conductor(section.plane)
+    half = section.width_um / 2
+    reach = half + PLANE_REACH * (strip.bottom_um - plane.top_um)
+    bars = [((x - half, x + half, strip.bottom_um, strip.top_um), strip.conductivity,
+             strip.skin_depth_um(frequency_hz)) for x in offsets]
+    # The plane is cut under every run's centre, so that the mesh is graded finest
+    # where its return current gathers, as it is under the single line's centre.
+    cuts = [min(offsets) - reach, *sorted(offsets), max(offsets) + reach]
+    for x0, x1 in zip(cuts, cuts[1:]):
+        bars.append(((x0, x1, plane.bottom_um, plane.top_um), plane.conductivity,
+                     plane.skin_depth_um(frequency_hz)))
+    cells, sigma, owner = cscpw.mesh(bars, DENSITY)
+    n = len(offsets)
+    groups = [np.flatnonzero(owner == index) for index in range(n)]
+    groups.append(np.flatnonzero(owner >= n))
+    omega = 2 * math.pi * frequency_hz
+    z = np.linalg.inv(cscpw.mode_admittance(cells, sigma, groups, omega, 0))
+    loop = z[:n, :n] - z[:n, n:] - z[n:, :n] + z[n, n]
+    loop = (loop + loop.T) / 2
+    return loop.real, loop.imag / omega
+
+
+def _shunt(section: CrossSection, offsets: tuple) -> np.ndarray:
+    """Maxwell capacitance matrix (F/m) of runs at OFFSETS in the kit's layers."""
+    strip = section.stack.conductor(section.strip)
+    plane = section.stack.conductor(section.plane)
+    half = section.width_um / 2
+    bars = [[layered.Rect(x - half, strip.bottom_um, x + half, strip.top_um)] for x in offsets]
+    layers = [(layer.bottom_um, layer.top_um, layer.permittivity)
+              for layer in section.stack.dielectrics]
+    return layered.capacitance_matrix(bars, layers, ground_plane_y=plane.top_um)
+
+
+def matrices(section: CrossSection, offsets, frequency_hz: float) -> dict[str, np.ndarray]:
+    """R_n, L_n and C_n of runs at OFFSETS (um, across): each matrix of the group
+    divided by the same solver's figure for one run alone."""
+    if not isinstance(section, CrossSection):
+        raise MeanderError(f"needs a CrossSection, got {type(section).__name__}")
+    frequency = field2d.finite_number(frequency_hz, "frequency")
+    if frequency <= 0:
+        raise MeanderError(f"frequency {frequency} Hz must be positive")
     offsets = tuple(float(value) for value in offsets)
     if len(offsets) == 1:
-        return np.ones((1, 1))
+        return {"r": np.ones((1, 1)), "l": np.ones((1, 1)), "c": np.ones((1, 1))}
     base = min(offsets)
-    key = (section, tuple(round(value - base, 6) for value in offsets))
+    relative = tuple(round(value - base, 6) for value in offsets)
+    key = (section.key, relative, round(frequency))
     if key not in _SOLVED:
-        half = section.width_um / 2
-        bars = [[field2d.Rect(x - half, section.height_um, x + half,
-                              section.height_um + section.thickness_um)]
-                for x in key[1]]
-        inductance = field2d.loop_inductance(bars, ground_plane_y=0.0)
-        scale = np.sqrt(np.diag(inductance))
-        _SOLVED[key] = inductance / np.outer(scale, scale)
-    return _SOLVED[key].copy()
+        single_key = (section.key, (0.0,), round(frequency))
+        if single_key not in _SOLVED:
+            r0, l0 = _series(section, (0.0,), frequency)
+            _SOLVED[single_key] = (float(r0[0, 0]), float(l0[0, 0]),
+                                   float(_shunt(section, (0.0,))[0, 0]))
+        r0, l0, c0 = _SOLVED[single_key]
+        r, l = _series(section, relative, frequency)
+        _SOLVED[key] = {"r": r / r0, "l": l / l0, "c": _shunt(section, relative) / c0}
+    return {name: value.copy() for name, value in _SOLVED[key].items()}
+
+
+def coupling(section: CrossSection, offsets, frequency_hz: float) -> np.ndarray:
+    """Inductive coupling coefficients of runs at OFFSETS, unit diagonal."""
+    l = matrices(section, offsets, frequency_hz)["l"]
+    scale = np.sqrt(np.diag(l))
+    return l / np.outer(scale, scale)
 
 
 # ---------------------------------------------------------------------------
@@ -198,7 +269,7 @@ def coupling(section: CrossSection, offsets) -> np.ndarray:
 # ---------------------------------------------------------------------------
 
 class Fold:
-    """A path with its pieces and couplings, ready for either computation."""
+    """A path with its pieces and their matrices, ready for either computation."""
 
     def __init__(self, points, line: SingleLine, section: CrossSection, reach_um: float):
         if not isinstance(line, SingleLine):
@@ -208,7 +279,8 @@ class Fold:
         self.line, self.section = line, section
         self.length_um = path_length(points)
         self.pieces = pieces(points, reach_um)
-        self.couplings = [coupling(section, piece.offsets) for piece in self.pieces]
+        self.groups = [matrices(section, piece.offsets, line.frequency_hz)
+                       for piece in self.pieces]
         positions = sorted({round(s / NODE_GRID_UM) for piece in self.pieces
                             for s in piece.s_lo + piece.s_hi})
         self.index = {value: number for number, value in enumerate(positions)}
@@ -226,10 +298,10 @@ class Fold:
         """Nodal admittance matrix of the fold, S, node 0 its start and the last its end."""
         line = self.line
         y = np.zeros((self.nodes, self.nodes), complex)
-        for piece, k in zip(self.pieces, self.couplings):
+        for piece, group in zip(self.pieces, self.groups):
             n, d = len(piece.offsets), piece.length_um * 1e-6
-            z = line.resistance * np.eye(n) + 1j * omega * line.inductance * k
-            shunt = 1j * omega * line.capacitance * np.linalg.inv(k)
+            z = line.resistance * group["r"] + 1j * omega * line.inductance * group["l"]
+            shunt = 1j * omega * line.capacitance * group["c"]
             chain = linalg.expm(np.block([[np.zeros((n, n)), -z], [-shunt, np.zeros((n, n))]]) * d)
             a, b, c, dd = chain[:n, :n], chain[:n, n:], chain[n:, :n], chain[n:, n:]
             b_inv = np.linalg.inv(b)
@@ -299,8 +371,10 @@ def _number(value: float) -> str:
 
 def ladder(name: str, fold: Fold, section_um: float = SECTION_UM, note: str = "") -> str:
     """Subcircuit NAME with pins in out gnd: each piece as pi-sections no longer than
-    SECTION_UM, each run's inductors from its low end to its high end along the
-    axis, K between every pair of runs of a piece."""
+    SECTION_UM. Each run's elements go from its low end to its high end along the
+    axis: the mutual resistance to every other run of the piece as an H source
+    driven by that run's 0 V sense source, then R, then L, then the run's own
+    sense source; K couples the L of every pair of runs."""
     if not isinstance(fold, Fold):
         raise MeanderError(f"needs a Fold, got {type(fold).__name__}")
     step_limit = field2d.finite_number(section_um, "section length")
@@ -315,42 +389,62 @@ def ladder(name: str, fold: Fold, section_um: float = SECTION_UM, note: str = ""
     text = [f"* generated by nilgai-shift meander.ladder: {fold.length_um:.3f} um in "
             f"{len(fold.pieces)} pieces, {coupled} of them coupled runs, sections of at most "
             f"{step_limit:g} um",
-            f"* per metre at {_number(line.frequency_hz)} Hz on each run: R {_number(line.resistance)} "
-            f"ohm/m, L {_number(line.inductance)} H/m, C {_number(line.capacitance)} F/m; "
-            f"L = l K and C = c K^-1 over coupled runs"]
+            f"* per metre at {_number(line.frequency_hz)} Hz on each run alone: R "
+            f"{_number(line.resistance)} ohm/m, L {_number(line.inductance)} H/m, C "
+            f"{_number(line.capacitance)} F/m; over coupled runs R = r R_n, L = l L_n, C = c C_n"]
     if note:
         text.append(f"* {note}")
     text.append(f".subckt {name} in out gnd")
     ground: dict[str, float] = {}
     mutual: dict[tuple[str, str], float] = {}
-    for number, (piece, k) in enumerate(zip(fold.pieces, fold.couplings)):
+    for number, (piece, group) in enumerate(zip(fold.pieces, fold.groups)):
         n = len(piece.offsets)
         steps = max(1, math.ceil(piece.length_um / step_limit - 1e-9))
         d = piece.length_um * 1e-6 / steps
-        c = line.capacitance * np.linalg.inv(k)
+        r = line.resistance * group["r"]
+        l = line.inductance * group["l"]
+        c = line.capacitance * group["c"]
+        k = l / np.sqrt(np.outer(np.diag(l), np.diag(l)))
         pairs = [(i, j) for i in range(n) for j in range(i + 1, n)]
         if n > 1:
             text.append(f"* piece {number}: {n} runs over {piece.length_um:.3f} um at "
-                        + ", ".join(f"{value:g}" for value in piece.offsets) + " um, K "
-                        + " ".join(f"k{i + 1}{j + 1} {k[i, j]:.4f}" for i, j in pairs))
+                        + ", ".join(f"{value:g}" for value in piece.offsets) + " um; K "
+                        + " ".join(f"k{i + 1}{j + 1} {k[i, j]:.4f}" for i, j in pairs)
+                        + "; R_n " + " ".join(f"r{i + 1}{j + 1} {group['r'][i, j]:.4f}"
+                                              for i in range(n) for j in range(i, n))
+                        + "; C_n " + " ".join(f"c{i + 1}{j + 1} {group['c'][i, j]:.4f}"
+                                              for i in range(n) for j in range(i, n)))
         chains = []
         for run in range(n):
             lo, hi = fold.node(piece.s_lo[run]), fold.node(piece.s_hi[run])
-            chain = [node(lo)] + [f"p{number}_{run}_{step}" for step in range(1, steps)] + [node(hi)]
-            for step in range(steps):
-                middle = f"m{number}_{run}_{step}"
-                text.append(f"R{number}_{run}_{step} {chain[step]} {middle} "
-                            f"{_number(line.resistance * d)}")
-                text.append(f"L{number}_{run}_{step} {middle} {chain[step + 1]} "
-                            f"{_number(line.inductance * d)}")
-            for step in range(steps + 1):
-                weight = 0.5 if step in (0, steps) else 1.0
-                ground[chain[step]] = ground.get(chain[step], 0.0) + weight * d * c[run].sum()
-            chains.append(chain)
+            chains.append([node(lo)] + [f"p{number}_{run}_{step}" for step in range(1, steps)]
+                          + [node(hi)])
         for step in range(steps):
+            for run in range(n):
+                chain, tag = chains[run], f"{number}_{run}_{step}"
+                at = chain[step]
+                for other in range(n):
+                    if other == run or r[run, other] == 0:
+                        continue
+                    after = f"h{tag}_{other}"
+                    text.append(f"H{tag}_{other} {at} {after} V{number}_{other}_{step} "
+                                f"{_number(r[run, other] * d)}")
+                    at = after
+                text.append(f"R{tag} {at} m{tag} {_number(r[run, run] * d)}")
+                end = chain[step + 1]
+                if n > 1:
+                    text.append(f"L{tag} m{tag} s{tag} {_number(l[run, run] * d)}")
+                    text.append(f"V{tag} s{tag} {end} 0")
+                else:
+                    text.append(f"L{tag} m{tag} {end} {_number(l[run, run] * d)}")
             for i, j in pairs:
                 text.append(f"K{number}_{step}_{i}{j} L{number}_{i}_{step} L{number}_{j}_{step} "
                             f"{k[i, j]:.6f}")
+        for run in range(n):
+            for step in range(steps + 1):
+                weight = 0.5 if step in (0, steps) else 1.0
+                where = chains[run][step]
+                ground[where] = ground.get(where, 0.0) + weight * d * c[run].sum()
         for step in range(steps + 1):
             weight = 0.5 if step in (0, steps) else 1.0
             for i, j in pairs:

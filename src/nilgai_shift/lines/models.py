@@ -139,9 +139,9 @@ def _folded(sizing: dict, lines: dict, singles: dict[str, coupled.SingleLine],
                     stack = stacks.load(sizing["design"]["kit"])
                 except (KeyError, TypeError) as error:
                     raise ModelsError(f"sizing: no kit ({error})") from error
-            strip, plane = stack.conductor(lines[kind]["strip"]), stack.conductor(lines[kind]["plane"])
-            section = meander.CrossSection(width, strip.thickness_um, strip.bottom_um - plane.top_um)
             try:
+                section = meander.CrossSection(width, stack, lines[kind]["strip"],
+                                               lines[kind]["plane"])
                 fold = meander.Fold(points, dataclasses.replace(
                     singles[kind], length_m=meander.path_length(points) * 1e-6), section,
                     REACH_PITCHES * pitch)
