@@ -447,7 +447,10 @@ def layout_tables(sizing: dict, plan: dict, measured: dict, strips: dict, signof
 
     # lines
     text += ["The lines are drawn as emitted by nilgai-shift layout; their lengths are "
-             "centreline lengths of the emitted paths, which the GDS is not yet read back for.",
+             "centreline lengths of the emitted paths, which the GDS is not yet read back for. "
+             "The folded feed stubs and OBT lines are drawn at the length at which each fold, "
+             "its runs coupled, has the sized straight line's susceptance at the design "
+             "frequency, where their band holds it.",
              ""]
     rows = []
     for name, line in sorted(plan["lines"].items()):

@@ -105,7 +105,8 @@ def test_the_bench_holds_the_test_mode_parts(bench, sizing):
     assert rows["XRv"][:4] == ["vin", "0", "0", "rppd"]
     assert f"l={vga['bias_length_um']:.4g}u" in rows["XRv"]
     for s in ("a", "b"):
-        assert rows[f"Xo{s}"] == [f"rf_{s}", f"col_{s}", "0", "obt_line"]
+        assert rows[f"Xo{s}"] == [f"rf_{s}", f"col_{s}", "0", f"obt_line_{s}"]
+        assert rows[f"Xf{s}"][3] == f"feed_stub_{s}"
         assert rows[f"XCe{s}"][:3] == [f"col_{s}", f"s{s}", "cap_cmim"]
         assert rows[f"XMe{s}"][:5] == [f"s{s}", "0", "0", "0", "sg13_lv_nmos"]
         assert f"w={far['switch_width_um']:.4g}u" in rows[f"XMe{s}"]

@@ -218,9 +218,10 @@ def test_analytic_meets_the_bench(sized_build, capsys):
     assert result["touchstone"]["step_max_deg"] > result["touchstone"]["step_min_deg"] > 0
 
 
-# The coupler's isolation (about 23 dB) and match leave III-11, which assumes an
-# ideal coupler, about 11 deg from the bench at the last code. Kept as a listed miss.
-@pytest.mark.xfail(strict=True, reason="III-11 with an ideal-coupler form misses by up to 11.5 deg")
+# The coupler's isolation (14.7 dB) and match leave III-11, which assumes an ideal
+# coupler, about 36 deg from the bench at the last code (make check-analytic in the
+# make all of 8f555b5). Kept as a listed miss.
+@pytest.mark.xfail(strict=True, reason="III-11 with an ideal-coupler form misses by up to 36 deg")
 def test_iii_11_meets_the_bench(sized_build):
     cli.main(["check-analytic", "--build", str(sized_build)])
     result = json.loads((sized_build / "analytic.json").read_text())

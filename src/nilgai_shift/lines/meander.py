@@ -75,7 +75,9 @@ class CrossSection:
 
     @property
     def key(self) -> tuple:
-        return (self.stack.source, self.strip, self.plane, round(self.width_um, 6))
+        """What the matrices depend on: the layers, the two conductors and the width."""
+        return (tuple(self.stack.dielectrics), self.stack.conductor(self.strip),
+                self.stack.conductor(self.plane), round(self.width_um, 6))
 
 
 @dataclasses.dataclass(frozen=True)

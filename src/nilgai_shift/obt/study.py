@@ -35,9 +35,9 @@ class Candidate:
 # ---------------------------------------------------------------------------
 
 CANDIDATES = (
-    Candidate("chosen",        "the description: 92 ohm, drawn folded at the coupled length of "
-                               "a straight 95 deg line, far end switched to an RF short by a "
-                               "400 um sg13_lv_nmos"),
+    Candidate("chosen",        "the description's 92 ohm line, drawn folded at its coupled "
+                               "length, far end switched to an RF short by a 400 um "
+                               "sg13_lv_nmos"),
     Candidate("switch_160um",  "the same with a 160 um switch, less off capacitance in test mode",
               far_end={"switch_width_um": 160.0, "switch_fingers": 40}),
     Candidate("switch_80um",   "the same with an 80 um switch",
