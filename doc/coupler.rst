@@ -259,8 +259,11 @@ When the closed form replaced the finite-difference C (`make check-lines` and
 lines-closed-form), it moved the C of the 2.0 um series line of the earlier
 description from 67.87 to 67.13 pF/m and its impedance from 92.4 to 92.9 ohm,
 and the feed stub and the OBT line were sized again to 4.26 um and 5.45 um
-(from 4.19 um and 5.37 um). The OBT tank study later set the OBT line to 92 ohm
-and 91 deg, 2.15 um wide and 676.5 um long.
+(from 4.19 um and 5.37 um). The OBT line is now sized for 92 ohm and 95 deg,
+2.15 um wide and 706.23 um long as a straight line; the layout draws it, and the
+feed stub, folded and longer, at the length at which the fold with its runs
+coupled has the straight line's input susceptance at 60 GHz (rtps60 layout,
+sections 1 and 1.1).
 
 6 Netlists
 ==========
@@ -274,12 +277,20 @@ generator and its per-metre values.
   nodes in every section. A section is shorter than a twentieth of the guided
   wavelength at 100 GHz on the slower mode. The ladder is valid in .op, .ac,
   .sp and .tran.
-- series_line, feed_stub, obt_line (pins in out gnd): LTRA elements.
+- series_line, feed_stub, obt_line (pins in out gnd): LTRA elements of the
+  straight sized lines. The benches take the straight feed_stub and obt_line
+  only where a line has no drawn path (the margin study's strip_extras bench
+  and the tank study's candidates with a line of their own).
+- feed_stub_a, feed_stub_b, obt_line_a, obt_line_b (pins in out gnd): each
+  strip's folded line on the path that the layout plan draws, a ladder of
+  sections of at most 10 um in which the parallel runs of the line are coupled
+  (lines.meander.ladder; rtps60 layout, section 1.1). The sparam, tank, pair and
+  ring-down benches and the analytic check take these.
 
 R is held at 60 GHz, the value the S-parameter benches need. The OBT benches
 take lines_band.spice instead, the same subcircuits with R and L recomputed
-from the sized geometry at the middle of the description's OBT band (8.45 GHz
-since the tank study; lines.models.lines_at), C as sized.
+from the sized geometry at the middle of the description's OBT band (8.6 GHz;
+lines.models.lines_at), C as sized.
 
 The CPL version of the coupler (netlist.coupler_cpl) is written but left out
 of lines.spice. On the 50 ohm coupler synthesised before the margin pass, with

@@ -59,7 +59,7 @@ The first review was made by three reviewers who had no part in the plan. They w
      - critical
      - The budget is rebuilt on the lossy load, and the load study comes before the RTPS bench and searches the design space. Rows go to pending with their best figures if no point exists.
      - load study report and sparam bench
-     - yes, without the OBT: the load study rebuilt the budget on the lossy load and recorded three attempts (Load study: varactor, series line and code, sections 3, 5 and 6). The margin pass searched the load, the buildable series line and the coupler together with the analytic four-port (make study-margin, tests in tests/load/test_margin.py), and the sign-off run of its point meets both rows at tt, ss_hot and ff_cold with least range 105.3 deg and worst loss 6.62 dB at ss_hot (rtps60: the phase shifter at 60 GHz, section 3), and the five crossings with at least 104.6 deg and at most 6.64 dB (make crossings). With the OBT attached and off (the tank study's lines and switched far ends), the sign-off run gives 105.6 deg and 6.69 dB at ss_hot, and the crossings at least 105.2 deg and at most 6.70 dB (OBT tank study, section 3)
+     - yes, without the OBT: the load study rebuilt the budget on the lossy load and recorded three attempts (Load study: varactor, series line and code, sections 3, 5 and 6). The margin pass searched the load, the buildable series line and the coupler together with the analytic four-port (make study-margin, tests in tests/load/test_margin.py), and the sign-off run of its point meets both rows at tt, ss_hot and ff_cold with least range 105.3 deg and worst loss 6.62 dB at ss_hot (rtps60: the phase shifter at 60 GHz, section 3), and the five crossings with at least 104.6 deg and at most 6.64 dB (make crossings). With the OBT attached and off (the tank study's switched far ends, the OBT lines and feed stubs on their drawn, folded paths), the sign-off run of commit 8f555b5 gives 105.1 deg and 6.67 dB at ss_hot, and the crossings at least 104.8 deg and at most 6.69 dB (rtps60: the phase shifter at 60 GHz, section 3)
    * - R7
      - The pair's -G is 55 to 81 % of g_m/2, and an rppd-referenced mirror gives 0.7 of the tt tail at ss_hot, so the margin at ss_hot is 1.45 to 1.9. A -g_m/2 hand figure would be too loose to catch a factor of 2.
      - critical
@@ -195,7 +195,7 @@ Step 3 (the coupler model, its synthesis and the line netlists) changed the plan
      - The plan's own R figures mean the ladder's R is 2.4 times too high at 10 GHz and 1.7 times at 20 GHz. In the reviewer's toy pair a tank Q of 2.3 instead of 5.5 gave an amplitude of 0.53 V instead of 0.91 V, so vce_peak and mos_stress read low, which is not conservative. The 60 GHz L also misses about 20 nH/m of internal inductance at 10 GHz.
      - major
      - Accepted as a rule for step 6: the OBT benches take R and L at the oscillation frequency, or a fitted R(f) network, and the stress rows are read with them.
-     - partly built: the tank bench and the ring-down take R and L at the band's middle, 8.45 GHz (lines_band.spice from lines.models.lines_at, tests in tests/lines/test_lines_band.py); the start-up .tran remains with plan:case:line_r_at_obt
+     - partly built: the tank bench and the ring-down take R and L at the band's middle, 8.6 GHz (lines_band.spice from lines.models.lines_at, tests in tests/lines/test_lines_band.py); the start-up .tran remains with plan:case:line_r_at_obt
    * - F4
      - lines.spice from synthesis and from readback share one path with no mark of which it is, so a sign-off run could use synthesised geometry without slits, bends or tees.
      - major
@@ -327,7 +327,7 @@ project's words, with where each stands in this repository.
      - An 85 deg OBT line shows a high impedance at its strip only with about 0.5 pF at its far end, which would stay in the test-mode tank at 17 to 50 times the pair's capacitance.
      - minor
      - The far end is an RF short in normal mode that en opens, or the line is about 180 deg less the core's off-state angle. A fixed 0.5 pF is not used.
-     - built: the OBT line ends in a switched RF short that en releases (a cap_cmim and a 400 um sg13_lv_nmos in obt_core), and the sparam bench carries it with the pair off; the phase shifter keeps 105.6 deg and 6.69 dB at ss_hot and obt_off_loss_db is 0.40 to 0.44 dB in the sign-off run (OBT tank study, section 3; rtps60: the phase shifter at 60 GHz, section 3). The devices stand in the bench until obt_core is drawn (plan:cell:obt_core)
+     - built: the OBT line ends in a switched RF short that en releases (a cap_cmim and a 400 um sg13_lv_nmos in obt_core), and the sparam bench carries it with the pair off; the phase shifter keeps 105.1 deg and 6.67 dB at ss_hot and obt_off_loss_db is 0.33 to 0.37 dB in the sign-off run of commit 8f555b5, with the lines on their drawn paths (rtps60: the phase shifter at 60 GHz, section 3). The devices stand in the bench until obt_core is drawn (plan:cell:obt_core)
    * - M5
      - With a regulated feed, a control voltage referred to VDD shifts V_GS by VDD less V_RF, and code 0 would need -0.12 V at 1.08 V.
      - minor
@@ -372,7 +372,7 @@ listed below in the project's words.
      - With the 60 GHz line R the band frequency is nearly flat over the upper codes and the tt map misses by 14 to 31 deg RMS; the line R at the band decides the figure.
      - critical
      - The OBT lines and their far end are chosen for the off state and for the predicted residual, and the OBT benches use the line R and L at the band.
-     - partly built: the tank bench prints the band per code, the least sensitivity and the predicted residual at three corners (make tank) and the five crossings (make tank-crossings), with the line R at the band. The chosen lines predict 11.2 and 12.9 deg RMS at ss_hot and ff_cold, which misses; the study's candidates and levers are in the OBT tank study, section 4, and the miss is on the pending list (plan:case:tank_residual)
+     - partly built: the tank bench prints the band per code, the least sensitivity and the predicted residual at three corners (make tank) and the five crossings (make tank-crossings), with the line R at the band. The chosen lines, drawn folded, predict 11.6 and 13.4 deg RMS at ss_hot and ff_cold (make all of commit 8f555b5), which misses; the study's candidates and levers are in the OBT tank study, section 4, and the miss is on the pending list (plan:case:tank_residual)
    * - H3
      - With the control referred to ground, code 0 is a different V_GS at each corner and the steps spread from 0.4 to 47 deg.
      - major
@@ -511,7 +511,7 @@ block. Its findings are listed below in the project's words.
      - The residual and the tank were given at a 2.5 mA tail, outside the window, and the pair's capacitance moves by about 6 fF between 1.5 and 2.5 mA at ss_hot, more than the 4.4 fF of the HBT corner.
      - major
      - The bench runs at the description's planned tail of 2 mA, and the study reports the residual at 1.5 and 2.5 mA.
-     - built: 11.2 deg at 2 mA, 10.9 at 1.5 mA and 11.5 at 2.5 mA at ss_hot (make study-tank, OBT tank study, section 4); a tail that differs between corners enters the core step (plan:case:tank_residual)
+     - built: 11.6 deg at 2 mA, 11.3 at 1.5 mA and 11.8 at 2.5 mA at ss_hot (make study-tank, OBT tank study, section 4); a tail that differs between corners enters the core step (plan:case:tank_residual)
    * - T4
      - The far end was chosen on the rows that pass while the failing residual row was left out of the choice; the released 240 um switch of the reviewed plan added 118 to 125 fF at col in test mode, and narrower switches or a biased drain would lower it.
      - major
@@ -521,7 +521,7 @@ block. Its findings are listed below in the project's words.
      - A change of the worst-state loss (0.073 dB) does not bound the loss that the OBT adds in other states; the line's own 60 GHz loss dominates the shunt at the strip.
      - minor
      - obt_off_loss_db is the largest per-code increase, as the specification defines it.
-     - built: the sparam bench prints it per code against the same phase shifter without the OBT, 0.40 to 0.44 dB in the sign-off run
+     - built: the sparam bench prints it per code against the same phase shifter without the OBT, 0.33 to 0.37 dB in the sign-off run of commit 8f555b5
    * - T6
      - The regulated feed is chosen, but every figure comes from benches with the feed tied to VDD, and the regulator's output at tt is not stated.
      - minor
@@ -583,7 +583,7 @@ project's words.
      - The plan read the switch width's effect as under 1 deg while its own figures at ff_cold move 12.9 to 10.7 deg, and the pair's size was not tried; a 2-emitter pair halves the capacitance shift between HBT corners (4.67 to 2.71 fF) and keeps a margin of 2.32 at 2 mA.
      - major
      - Add 2- and 1-emitter pairs to the study, and run the tank at corners of one changed part.
-     - built: make study-tank gives 10.6 and 11.5 deg at ss_hot and ff_cold with a 2-emitter pair (margin 2.33) and 10.2 and 10.6 deg with a 1-emitter pair (margin 1.67, under the row), against 11.2 and 12.9 deg with 4; make tank-crossings shows typical MOS devices lowering the residual at ss_hot to 5.7 deg and typical HBTs to 8.0 deg, so the varactor's process carries most of it (OBT tank study, section 4). The switch's effect at ff_cold is now stated as up to 2.2 deg
+     - built: make study-tank gives 11.0 and 11.9 deg at ss_hot and ff_cold with a 2-emitter pair (margin 2.40) and 10.5 and 10.9 deg with a 1-emitter pair (margin 1.72, under the row), against 11.6 and 13.4 deg with 4; make tank-crossings shows typical MOS devices lowering the residual at ss_hot to 5.9 deg and typical HBTs to 8.3 deg, so the varactor's process carries most of it (OBT tank study, section 4; runs on commit 8f555b5). The switch's effect at ff_cold is now stated as up to 2.3 deg
    * - U6
      - The study's tank runs at 2 mA with the feed tied to VDD, outside the tied window (1.51 mA, about 1.2 mA corrected) and near the top of the corrected regulated one (about 2.2 mA).
      - major
@@ -600,3 +600,93 @@ margins at 1.5, 2 and 2.5 mA against its own pair conductance, the pair's
 conductance at 18 GHz against 8.5 GHz, the ring-down idea when the next
 resonance is damped (within 0.15 % in its model), V_CE of the pair in both
 modes, and the phase, loss and off-loss figures.
+
+13 Review of the folded lines
+=============================
+
+The plan's sections 3.2, 4.1, 4.4 and 6.2 were changed so that the feed stubs
+and OBT lines are modelled on their drawn, folded paths with their runs
+coupled, drawn at the length at which each fold has the straight sized line's
+input susceptance at 60 GHz, and rendered after the layout. The change was
+built and run on the sign-off's rows before the review, not after it. The
+changed plan and the specification alone then went to one reviewer with no
+part in it, who worked cases by hand, with its own two-dimensional solves of the
+kit's stack and in ngspice on the kit's models at tt and ss_hot. Its findings
+are listed below in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - change to the plan
+     - where it stands
+   * - W1
+     - C = c K^-1 takes one dielectric, while the kit's stack is layered: neighbouring runs couple by about 0.14 in L and 0.10 in C. On the reviewer's 846 um fold the resonance moved from 59.1 to 57.5 GHz and the admittance at 60 GHz by about +j0.5 mS per line.
+     - major
+     - Take C from a layered solve of the same runs.
+     - built: C_n is the Maxwell matrix of the runs by finite differences in the kit's layers over one run's (lines/meander.py); test_the_layered_capacitance_solver_meets_the_one_dielectric_solve and test_the_kits_layers_couple_the_runs_less_by_capacitance_than_by_inductance. The EM solve of one fold it proposed is not run (no EM solver runs in this flow)
+   * - W2
+     - Keeping each run's R leaves out the mutual R (about 8 % of the run's own) of the shared return and of proximity; with opposite currents the fold's R is about 9 % lower, so the model understated the tank's Q.
+     - major
+     - Take the fold's R matrix from the quasi-static mesh at 60 GHz and at the OBT band.
+     - built: R_n and L_n from the partial-inductance mesh of the single line, at the frequency of each line file (lines.spice, lines_band.spice); test_neighbouring_runs_share_their_return
+   * - W3
+     - No second computation could see a swapped sense of a run or a doubled coupling: the exact fold and the ladder share K and path, and the K check shares the geometry.
+     - major
+     - A closed-form hairpin from even and odd modes; K against an independent solve with a tolerance.
+     - built: test_the_fold_meets_the_hairpin_of_even_and_odd_modes (0.1 % at 8.6 to 70 GHz) and test_the_inductive_coupling_meets_the_perfect_conductor_solve (5 %) in tests/lines/test_meander.py; plan section 3.1 reworded
+   * - W4
+     - A failed layout keeps an old plan, so render could run the benches on a plan of another sizing.
+     - major
+     - Stamp the sizing's digest into the plan and refuse a mismatch.
+     - built: the plan carries the sizing.json digest and render refuses another (test_render_refuses_a_layout_plan_of_another_sizing, test_render_refuses_a_plan_without_its_digest in tests/test_flow.py). Separate line files for plan and readback are left to the readback step
+   * - W5
+     - A stub held short of its coupled length is not bounded, and "never shorter than sized" contradicts "held"; held short, a stub can move the range and loss by much in a toy phase shifter.
+     - major
+     - Refuse or bound the shortfall, and keep both strips' stubs alike.
+     - partly: the plan records each held stub's susceptance (A -0.80 mS, B -0.30 mS against +0.01 mS, make all of commit 8f555b5) and the benches carry the stubs as drawn, so their cost is in the signed-off rows; no bound is set and the stubs differ (plan:case:stub_fold_length)
+   * - W6
+     - The rule matches a shorted far end. For the chosen switched cap_cmim it holds (the reviewer's ngspice: susceptance within 0.05 mS at tt and ss_hot), but not for a far end of another kind.
+     - minor
+     - Match with the real far end, or say when the rule holds.
+     - taken: plan section 3.2 says the rule assumes an RF short at the far end
+   * - W7
+     - The fold's extra conductance at equal susceptance is not budgeted.
+     - minor
+     - Carry it into the budgets.
+     - taken: it is in obt_off_loss_db and the worst loss of the sign-off run, on which the OBT line's length was chosen (plan section 3.2)
+   * - W8
+     - A run of another line one pitch away couples as strongly as the fold's own neighbour, and the model leaves it out.
+     - minor
+     - Apply the rule across lines, or set a keep-out and check it.
+     - open: plan:case:fold_model
+   * - W9
+     - The DC drop, the area and the fold check are not judged at the drawn length, and the fold check covers 50 to 70 GHz only.
+     - minor
+     - Judge them at the drawn length and extend the check to the OBT band.
+     - taken: the layout's feed rules and sign-off's core_area judge the drawn plan; the ladder test runs at 8 to 16 GHz as well
+
+The reviewer found sound the rule's reactance at the OBT band (within about
+1 %), the stub with its cold end at 60 GHz, the ladder's 10 um sections, the
+rule's small change over corners, and a geometry check against the layout plan.
+
+14 Faults found in the built design
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 20 22
+
+   * - id
+     - failing case
+     - severity
+     - change
+     - where it stands
+   * - D1
+     - Folded OBT lines, modelled straight: coupled runs made them electrically short; off loss 0.93 to 0.97 dB.
+     - major
+     - Model folds as drawn; draw them at coupled length.
+     - built: tests/lines/test_meander.py; make all of 8f555b5

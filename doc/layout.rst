@@ -67,15 +67,26 @@ stack to a TopMetal2 lead that ends at the cell edge with the port label.
 The feed stubs lie in the top band. Each runs in along the band, turns in its
 own half of it and runs back out, so that it ends over the column of its load,
 where the cold-end block sits. The turn is placed so that the stub has its
-sized length exactly, but never nearer the middle of the band than half a
+drawn length exactly, but never nearer the middle of the band than half a
 pitch (15 um). A stub too long for its half is held there, and its run back
 goes out past its load's column by the length left, at most one pitch (30 um).
 A stub that needs more is refused before Magic runs (`two_runs` in
-layout/rtps60.py). In the run of `make all` of 2026-12-21 on commit 22d3020,
-feed stub A (673.10 um) is held at that limit and its run back ends 1.60 um
-further out, so its cold-end block reaches 1.60 um beyond the outer edge of
-load A. Feed stub B starts from the crossing riser, whose rise is longer, and
-turns 23.2 um from the middle of the band. The cold-end block holds a via
+layout/rtps60.py).
+
+The two runs of a stub carry opposite currents and couple (0.093 for the
+4.26 um runs at 30 um, section 1.1), which makes the stub electrically shorter
+than a straight line of the same length. Each stub is therefore drawn at the
+length whose drawn path, runs coupled, has the sized straight stub's input
+susceptance at 60 GHz with its far end shorted (`folded_length` in
+layout/rtps60.py), but its run back passes its end only as far as its sized
+length already needs, because a run further out moves the cold-end block out
+and widens the cell. In the run of `make all` of 2026-12-21 on commit 8f555b5,
+both stubs are held at the middle: feed stub A at its sized 673.10 um, with its
+run back 1.60 um past its load's column, and feed stub B, which starts from the
+crossing riser, at 689.59 um. Both stay electrically short: their folds show a
+susceptance of -0.80 mS (A) and -0.30 mS (B) at 60 GHz, far end shorted, against
++0.01 mS for the straight stub, and the benches carry them as drawn
+(plan:case:stub_fold_length). The cold-end block holds a via
 stack from TopMetal2 down to Metal2, the stub capacitor beyond it with its top
 plate strapped on TopMetal1 and its bottom plate tied to a ground stack, and
 the stub resistor outward of the stack. The resistor's outer
@@ -97,27 +108,23 @@ take the depth that three runs take at the 30 um pitch of the other lines. Each
 line leaves its riser outward, towards its load's column, runs back in to the
 area kept for obt_core, out again and in again, and ends on a TopMetal2 landing
 beside that area, 300 um by 67 um (0.020 mm2) under the middle of the coupler.
-Both outer turns of a line lie at one x, placed so that the line has its sized
-length exactly along its centreline. The pitch fits the 2.15 um line of the tank
-study (92 ohm, 91 deg, 676.5 um), whose runs keep 17.85 um between their edges
-against the 5 um of TM2.bR. The first run is at least one pitch long, and every
-turn lies at least 15 um inside the outer edge of the load's column.
-In the run of `make all` of 2026-12-21 on commit b7c1194, the outer turns of OBT
-line A lie 53.5 um and those of OBT line B 43.8 um inside that limit. Three runs
-at 30 um do not fit these lines. `make layout` on commit d48a4fe refused OBT line
-A, which needed a run to x = 604.79 um against the 598.39 um allowed, and every
-um that a deeper band adds to the cell's height adds about 755 um2 to the box.
+Both outer turns of a line lie at one x, placed so that the line has its drawn
+length exactly along its centreline. The pitch fits the 2.15 um line (92 ohm),
+whose runs keep 17.85 um between their edges against the 5 um of TM2.bR. The
+first run is at least one pitch long, and every turn lies at least 15 um inside
+the outer edge of the load's column. Like the stubs, each OBT line is drawn at
+the length whose drawn path, runs coupled, has the sized straight line's input
+susceptance at 60 GHz with its far end shorted; a line that does not fit is
+refused. The description sizes the straight line at 94.5 deg (702.52 um); in
+the run of `make all` of 2026-12-21 on commit 8f555b5 OBT line A is drawn
+796.80 um and OBT line B 799.93 um long, and their outer turns lie 23.5 um and
+13.0 um inside the limit. Three runs at 30 um do not fit these lines, and every um that a
+deeper band adds to the cell's height adds about 755 um2 to the box.
 Nothing lies between the core area and the cell's bottom edge, and the Metal1
 plane is kept out of the area and of its way down, so the core's en, obt_out,
 vdd and gnd can leave downwards without running between a line and its plane.
 Beside the area the plane therefore reaches 8 um, not 13 um, beyond the
 centreline of the runs' inner turns.
-
-Neighbouring runs of an OBT line couple more at 20 um than at 30 um, and the
-line model takes each line alone. A two-dimensional solve of two 2.15 um
-TopMetal2 runs 9.73 um over a plane, in one dielectric of relative permittivity
-4.1 (field2d.capacitance_matrix, run once outside CI on 2026-12-21 on commit
-b7c1194), gives a coupling coefficient of 0.149 at 20 um and 0.081 at 30 um.
 
 The Metal1 plane lies under every line, pad, port path and block, 13 um either
 side of each line centre, and is one ground with the coupler's ground strips
@@ -125,6 +132,33 @@ through the tabs. The kit's slit rule (Slt.c, no metal wider than 30 um without 
 slit) is kept by 3 um by 3 um slots at a 12 um pitch, at least 2 um inside the
 plane's edge and away from the via stacks. Both loads' grounds and the stub
 capacitors' bottom plates reach the plane through via stacks.
+
+1.1 Coupled runs of the folded lines
+------------------------------------
+
+Neighbouring runs of a folded line carry opposite currents, and the line
+models take the drawn paths of the layout plan with their runs coupled
+(lines/meander.py; rtps60: the phase shifter at 60 GHz, section 2). Wherever
+parallel runs of one line lie within three pitches of each other, they are one
+multiconductor line with the sized line's own R, L and C per metre, each scaled
+by a matrix of the runs' cross-section: R_n and L_n from the partial-inductance
+mesh that sizes the single line, with the return in the Metal1 plane, and C_n
+from the finite-difference solve in the kit's layers, each divided by the same
+solver's figure for one run alone. For two 2.15 um TopMetal2 runs 9.73 um over
+Metal1 at 20 um the inductive coupling is 0.145, the capacitive 0.114 and the
+mutual R 0.080 of a run's own (at 60 GHz); across a stub's 4.26 um runs at
+30 um the inductive coupling is 0.093. With its far end shorted, the OBT line of
+the earlier 91 deg straight length (676.5 um), drawn in four runs, shows 524 ohm
+at its strip at 60 GHz against 1753 ohm for the straight line, its first
+resonance moved up to about 67 GHz (meander.Fold on the plan of commit
+a32cc03). The turns' own corners and the coupling of a line to the other lines
+of its band are left out (plan:case:fold_model).
+
+The tests in tests/lines/test_meander.py compare the exact fold (chain matrices
+of the pieces) with the ngspice ladder within 1 % at 8 to 16 GHz and 50 to
+70 GHz, a hairpin with the closed form of its even and odd modes within 0.1 %,
+and the mesh's inductive coupling with mu0 eps0 inv(C_air) of perfect
+conductors over a perfect plane within 5 % (0.149 at 20 um, 0.081 at 30 um).
 
 2 Pins
 ======

@@ -123,7 +123,7 @@ The tables below give the load at each code and corner at 60 GHz on Magic's extr
 
 .. include:: load_extracted.rst
 
-On this basis the phase range is 72.1 deg at ss_hot, 17.9 deg short of the specification's 90 deg, and the estimated insertion loss is at most 6.37 dB. The load_phase_estimate row is therefore missed and the load_loss_estimate row is met. The bench takes the reflection against 50 ohm through an ideal coupler, while the margin pass sized the load, the 70 ohm series line and a 40 ohm coupler at k 0.74 together on the phase shifter's own figures (Load study: varactor, series line and code, section 6). The bench's estimate is not the phase shifter's range. The phase shifter's own bench, with the coupler and line models in place of these assumptions, meets both rows at all three corners with the OBT attached and off, with 105.6 deg and 6.69 dB at ss_hot in the sign-off run of `make all` on commit 34615b1 (rtps60: the phase shifter at 60 GHz, section 3). The load study gives the estimate of the earlier load as the first of its three attempts, with its analysis (Load study: varactor, series line and code, section 5).
+On this basis the phase range is 72.1 deg at ss_hot, 17.9 deg short of the specification's 90 deg, and the estimated insertion loss is at most 6.37 dB. The load_phase_estimate row is therefore missed and the load_loss_estimate row is met. The bench takes the reflection against 50 ohm through an ideal coupler, while the margin pass sized the load, the 70 ohm series line and a 40 ohm coupler at k 0.74 together on the phase shifter's own figures (Load study: varactor, series line and code, section 6). The bench's estimate is not the phase shifter's range. The phase shifter's own bench, with the coupler and line models in place of these assumptions, meets both rows at all three corners with the OBT attached and off, with 105.1 deg and 6.67 dB at ss_hot in the sign-off run of `make all` on commit 8f555b5 (rtps60: the phase shifter at 60 GHz, section 3). The load study gives the estimate of the earlier load as the first of its three attempts, with its analysis (Load study: varactor, series line and code, section 5).
 
 The code table divides the phase range into equal steps at tt. On the extracted netlist the steps at tt run from 4.4 to 5.6 deg about their mean of 5.0 deg. Each code keeps its V_GS at every corner, so only the rest of the corner (process, temperature and passives) spreads the steps: from 4.0 to 6.3 deg at ss_hot and from 3.2 to 6.2 deg at ff_cold. At ss_hot code 0 is clipped at 0 V, where its V_GS is 1.08 V instead of 1.2 V. With the tt voltages applied unchanged at every corner, the earlier basis, the same bench had given 0.35 to 16.2 deg at ss_hot and 2.1 to 40.7 deg at ff_cold on the earlier load of 18 instances (`make all` of 2026-12-21 on commit 477feac).
 

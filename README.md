@@ -2,7 +2,7 @@
 
 nilgai-shift sizes a 60 GHz reflection-type phase shifter (RTPS) and its oscillation-based test (OBT) core on IHP SG13G2 from one description file, design/rtps60.toml. It renders the cells and testbenches as SPICE from Jinja2 templates, draws the layouts through Magic Tcl with Magic's SG13G2 device generators, and hands both to the installed sign-off command. The method follows the thesis Design of mm-wave Reflection-Type Phase Shifters with Oscillation-Based Test capabilities.
 
-The first drawn cell is the reflective load, rtps_load, sized by the load study. The load, its series line and the coupler's impedance and coupling were then sized together on the phase shifter's own figures (the margin pass of the load study). The phase shifter is simulated whole with its OBT lines attached and off, each ended by the switched RF short that the OBT tank study chose, and meets the phase and loss rows at three corners and at the five crossing corners with about 15 deg and 1.3 dB to spare. The tank study also measured the test-mode tank, its band and tail window, and the calibration residual it predicts, which misses its row. It is also laid out whole as rtps60 (coupler, junctions, series lines, both loads, meandered feed stubs and OBT lines, DC blocks, the Metal1 plane, the obt_core area kept free), drawn from the sizing and judged by sign-off for DRC, LVS and area; it is not simulated as a whole. The coupler is modelled and synthesised from the kit's back-end data (a CS-CPW field-path and partial-inductance model, no field solver), and the single lines are sized as microstrips whose capacitance comes from a closed form; their netlists go into build/rtps60/models/lines.spice. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
+The first drawn cell is the reflective load, rtps_load, sized by the load study. The load, its series line and the coupler's impedance and coupling were then sized together on the phase shifter's own figures (the margin pass of the load study). The phase shifter is simulated whole with its OBT lines attached and off, each ended by the switched RF short that the OBT tank study chose, and meets the phase and loss rows at three corners and at the five crossing corners with about 15 deg and 1.3 dB to spare. The tank study also measured the test-mode tank, its band and tail window, and the calibration residual it predicts, which misses its row. It is also laid out whole as rtps60 (coupler, junctions, series lines, both loads, meandered feed stubs and OBT lines, DC blocks, the Metal1 plane, the obt_core area kept free), drawn from the sizing and judged by sign-off for DRC, LVS and area; it is not simulated as a whole. The coupler is modelled and synthesised from the kit's back-end data (a CS-CPW field-path and partial-inductance model, no field solver), and the single lines are sized as microstrips whose capacitance comes from a closed form; the feed stubs and OBT lines are drawn folded, at the length at which each fold with its runs coupled stands for the sized straight line at 60 GHz, and modelled on their drawn paths with that coupling. Their netlists go into build/rtps60/models/lines.spice. The rest of the plan is listed, with the reason each part is open, in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The main job runs the flow from the description to sign-off:
 
     make
 
-It runs `nilgai-shift size` (which characterises the load in ngspice, writes the equal-phase code table, synthesises the coupler and sizes the lines), `render` (cells, benches and lines.spice) and `layout`, draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. Sign-off runs the load bench and the sparam bench (the whole phase shifter between two 50 ohm ports, with the extracted loads, at three corners) and plants the varactor_width fault. The flow then compares the extracted load with its schematic at both ends of the code table (`make check-load`), compares the line models with their second computations (`make check-lines`: two field solvers, Wheeler's rule and the ladder in ngspice against the even/odd modes), compares the analytic phase shifter with the sparam bench (`make check-analytic`), compares Magic's strip-to-shield capacitance of the drawn coupler with the model (`make check-strips`), and draws the load's curves, the coupler, the phase shifter's phase, loss and S11, and a picture of each drawn cell into build/plots/ (`make plots`, `make plots-sparam`, `make pictures`).
+It runs `nilgai-shift size` (which characterises the load in ngspice, writes the equal-phase code table, synthesises the coupler and sizes the lines), `layout`, `render` (cells, benches and lines.spice, whose folded lines follow the layout's paths), draws the GDS with Magic, and runs `signoff run signoff/rtps60.toml` on what it built. Sign-off runs the load bench and the sparam bench (the whole phase shifter between two 50 ohm ports, with the extracted loads, at three corners) and plants the varactor_width fault. The flow then compares the extracted load with its schematic at both ends of the code table (`make check-load`), compares the line models with their second computations (`make check-lines`: two field solvers, Wheeler's rule and the ladder in ngspice against the even/odd modes), compares the analytic phase shifter with the sparam bench (`make check-analytic`), compares Magic's strip-to-shield capacitance of the drawn coupler with the model (`make check-strips`), and draws the load's curves, the coupler, the phase shifter's phase, loss and S11, and a picture of each drawn cell into build/plots/ (`make plots`, `make plots-sparam`, `make pictures`).
 
 The last two steps of the main job study the OBT's test-mode tank on the extracted load. `make tank` runs the tank bench (the phase shifter in test mode seen from the pair's collectors, with the line models at the OBT band in build/rtps60/models/lines_band.spice) at the three corners, sweeps the pair alone over its tail current at ss_hot, and writes the band, tank resistance and margin of every code, the tail window for each feed option and the residual predicted from the sign-off's sparam phases to build/rtps60/tank.json, with two plots in build/plots/. `make check-ringdown` compares the band that the band finder takes from one code's .ac at tt with the frequency of a ring-down of the same circuit in .tran, the pair held on a tail below its start.
 
