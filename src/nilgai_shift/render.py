@@ -36,13 +36,6 @@ SWEEP_GHZ    = (50.0, 70.0)
 SWEEP_POINTS = 21
 
 
-def obt_record(obt: dict):
-    """The OBT's sizes for the templates; a far end of None draws none."""
-    far_end = obt["far_end"]
-    return spice.record({**obt, "far_end": spice.record(far_end) if far_end else None,
-                         "vga_test_state": spice.record(obt["vga_test_state"])})
-
-
 def sparam_context(sizing: dict, source: str) -> dict:
     frequency_ghz = sizing["design"]["frequency_ghz"]
     start, stop = SWEEP_GHZ
@@ -58,7 +51,7 @@ def sparam_context(sizing: dict, source: str) -> dict:
         "frequency_hz":   frequency_ghz * 1e9,
         "lines_ghz":      sizing["coupler"]["per_unit_length"]["frequency_hz"] / 1e9,
         "reference_ohm":  analysis.REFERENCE_OHM,
-        "obt":            obt_record(obt),
+        "obt":            spice.obt_record(obt),
         "sweep":          spice.record({"start_ghz": start, "stop_ghz": stop, "points": SWEEP_POINTS,
                                         "start_hz": start * 1e9, "stop_hz": stop * 1e9,
                                         "centre_index": centre}),
@@ -76,7 +69,7 @@ def tank_context(sizing: dict, source: str) -> dict:
     return {
         "source":         source,
         "lines_ghz":      tank.band_middle_hz(sizing) / 1e9,
-        "obt":            obt_record(obt),
+        "obt":            spice.obt_record(obt),
         "side_current_ma": obt["tail_current_ma"] / 2,
         "side_current_a": obt["tail_current_ma"] / 2 * 1e-3,
         "tail_current_a": obt["tail_current_ma"] * 1e-3,

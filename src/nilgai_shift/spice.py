@@ -30,6 +30,13 @@ def record(mapping: dict) -> types.SimpleNamespace:
     return types.SimpleNamespace(**mapping)
 
 
+def obt_record(obt: dict) -> types.SimpleNamespace:
+    """The OBT's sizes for the templates; a far end of None draws none."""
+    far_end = obt["far_end"]
+    return record({**obt, "far_end": record(far_end) if far_end else None,
+                   "vga_test_state": record(obt["vga_test_state"])})
+
+
 def codes(table: list[float]) -> list[types.SimpleNamespace]:
     """The code table as the benches step through it: index and V_GS."""
     return [record({"index": index, "vgs": vgs}) for index, vgs in enumerate(table)]

@@ -33,10 +33,7 @@ XRf{{ s }}   f{{ s }}     feed   0      {{ resistor.device }} w={{ resistor.widt
 
 {#- the OBT lines from STRIPS to COLS, their far ends with the switches' gate at node enb, and the pair -#}
 {%- macro obt_off(strips, cols, obt) -%}
-{%- for s in strips %}
-Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line_{{ s[0] }}
-{%- endfor %}
-{{- far_ends(strips, cols, "e", "enb", obt.far_end) }}
+{{ obt_lines(strips, cols, obt) }}
 {%- set p = strips[0] %}
 XQ1{{ p }}   {{ cols[0] }}  {{ cols[1] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
 XQ2{{ p }}   {{ cols[1] }}  {{ cols[0] }}  pe{{ p }}    0      npn13G2 Nx={{ obt.emitters }}
@@ -54,4 +51,13 @@ XMe{{ s }}   {{ node }}{{ s }}     {{ gate }}    0      0      sg13_lv_nmos w={{
 XRe{{ s }}   {{ node }}{{ s }}     0      0      rppd w={{ far.bias_width_um | um }} l={{ far.bias_length_um | um }} b=0 m=1
 {%- endfor %}
 {%- endif %}
+{%- endmacro %}
+
+
+{#- each strip's OBT line to its col and its far end with the switch's gate at node enb -#}
+{%- macro obt_lines(strips, cols, obt) -%}
+{%- for s in strips %}
+Xo{{ s }}    rf_{{ s }}   {{ cols[loop.index0] }}  0      obt_line_{{ s[0] }}
+{%- endfor %}
+{{- far_ends(strips, cols, "e", "enb", obt.far_end) }}
 {%- endmacro %}

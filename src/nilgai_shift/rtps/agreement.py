@@ -40,8 +40,7 @@ def load_deck(sizing: dict) -> str:
         "stub_capacitor": spice.record(blocks["stub_capacitor"]),
         "stub_resistor":  spice.record(blocks["stub_resistor"]),
         "codes":          spice.codes(sizing["load"]["code_table"]),
-        "obt":            spice.record({"far_end": spice.record(sizing["obt"]["far_end"])
-                                        if sizing["obt"].get("far_end") else None}),
+        "obt":            spice.obt_record(sizing["obt"]),
     }
     return spice.environment().get_template("benches/strip_load.sp.j2").render(context)
 
